@@ -1,0 +1,33 @@
+# zapnotch flow
+PYTHON ?= python3
+CONFIG := signoff/zapnotch.toml
+CORNER ?= typical
+
+.PHONY: all check test signoff pending main cells plots clean
+
+all: check
+
+# unit tests of the measurements and the model
+test:
+	$(PYTHON) -m pytest -q
+
+# full sign-off run at every corner, with the pending list printed
+signoff:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# main job: the whole-circuit transient at one corner, with a plot of its output
+main:
+	signoff sim $(CONFIG) run --corner $(CORNER)
+	$(PYTHON) -m zapnotch.plots run build/signoff/zapnotch.sim.run/spec/run/$(CORNER) doc/plots/run_$(CORNER).png
+
+# cell benches of the review's terms, at one corner
+CELL_BENCHES := ota_gm ota_ratio conv_rx barray_ratio barray_sigma output_ac input_ac
+cells:
+	@for bench in $(CELL_BENCHES); do signoff sim signoff/cells.toml $$bench --corner $(CORNER) || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+* zapnotch current-mode biquad
+.subckt zapnotch VDD VSS IN OUT IBGM IBRX PD B4 B3 B2 B1 B0
+
+* bias, power-down and wake-up
+XBIAS VDD VSS IBGM IBRX PD NGM NRX NFIX VREF PDI PDB Z X S zn_bias
+
+* signal path
+XIN VDD VSS IN Z NFIX PDI PDB zn_input
+XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
+XCONV VDD VSS Z X NRX PDI PDB GP GN VCP VCN zn_conveyor
+XARRAY VDD VSS OUT B4 B3 B2 B1 B0 PDI PDB GP GN VCP VCN zn_barray
+XOUT VDD VSS S OUT NFIX PDI PDB zn_output
+
+* integrator capacitors, 20 pF each; bottom plates on VSS and on the low-impedance S
+XC1 X VSS cap_cmim w=115.4u l=115.4u
+XC2 Z S cap_cmim w=115.4u l=115.4u
+
+* estimated wire loads, to be replaced by extraction
+CWIN IN VSS 100f
+CWZ Z VSS 50f
+CWX X VSS 30f
+CWS S VSS 50f
+CWOUT OUT VSS 100f
+CWGP GP VDD 50f
+CWGN GN VSS 50f
+.ends zapnotch

@@ -1,0 +1,30 @@
+* zn_input common-gate input stage
+.subckt zn_input VDD VSS IN Z NFIX PD PDB
+
+* PMOS bias line from the fixed reference
+XMN1 PB NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ unit copy of NFIX, 5 uA
+XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode, long L for matching
+XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
+
+* PMOS cascode gate
+XMN2 PC NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 5 uA into the cascode bias diode
+XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=4u ng=1 $ W/L a sixteenth of the unit, so PC leaves the sources about 0.4 V of Vds
+XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
+
+* source into Z, matched to the sink at IN
+XMPS1 D1 PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA
+XMPS2 Z PC D1 VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode keeps the output resistance at Z high
+
+* sink at IN
+XMNS IN NFIX VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA, same density as NFIX so IN sits near V(NFIX)
+
+* common-gate device
+XMCG Z VCG IN VSS sg13_hv_nmos w=40u l=0.5u ng=8 $ about 400 uS at 28 uA, input pole near 12 MHz with 5.3 pF at IN
+
+* gate bias: replica of the common-gate device on a replica of the sink
+XMPR VCG PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit source, 5 uA
+XMCR VCG VCG VR2 VSS sg13_hv_nmos w=6.67u l=0.5u ng=1 $ a sixth of XMCG at a sixth of its current
+XMSR VR2 VR2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ unit diode, sets IN at V(NFIX)
+XMVCGOFF VCG PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the common-gate device off in power-down
+XMINOFF IN PD VSS VSS sg13_hv_nmos w=4u l=0.45u $ takes the photocurrent to VSS in power-down
+.ends zn_input

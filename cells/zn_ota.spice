@@ -1,0 +1,60 @@
+* zn_ota transconductor
+
+.subckt zn_ota VDD VSS INP INN Z ZC NGM PD PDB
+
+* tail bias from NGM
+XMref   ptail NGM   VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the bias diode, takes I_BGM
+XMptd   ptail ptail VDD VDD sg13_hv_pmos w=10u l=1u $ tail reference, one tail finger
+XMtail  tail  ptail VDD VDD sg13_hv_pmos w=80u l=1u ng=8 $ eight fingers give the 1:8 tail
+
+* input pair
+* Bulk is tied to the common source, which removes body effect from the slow_cold headroom.
+XMinp   na INP tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ gm/Id near 20 at the low end, so 2 uA DC costs under 5 % gm
+XMinn   nb INN tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ matches XMinp
+
+* cascode bias
+XMbn    vbn ptail VDD VDD sg13_hv_pmos w=20u l=1u ng=2 $ two tail fingers, 2 I_BGM
+XMbnd   vbn vbn   VSS VSS sg13_hv_nmos w=0.5u l=4u $ W/L of 1/8 keeps the NMOS mirrors out of triode at 88 uS
+XMbp    vbp NGM   VSS VSS sg13_hv_nmos w=8u l=2u ng=2 $ two bias-diode copies, 2 I_BGM
+XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=0.5u l=3u $ W/L of 1/6 keeps the PMOS mirrors out of triode at 88 uS
+
+* NMOS diodes, wide-swing
+XMcna   na  vbn sna VSS sg13_hv_nmos w=2u l=0.45u $ twice the mirror width for a small overdrive
+XMna    sna na  VSS VSS sg13_hv_nmos w=1u l=0.45u $ mirror unit, minimum L and small area for the delay budget
+XMcnb   nb  vbn snb VSS sg13_hv_nmos w=2u l=0.45u $ as XMcna
+XMnb    snb nb  VSS VSS sg13_hv_nmos w=1u l=0.45u $ as XMna
+
+* NMOS outputs
+XMoza   sza na  VSS VSS sg13_hv_nmos w=3u l=0.45u ng=3 $ three mirror units, K = 3
+XMcza   Z   vbn sza VSS sg13_hv_nmos w=6u l=0.45u ng=3 $ three cascode units
+XMozb   szb nb  VSS VSS sg13_hv_nmos w=3u l=0.45u ng=3 $ as XMoza
+XMczb   ZC  vbn szb VSS sg13_hv_nmos w=6u l=0.45u ng=3 $ as XMcza
+
+* crossover copies
+XMxa    sxa na  VSS VSS sg13_hv_nmos w=1u l=0.45u $ one mirror unit
+XMcxa   pa  vbn sxa VSS sg13_hv_nmos w=2u l=0.45u $ one cascode unit
+XMxb    sxb nb  VSS VSS sg13_hv_nmos w=1u l=0.45u $ as XMxa
+XMcxb   pb  vbn sxb VSS sg13_hv_nmos w=2u l=0.45u $ as XMcxa
+
+* PMOS diodes, wide-swing
+XMcpa   pa  vbp spa VDD sg13_hv_pmos w=4u l=0.4u $ twice the mirror width for a small overdrive
+XMpa    spa pa  VDD VDD sg13_hv_pmos w=2u l=0.4u $ mirror unit, minimum L and strong inversion for speed
+XMcpb   pb  vbp spb VDD sg13_hv_pmos w=4u l=0.4u $ as XMcpa
+XMpb    spb pb  VDD VDD sg13_hv_pmos w=2u l=0.4u $ as XMpa
+
+* PMOS outputs
+XMopb   spz  pb  VDD VDD sg13_hv_pmos w=6u l=0.4u ng=3 $ three mirror units, K = 3
+XMcpz   Z    vbp spz  VDD sg13_hv_pmos w=12u l=0.4u ng=3 $ three cascode units
+XMopa   spzc pa  VDD VDD sg13_hv_pmos w=6u l=0.4u ng=3 $ as XMopb
+XMcpzc  ZC   vbp spzc VDD sg13_hv_pmos w=12u l=0.4u ng=3 $ as XMcpz
+
+* power-down clamps
+XSptail ptail PDB VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum-size switch, only holds a gate line
+XSvbp   vbp   PDB VDD VDD sg13_hv_pmos w=1u l=0.5u $ as XSptail
+XSpa    pa    PDB VDD VDD sg13_hv_pmos w=1u l=0.5u $ as XSptail
+XSpb    pb    PDB VDD VDD sg13_hv_pmos w=1u l=0.5u $ as XSptail
+XSvbn   vbn   PD  VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum-size switch, only holds a gate line
+XSna    na    PD  VSS VSS sg13_hv_nmos w=1u l=0.5u $ as XSvbn
+XSnb    nb    PD  VSS VSS sg13_hv_nmos w=1u l=0.5u $ as XSvbn
+
+.ends zn_ota

@@ -1,0 +1,1 @@
+"""zapnotch analog filter measurements."""

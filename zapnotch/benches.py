@@ -1,0 +1,153 @@
+"""Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from . import measure, spice
+from .filterbench import (DC_INPUT, BenchError, Corner, Setting, ac_response, filter_circuit, preamble,
+                          set_bias)
+
+F_TARGET = 1e6
+Q_TARGET = 2.0
+TUNE_TARGETS = [0.39e6, 0.7e6, 1.0e6, 1.3e6, 1.64e6]
+Q1_TARGETS = [0.3e6, 2.5e6]
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def fine_notch(corner, setting, freq, k, name):
+    """Sweep around the coarse minimum in 0.05 % steps and join it to the coarse sweep."""
+    centre = measure.notch_frequency(freq, k)
+    fine_freq, _, fine_k = ac_response(corner, setting, 8, centre * 0.98, centre * 1.02, name, linear=81)
+    return measure.merge_sweeps((freq, k), (fine_freq, fine_k))
+
+
+def notch(corner):
+    setting, (freq, _, _) = set_bias(corner, F_TARGET, Q_TARGET)
+    freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "notch_coarse")
+    freq, k = fine_notch(corner, setting, freq, k, "notch_fine")
+    say("fp_mhz", setting.fp / 1e6)
+    say("q", setting.q)
+    say("notch_mhz", measure.notch_frequency(freq, k) / 1e6)
+    say("depth_db", measure.notch_depth_db(freq, k))
+
+
+def allpass(corner):
+    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    freq, _, k = ac_response(corner, setting, 16, 10e3, 10e6, "allpass")
+    say("fp_mhz", setting.fp / 1e6)
+    say("q", setting.q)
+    say("dev_db", measure.allpass_deviation_db(freq, k))
+
+
+def tune(corner):
+    reached = []
+    for target in TUNE_TARGETS:
+        setting, _ = set_bias(corner, target, Q_TARGET, name=f"tune_{target / 1e6:.2f}")
+        reached.append(setting)
+    say("fp_low_mhz", reached[0].fp / 1e6)
+    say("fp_high_mhz", reached[-1].fp / 1e6)
+    say("q_min", min(setting.q for setting in reached))
+    say("q_max", max(setting.q for setting in reached))
+    low, high = (set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}")[0] for target in Q1_TARGETS)
+    say("q1_fp_low_mhz", low.fp / 1e6)
+    say("q1_fp_high_mhz", high.fp / 1e6)
+    say("q1_q_low", low.q)
+    say("q1_q_high", high.q)
+
+
+def transient(corner, setting, name, code, input_source, pd, stop, step, vectors):
+    """Run a whole-filter transient and return its time and vectors."""
+    lets = "\n".join(f"let {vector} = {expression}" for vector, expression in vectors.items())
+    deck = preamble(corner, f"zapnotch transient {name}") + filter_circuit(corner, setting, code, input_source, pd) + (
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n{lets}\n"
+        f"linearize {' '.join(vectors)}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+    spice.run(deck, name, corner.folder, timeout=3000)
+    data = measure.read_wrdata(corner.folder / f"{name}.txt", list(vectors))
+    return data
+
+
+def run(corner):
+    """Wake, then codes 0, 8 and 16 in one transient, with a tone at the notch frequency."""
+    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "run_coarse")
+    freq, k = fine_notch(corner, setting, freq, k, "run_fine")
+    tone = measure.notch_frequency(freq, k)
+    period = 1 / tone
+    wake = 1e-6
+    starts = {0: 6e-6, 8: 0.0, 16: 0.0}
+    switch_8 = starts[0] + 12 * period
+    starts[8] = switch_8 + 8e-6
+    switch_16 = starts[8] + 12 * period
+    starts[16] = switch_16 + 8e-6
+    stop = starts[16] + 11 * period
+    data = transient(corner, setting, "run", [(0.0, 0), (switch_8, 8), (switch_16, 16)],
+                     f"iph 0 in sin({DC_INPUT:.6g} 1u {tone:.9g} {wake:.6g})", [(0.0, 1), (wake, 0)],
+                     stop, 2e-9, {"iout": "i(vout)"})
+    amplitude = {code: measure.tone_amplitude(data["scale"], data["iout"], tone, start) for code, start in starts.items()}
+    say("tone_mhz", tone / 1e6)
+    say("direct_ua", amplitude[0] * 1e6)
+    say("notch_ua", amplitude[8] * 1e6)
+    say("allpass_ua", amplitude[16] * 1e6)
+    say("rejection_db", measure.rejection_db(amplitude[0], amplitude[8]))
+
+
+def settle(corner):
+    """2 uA DC input, code 8: output settling after PD is released."""
+    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    release, stop = 5e-6, 45e-6
+    data = transient(corner, setting, "settle", 8, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (release, 0)],
+                     stop, 2e-9, {"iout": "i(vout)", "vpd": "v(pd)"})
+    t = data["scale"]
+    edge = measure.crossing_time(t, data["vpd"], corner.vdd / 2, "fall")
+    final = float(np.interp(40e-6 + release - 5e-6, t, data["iout"]))
+    say("final_ua", final * 1e6)
+    say("t_us", measure.settle_time(t, data["iout"], edge, 0.01 * DC_INPUT, final=final) * 1e6)
+
+
+def power(corner):
+    """Active power at code 16 with 2 uA DC, at the 1 MHz setting and at the 1.6 MHz one."""
+    for label, target in (("", F_TARGET), ("_1p6", 1.6e6)):
+        setting, _ = set_bias(corner, target, Q_TARGET, name=f"power{label}")
+        data = transient(corner, setting, f"power{label}", 16, f"iph 0 in dc {DC_INPUT:.6g}", 0, 10e-6, 5e-9,
+                         {"isup": "-i(vsup)", "ibgm": "i(vxbgm)", "ibrx": "i(vxbrx)"})
+        t = data["scale"]
+        window = t >= 5e-6
+        current = sum(float(np.mean(data[name][window])) for name in ("isup", "ibgm", "ibrx"))
+        say(f"active{label}_mw", corner.vdd * current * 1e3)
+
+
+def thd(corner):
+    """All-pass mode, 5 uA peak on 6 uA DC at 1 MHz."""
+    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    start = 10e-6
+    data = transient(corner, setting, "thd", 16, f"iph 0 in sin(6u 5u {F_TARGET:.9g} 0)", 0,
+                     start + 10.5 / F_TARGET, 1e-9, {"iout": "i(vout)"})
+    say("thd_db", measure.thd_db(data["scale"], data["iout"], F_TARGET, start))
+
+
+BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    bench = parser.parse_args(argv).bench
+    try:
+        corner = Corner.from_environment()
+        print(f"bench {bench} at {corner.name}", flush=True)
+        BENCHES[bench](corner)
+    except (BenchError, measure.MeasureError, spice.SimulationError) as error:
+        print(f"bench {bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,557 @@
+"""Waveform and sweep measurements."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class MeasureError(ValueError):
+    """A sweep or waveform from which the figure cannot be taken."""
+
+
+# Input checks
+
+def _vector(label, values, *, complex_ok=False, min_length=2):
+    try:
+        array = np.asarray(values)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{label}: not an array ({error})") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{label}: expected one dimension, got shape {array.shape}")
+    if array.dtype.kind not in "biufc":
+        raise MeasureError(f"{label}: not numeric (dtype {array.dtype})")
+    if array.dtype.kind == "c" and not complex_ok:
+        raise MeasureError(f"{label}: complex values where real ones are needed")
+    if array.size < min_length:
+        raise MeasureError(f"{label}: {array.size} points, at least {min_length} needed")
+    array = array.astype(complex if array.dtype.kind == "c" else float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{label}: contains nan or inf")
+    return array
+
+
+def _scale(label, values, min_length=2):
+    array = _vector(label, values, min_length=min_length)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{label}: not strictly increasing")
+    return array
+
+
+def _frequency(values, min_length=3):
+    freq = _scale("freq", values, min_length)
+    if freq[0] <= 0:
+        raise MeasureError("freq: must be positive for a log-frequency measurement")
+    return freq
+
+
+def _same_length(x, y, x_label, y_label):
+    if x.size != y.size:
+        raise MeasureError(f"{x_label} has {x.size} points but {y_label} has {y.size}")
+
+
+def _number(label, value, *, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{label}: not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{label}: not finite ({number})")
+    if positive and number <= 0:
+        raise MeasureError(f"{label}: must be positive, got {number}")
+    return number
+
+
+def _magnitude(freq, gain, label="gain"):
+    magnitude = np.abs(_vector(label, gain, complex_ok=True, min_length=3))
+    _same_length(freq, magnitude, "freq", label)
+    if np.any(magnitude <= 0):
+        raise MeasureError(f"{label}: zero magnitude, its level in dB is undefined")
+    return magnitude
+
+
+def _band(freq, low, high):
+    low = _number("low", low, positive=True)
+    high = _number("high", high, positive=True)
+    if low >= high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty")
+    if low < freq[0] or high > freq[-1]:
+        raise MeasureError(
+            f"band {low:g} to {high:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return low, high
+
+
+# Shared numerics
+
+def _at_log_frequency(freq, values, frequency):
+    return float(np.interp(math.log(frequency), np.log(freq), values))
+
+
+def _vertex(x, y):
+    """Vertex (x, y) of the parabola through three points around an extremum."""
+    left = (y[0] - y[1]) / (x[0] - x[1])
+    right = (y[2] - y[1]) / (x[2] - x[1])
+    curvature = (left - right) / (x[0] - x[2])
+    if curvature == 0:
+        return float(x[1]), float(y[1])
+    slope = left - curvature * (x[0] - x[1])
+    offset = -slope / (2 * curvature)
+    offset = min(max(offset, x[0] - x[1]), x[2] - x[1])
+    return float(x[1] + offset), float(y[1] + slope * offset + curvature * offset**2)
+
+
+def _at_time(t, y, time):
+    return float(np.interp(time, t, y))
+
+
+def _segment(t, y, start, stop):
+    """Samples of y from start to stop, with interpolated end points."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([_at_time(t, y, start)], y[inside], [_at_time(t, y, stop)]))
+    return times, values
+
+
+def _window_mean(t, y, start, stop):
+    times, values = _segment(t, y, start, stop)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (stop - start))
+
+
+def _window_rms(t, y, start, stop, mean):
+    times, values = _segment(t, y, start, stop)
+    square = (values - mean) ** 2
+    area = np.sum((square[1:] + square[:-1]) * np.diff(times)) / 2
+    return math.sqrt(max(float(area / (stop - start)), 0.0))
+
+
+def _check_instant(label, t, value):
+    value = _number(label, value)
+    if value < t[0] or value >= t[-1]:
+        raise MeasureError(f"{label} = {value:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    return value
+
+
+# File input
+
+def read_wrdata(path, names):
+    """Read a text file that ngspice writes with wrdata.
+
+    The one supported layout is what ngspice 45 writes with both
+    ``set wr_singlescale`` and ``set wr_vecnames``: a header line of names,
+    then one row per point with the scale in the first column and one column
+    for each real vector.  A complex vector (every vector of an AC analysis)
+    takes two columns, real then imaginary part, and its name appears twice
+    in the header.  The frequency scale of an AC analysis is written as one
+    real column.
+
+    ``names`` lists the vectors in the order given to wrdata.  Names compare
+    without regard to case and must not contain whitespace.  The result maps
+    each name, as given, to a float or complex array, and 'scale' to the
+    scale.  A missing file, a header that does not match ``names``, a row
+    with the wrong number of columns, a value that is not a finite number,
+    or a scale that is not strictly monotonic raises MeasureError.
+    """
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    folded = [str(name).lower() for name in names]
+    if len(set(folded)) != len(folded) or "scale" in folded:
+        raise MeasureError(f"vector names must be unique and not 'scale': {names}")
+    if any(not name or re.search(r"\s", name) for name in folded):
+        raise MeasureError(f"vector names must be non-empty and without whitespace: {names}")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # Split header and rows
+    lines = path.read_text(errors="replace").splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = lines[0].split()
+    if NUMBER.fullmatch(header[0]):
+        raise MeasureError(f"{path}: no header of vector names (set wr_vecnames)")
+
+    # Map names to columns
+    columns = []
+    position = 1
+    for name, key in zip(names, folded):
+        if position >= len(header) or header[position].lower() != key:
+            found = header[position] if position < len(header) else "end of header"
+            raise MeasureError(
+                f"{path}: header column {position + 1} is {found!r}, expected {name!r}"
+                " (the file must be written with wr_singlescale and the same vectors)")
+        width = 2 if position + 1 < len(header) and header[position + 1].lower() == key else 1
+        columns.append((name, position, width))
+        position += width
+    if position != len(header):
+        raise MeasureError(
+            f"{path}: header has {len(header)} columns, {position} expected for {names}")
+
+    # Parse rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{path}, line {number}: {len(fields)} columns, {len(header)} expected")
+        if not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasureError(f"{path}, line {number}: not a row of numbers: {line.strip()!r}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise MeasureError(f"{path}: header but no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value overflows to inf")
+
+    # Check scale order
+    steps = np.diff(data[:, 0])
+    if steps.size and not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError(f"{path}: scale {header[0]!r} is not strictly monotonic")
+
+    result = {"scale": data[:, 0]}
+    for name, column, width in columns:
+        if width == 2:
+            result[name] = data[:, column] + 1j * data[:, column + 1]
+        else:
+            result[name] = data[:, column]
+    return result
+
+
+def merge_sweeps(*sweeps):
+    """Join (freq, values) sweeps into one sorted by frequency.
+
+    Where two sweeps share a frequency (within 1e-12 relative), the point of
+    the later sweep is kept, so a fine pass can be laid over a coarse one.
+    """
+    if not sweeps:
+        raise MeasureError("no sweeps to merge")
+    frequencies = []
+    values = []
+    for index, sweep in enumerate(sweeps):
+        try:
+            freq, value = sweep
+        except (TypeError, ValueError):
+            raise MeasureError(f"sweep {index}: expected a (freq, values) pair") from None
+        freq = _scale(f"sweep {index} freq", freq, min_length=1)
+        value = _vector(f"sweep {index} values", value, complex_ok=True, min_length=1)
+        _same_length(freq, value, f"sweep {index} freq", f"sweep {index} values")
+        frequencies.append(freq)
+        values.append(value)
+
+    # Sort with the later sweep first among equals
+    order_keys = np.concatenate([np.full(f.size, -index) for index, f in enumerate(frequencies)])
+    freq = np.concatenate(frequencies)
+    value = np.concatenate(values)
+    order = np.lexsort((order_keys, freq))
+    freq = freq[order]
+    value = value[order]
+
+    # Drop repeated frequencies
+    keep = np.ones(freq.size, dtype=bool)
+    last = freq[0]
+    for index in range(1, freq.size):
+        if abs(freq[index] - last) <= 1e-12 * max(abs(last), abs(freq[index])):
+            keep[index] = False
+        else:
+            last = freq[index]
+    return freq[keep], value[keep]
+
+
+# Frequency domain
+
+def db(x):
+    """20 log10 |x| for a scalar or an array; zero, nan or inf raises MeasureError."""
+    try:
+        array = np.abs(np.asarray(x))
+    except TypeError:
+        raise MeasureError(f"db: not a number or array of numbers: {x!r}") from None
+    if array.dtype.kind not in "biuf" or array.size == 0:
+        raise MeasureError(f"db: not a number or array of numbers: {x!r}")
+    if not np.all(np.isfinite(array)) or np.any(array == 0):
+        raise MeasureError("db: zero, nan or inf has no level in dB")
+    result = 20 * np.log10(array)
+    return float(result) if result.ndim == 0 else result
+
+
+def _notch(freq, gain, low, high):
+    freq = _frequency(freq)
+    magnitude = _magnitude(freq, gain)
+    low, high = _band(freq, low, high)
+
+    # Find the lowest point inside the band
+    inside = np.flatnonzero((freq >= low) & (freq <= high))
+    if inside.size < 3:
+        raise MeasureError(f"only {inside.size} points between {low:g} and {high:g} Hz")
+    index = int(inside[np.argmin(magnitude[inside])])
+    if index in (inside[0], inside[-1]):
+        raise MeasureError(
+            f"no minimum inside {low:g} to {high:g} Hz (lowest point at the band edge,"
+            f" {freq[index]:g} Hz)")
+
+    # Refine in log-log
+    around = slice(index - 1, index + 2)
+    log_freq, log_magnitude = _vertex(np.log(freq[around]), np.log(magnitude[around]))
+    return freq, magnitude, math.exp(log_freq), math.exp(log_magnitude)
+
+
+def notch_depth_db(freq, gain, low=50e3, high=4e6):
+    """Passband gain over the gain at the notch minimum, in dB.
+
+    The passband is the lower of |gain| at ``low`` and at ``high``, each
+    interpolated in log frequency.  The minimum is the lowest point strictly
+    inside the band, refined by a parabola through it and its two neighbours
+    in (log f, log |gain|).
+    """
+    freq, magnitude, _, minimum = _notch(freq, gain, low, high)
+    passband = min(_at_log_frequency(freq, magnitude, low),
+                   _at_log_frequency(freq, magnitude, high))
+    return 20 * math.log10(passband / minimum)
+
+
+def notch_frequency(freq, gain, low=50e3, high=4e6):
+    """Frequency of the notch minimum in Hz, refined as in notch_depth_db."""
+    return _notch(freq, gain, low, high)[2]
+
+
+def allpass_deviation_db(freq, gain, low=50e3, high=4e6):
+    """Largest |20 log10 |gain|| from ``low`` to ``high``, band edges interpolated."""
+    freq = _frequency(freq, min_length=2)
+    magnitude = _magnitude(freq, gain)
+    low, high = _band(freq, low, high)
+    level = 20 * np.log10(magnitude)
+    inside = level[(freq >= low) & (freq <= high)]
+    edges = [_at_log_frequency(freq, level, low), _at_log_frequency(freq, level, high)]
+    return float(np.max(np.abs(np.concatenate((inside, edges)))))
+
+
+def pole_frequency_and_q(freq, vx):
+    """Pole frequency (Hz) and Q from the response of a low-pass node.
+
+    f |vx| has the band-pass shape of the poles.  f_p is its peak, refined
+    by a parabola in log-log, and Q is f_p over the distance between the two
+    points 3.01 dB (a factor of 1/sqrt(2)) below the peak, each interpolated
+    in log f.
+    """
+    freq = _frequency(freq)
+    magnitude = _magnitude(freq, vx, "vx")
+    log_freq = np.log(freq)
+    shape = np.log(freq * magnitude)
+
+    # Find and refine the peak
+    index = int(np.argmax(shape))
+    if index in (0, freq.size - 1):
+        raise MeasureError(f"peak of f*|vx| at the sweep edge ({freq[index]:g} Hz)")
+    log_peak_freq, log_peak = _vertex(log_freq[index - 1:index + 2], shape[index - 1:index + 2])
+    level = log_peak - 0.5 * math.log(2)
+
+    # Interpolate both -3 dB points
+    def crossing(step):
+        inner = index
+        while 0 <= inner + step < freq.size:
+            outer = inner + step
+            if shape[outer] <= level:
+                fraction = (level - shape[inner]) / (shape[outer] - shape[inner])
+                return math.exp(log_freq[inner] + fraction * (log_freq[outer] - log_freq[inner]))
+            inner = outer
+        side = "lower" if step < 0 else "upper"
+        raise MeasureError(f"{side} -3 dB point of f*|vx| is outside the sweep")
+
+    lower = crossing(-1)
+    upper = crossing(+1)
+    pole = math.exp(log_peak_freq)
+    return pole, pole / (upper - lower)
+
+
+# Time domain
+
+def _record(t, y, min_length=3):
+    t = _scale("t", t, min_length)
+    y = _vector("y", y, min_length=min_length)
+    _same_length(t, y, "t", "y")
+    return t, y
+
+
+def settle_time(t, y, t_start, band, final=None, final_window=None, min_tail=0.1):
+    """Time from ``t_start`` to the last exit of y from final +- band.
+
+    The final value is ``final`` or, when that is None, the time-weighted
+    mean of y over the last ``final_window`` seconds.  The exit instant is
+    interpolated.  The result is 0 when y stays in the band from t_start on.
+    Less than ``min_tail`` of the record after t_start left after the last
+    exit raises MeasureError, because y may still be moving.
+    """
+    t, y = _record(t, y)
+    t_start = _check_instant("t_start", t, t_start)
+    band = _number("band", band, positive=True)
+
+    # Settle on the final value
+    if (final is None) == (final_window is None):
+        raise MeasureError("give exactly one of final and final_window")
+    if final is None:
+        final_window = _number("final_window", final_window, positive=True)
+        if final_window > t[-1] - t[0]:
+            raise MeasureError(f"final_window {final_window:g} s is longer than the record")
+        final = _window_mean(t, y, t[-1] - final_window, t[-1])
+    else:
+        final = _number("final", final)
+
+    # Find the last sample outside the band
+    times, values = _segment(t, y, t_start, t[-1])
+    error = values - final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == times.size - 1:
+        raise MeasureError("y is outside the band at the end of the record, it never settles")
+
+    # Interpolate the exit
+    edge = math.copysign(band, error[last])
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    exit_time = times[last] + fraction * (times[last + 1] - times[last])
+    if t[-1] - exit_time < min_tail * (t[-1] - t_start):
+        raise MeasureError(
+            f"last exit at {exit_time:g} s leaves less than {min_tail:.0%} of the record,"
+            " y may still be moving")
+    return float(exit_time - t_start)
+
+
+def crossing_time(t, y, level, edge="fall", after=None):
+    """First interpolated instant at which y crosses ``level`` on the given edge.
+
+    A falling crossing goes from above the level to at or below it, a rising
+    one from below to at or above.  The search starts at ``after`` (default
+    the start of the record).
+    """
+    t, y = _record(t, y, min_length=2)
+    level = _number("level", level)
+    if edge not in ("fall", "rise"):
+        raise MeasureError(f"edge must be 'fall' or 'rise', got {edge!r}")
+    start = t[0] if after is None else _check_instant("after", t, after)
+    times, values = _segment(t, y, start, t[-1])
+
+    # Find the first pair that straddles the level
+    if edge == "fall":
+        side = values > level
+    else:
+        side = values < level
+    pairs = np.flatnonzero(side[:-1] & ~side[1:])
+    if pairs.size == 0:
+        raise MeasureError(f"no {edge} through {level:g} after {start:g} s")
+    index = int(pairs[0])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(times[index] + fraction * (times[index + 1] - times[index]))
+
+
+def _tone_bins(t, y, freq, t_start, periods, harmonics):
+    t, y = _record(t, y)
+    freq = _number("freq", freq, positive=True)
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError(f"periods must be a positive whole number, got {periods!r}")
+    periods = int(periods)
+    t_start = _check_instant("t_start", t, t_start)
+    length = periods / freq
+    stop = t_start + length
+    if stop > t[-1] + 1e-9 * length:
+        raise MeasureError(
+            f"window {t_start:g} to {stop:g} s runs past the end of the record at {t[-1]:g} s")
+
+    # Resample uniformly at least as densely as the record
+    raw_points = int(np.count_nonzero((t >= t_start) & (t <= stop)))
+    per_period = max(64, 4 * max(harmonics), math.ceil(raw_points / periods))
+    count = periods * per_period
+    times = t_start + np.arange(count) * (length / count)
+    samples = np.interp(times, t, y)
+
+    # Take single DFT bins
+    phase = 2j * np.pi * np.arange(count) / count
+    return [abs(2 / count * np.sum(samples * np.exp(-phase * periods * order)))
+            for order in harmonics]
+
+
+def tone_amplitude(t, y, freq, t_start, periods=10):
+    """Peak amplitude of the sinusoid at ``freq`` over ``periods`` periods from t_start."""
+    return float(_tone_bins(t, y, freq, t_start, periods, (1,))[0])
+
+
+def rejection_db(reference_amplitude, notch_amplitude):
+    """20 log10(reference_amplitude / notch_amplitude)."""
+    reference = _number("reference_amplitude", reference_amplitude, positive=True)
+    notch = _number("notch_amplitude", notch_amplitude, positive=True)
+    return 20 * math.log10(reference / notch)
+
+
+def thd_db(t, y, freq, t_start, periods=10, harmonics=(2, 3, 4, 5)):
+    """10 log10 of the summed harmonic power over the fundamental power."""
+    try:
+        orders = [int(order) for order in harmonics]
+    except (TypeError, ValueError):
+        raise MeasureError(f"harmonics must be whole numbers, got {harmonics!r}") from None
+    if not orders or len(set(orders)) != len(orders) or min(orders) < 2 or any(
+            order != value for order, value in zip(orders, harmonics)):
+        raise MeasureError(f"harmonics must be distinct whole numbers from 2 up, got {harmonics!r}")
+    amplitudes = _tone_bins(t, y, freq, t_start, periods, [1, *orders])
+    fundamental = amplitudes[0]
+    harmonic_power = sum(amplitude**2 for amplitude in amplitudes[1:])
+
+    # Reject a fundamental lost in rounding
+    if fundamental <= 1e-9 * float(np.max(np.abs(y))):
+        raise MeasureError("no fundamental at the given frequency")
+    if harmonic_power == 0:
+        raise MeasureError("harmonic power is exactly zero, the level in dB is undefined")
+    return 10 * math.log10(harmonic_power / fundamental**2)
+
+
+def overshoot_pct(t, y, t_step, final_window, initial_window=None):
+    """Overshoot of a step at ``t_step``, in percent of the step.
+
+    The initial value is the time-weighted mean over ``initial_window``
+    seconds before t_step (default the shorter of final_window and the
+    record before the step) and the final value the mean over the last
+    ``final_window`` seconds.  The overshoot is the largest excursion of y
+    beyond the final value, in the direction of the step, after t_step, and
+    0 when y never passes the final value.  A step smaller than ten times
+    the rms deviation in either window raises MeasureError.
+    """
+    t, y = _record(t, y)
+    t_step = _check_instant("t_step", t, t_step)
+    final_window = _number("final_window", final_window, positive=True)
+    if initial_window is None:
+        initial_window = min(final_window, t_step - t[0])
+    initial_window = _number("initial_window", initial_window, positive=True)
+
+    # Place both windows
+    final_start = t[-1] - final_window
+    initial_start = t_step - initial_window
+    if final_start <= t_step:
+        raise MeasureError("record too short, the final window reaches back to the step")
+    if initial_start < t[0] - 1e-12 * (t[-1] - t[0]):
+        raise MeasureError("record too short, the initial window starts before the record")
+    initial_start = max(initial_start, t[0])
+    for label, start, stop in (("initial", initial_start, t_step), ("final", final_start, t[-1])):
+        if np.count_nonzero((t >= start) & (t <= stop)) < 3:
+            raise MeasureError(f"fewer than three samples in the {label} window")
+
+    # Compare the step with the noise
+    initial = _window_mean(t, y, initial_start, t_step)
+    final = _window_mean(t, y, final_start, t[-1])
+    step = final - initial
+    noise = max(_window_rms(t, y, initial_start, t_step, initial),
+                _window_rms(t, y, final_start, t[-1], final))
+    if abs(step) <= max(10 * noise, 1e-9 * float(np.max(np.abs(y)))):
+        raise MeasureError(
+            f"step of {step:g} is too small against the noise or ringing ({noise:g} rms)"
+            " in the windows")
+
+    # Take the largest excursion past final
+    direction = math.copysign(1.0, step)
+    excursion = float(np.max(direction * (y[t >= t_step] - final)))
+    return 100 * max(excursion, 0.0) / abs(step)
