@@ -25,9 +25,9 @@ main:
 	$(PYTHON) -m zapnotch.plots run build/signoff/zapnotch.sim.run/spec/run/$(CORNER) doc/plots/run_$(CORNER).png
 
 # cell benches of the review's terms, at one corner
-CELL_BENCHES := ota_gm ota_ratio conv_rx barray_ratio barray_sigma output_ac input_ac
+CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio core_pd input_ac output_ac bias_wake
 cells:
-	@for bench in $(CELL_BENCHES); do signoff sim signoff/cells.toml $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build

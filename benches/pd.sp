@@ -1,6 +1,6 @@
 zapnotch power-down supply current
 .include ../cells/zapnotch.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-12 gmin=1e-11
 
 * supply, with the IP's own pin current probed
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ xdut vddip 0 in out ibgm ibrx pd bl b3 bl bl bl zapnotch
 .control
 tran 10n 20u
 meas tran i_vdd avg i(vsup) from=10u to=20u
-let i_vdd_ua = -i_vdd*1e6
+let i_vdd_ua = i_vdd*1e6
 echo "i_vdd_ua = $&i_vdd_ua"
 .endc
 .end

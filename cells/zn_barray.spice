@@ -2,58 +2,60 @@
 .subckt zn_barray VDD VSS OUT B4 B3 B2 B1 B0 PD PDB GP GN VCP VCN
 
 * decode bits, all off in power-down
-XL0A ONB0 B0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL0B ONB0 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL0C ONB0 B0 NS0 VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL0D NS0 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL0E ON0 ONB0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL0F ON0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL1A ONB1 B1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL1B ONB1 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL1C ONB1 B1 NS1 VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL1D NS1 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL1E ON1 ONB1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL1F ON1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL2A ONB2 B2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL2B ONB2 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL2C ONB2 B2 NS2 VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL2D NS2 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL2E ON2 ONB2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL2F ON2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL3A ONB3 B3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL3B ONB3 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL3C ONB3 B3 NS3 VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL3D NS3 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL3E ON3 ONB3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL3F ON3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL4A ONB4 B4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL4B ONB4 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL4C ONB4 B4 NS4 VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL4D NS4 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
-XL4E ON4 ONB4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ logic
-XL4F ON4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ logic
+* Logic and gate switches keep their bulk on the rail because body effect does
+* not matter there.
+XL0A ONB0 B0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL0B ONB0 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL0C ONB0 B0 NS0 VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL0D NS0 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL0E ON0 ONB0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL0F ON0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL1A ONB1 B1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL1B ONB1 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL1C ONB1 B1 NS1 VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL1D NS1 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL1E ON1 ONB1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL1F ON1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL2A ONB2 B2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL2B ONB2 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL2C ONB2 B2 NS2 VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL2D NS2 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL2E ON2 ONB2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL2F ON2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL3A ONB3 B3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL3B ONB3 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL3C ONB3 B3 NS3 VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL3D NS3 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL3E ON3 ONB3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL3F ON3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL4A ONB4 B4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL4B ONB4 PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL4C ONB4 B4 NS4 VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL4D NS4 PDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
+XL4E ON4 ONB4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, static decode
+XL4F ON4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, static decode
 
 * connect each bit's gates to the line or to the rail
-XSP0 GP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XSP1 GP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XSP2 GP2 ONB2 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XSP3 GP3 ONB3 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XSP4 GP4 ONB4 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XRP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XRP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XRP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XRP3 GP3 ON3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XRP4 GP4 ON4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ switch
-XSN0 GN0 ON0 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XSN1 GN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XSN2 GN2 ON2 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XSN3 GN3 ON3 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XSN4 GN4 ON4 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XRN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XRN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XRN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XRN3 GN3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
-XRN4 GN4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ switch
+XSP0 GP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP1 GP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP2 GP2 ONB2 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP3 GP3 ONB3 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP4 GP4 ONB4 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRP3 GP3 ON3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRP4 GP4 ON4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN0 GN0 ON0 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN1 GN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN2 GN2 ON2 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN3 GN3 ON3 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN4 GN4 ON4 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRN3 GN3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XRN4 GN4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 
 * cascodes, one per bit
 XCP0 OUT VCP UP0 VDD sg13_hv_pmos w=2.5u l=0.5u ng=1 $ density of the reference cascode

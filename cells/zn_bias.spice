@@ -44,17 +44,6 @@ XMTN PT NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 5 uA
 XMTP PT PT VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
 XMTOFF PT PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PT up in power-down
 
-* hold timer: about 1 us after PD falls
-XMT1 T1 PT VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ a quarter unit, 1.25 uA
-XCT1 T1 VSS cap_cmim w=26u l=26u $ 1 pF
-XMT1R T1 PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ resets the timer in power-down
-XMH1P H1 T1 VDD VDD sg13_hv_pmos w=1u l=0.45u $ threshold inverter, high until T1 crosses
-XMH1N H1 T1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ threshold inverter
-XMH2P H2 H1 VDD VDD sg13_hv_pmos w=2u l=0.45u $ sharpen
-XMH2N H2 H1 VSS VSS sg13_hv_nmos w=1u l=0.45u $ sharpen
-XMH3P HOLDS H2 VDD VDD sg13_hv_pmos w=2u l=0.45u $ drives the hold switches
-XMH3N HOLDS H2 VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the hold switches
-
 * boost timer: about 2 us after PD falls
 XMT2 T2 PT VDD VDD sg13_hv_pmos w=1u l=2u ng=1 $ an eighth unit, 0.6 uA
 XCT2 T2 VSS cap_cmim w=26u l=26u $ 1 pF
@@ -72,17 +61,15 @@ XMV3 VR1 VR1 VREF VREF sg13_hv_pmos w=6u l=2u $ strong divider
 XMV4 VR0 VR0 VR1 VR1 sg13_hv_pmos w=6u l=2u $ strong divider
 XMRSN VR0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch, so the weak divider alone holds VREF in power-down
 XCVR VREF VSS cap_cmim w=26u l=26u $ 1 pF against the OTA's input kick
-XMW1 W7 W7 VDD VDD sg13_hv_pmos w=0.5u l=20u $ eight equal diodes, tens of nA
-XMW2 W6 W6 W7 W7 sg13_hv_pmos w=0.5u l=20u $ weak divider
-XMW3 W5 W5 W6 W6 sg13_hv_pmos w=0.5u l=20u $ weak divider
-XMW4 VREF VREF W5 W5 sg13_hv_pmos w=0.5u l=20u $ weak divider, VDD/2
-XMW5 VSH VSH VREF VREF sg13_hv_pmos w=0.5u l=20u $ weak divider, 3/8 VDD for S
-XMW6 W2 W2 VSH VSH sg13_hv_pmos w=0.5u l=20u $ weak divider
-XMW7 W1 W1 W2 W2 sg13_hv_pmos w=0.5u l=20u $ weak divider
-XMW8 VSS VSS W1 W1 sg13_hv_pmos w=0.5u l=20u $ weak divider
+XMW1 W5 W5 VDD VDD sg13_hv_pmos w=2u l=1u $ six equal diodes near threshold, 15 nA at typical and 0.4 uA at fast_hot
+XMW2 W4 W4 W5 W5 sg13_hv_pmos w=2u l=1u $ weak divider
+XMW3 VREF VREF W4 W4 sg13_hv_pmos w=2u l=1u $ weak divider, VDD/2
+XMW4 VSH VSH VREF VREF sg13_hv_pmos w=2u l=1u $ weak divider, VDD/3 for S
+XMW5 W1 W1 VSH VSH sg13_hv_pmos w=2u l=1u $ weak divider
+XMW6 VSS VSS W1 W1 sg13_hv_pmos w=2u l=1u $ weak divider
 
-* hold switches on the capacitor nodes
-XMHZ Z HOLDS VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, little charge and capacitance
-XMHX X HOLDS VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, each 0.1 pF at X costs 0.5 % of depth
-XMHS S HOLDS VSH VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size
+* hold switches on the capacitor nodes, open as soon as PD falls
+XMHZ Z PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, little charge and capacitance
+XMHX X PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, each 0.1 pF at X costs 0.5 % of depth
+XMHS S PDI VSH VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size
 .ends zn_bias

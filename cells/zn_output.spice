@@ -24,7 +24,8 @@ XMS1 DS PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA
 XMS2 S PC DS VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode
 
 * flipped follower holding S
-XMF G VBF S S sg13_hv_pmos w=48u l=0.5u ng=12 $ wide and short for gm at 20 uA; bulk on S so its threshold has no body term
+XMF GF VBF S S sg13_hv_pmos w=48u l=0.5u ng=12 $ wide and short for gm at 20 uA; bulk on S so its threshold has no body term
+XMFSW G PDB GF VSS sg13_hv_nmos w=8u l=0.45u $ opens in power-down, else the follower drains S into G
 XMFS DF NFIX VSS VSS sg13_hv_nmos w=16u l=2u ng=4 $ four units, 20 uA through the follower
 XMFC G VBC DF VSS sg13_hv_nmos w=16u l=1u ng=4 $ cascode, so the follower current does not move with G
 XMGOFF G PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ turns the mirror off in power-down

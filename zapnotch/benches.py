@@ -116,7 +116,7 @@ def power(corner):
     for label, target in (("", F_TARGET), ("_1p6", 1.6e6)):
         setting, _ = set_bias(corner, target, Q_TARGET, name=f"power{label}")
         data = transient(corner, setting, f"power{label}", 16, f"iph 0 in dc {DC_INPUT:.6g}", 0, 10e-6, 5e-9,
-                         {"isup": "-i(vsup)", "ibgm": "i(vxbgm)", "ibrx": "i(vxbrx)"})
+                         {"isup": "i(vsup)", "ibgm": "i(vxbgm)", "ibrx": "i(vxbrx)"})
         t = data["scale"]
         window = t >= 5e-6
         current = sum(float(np.mean(data[name][window])) for name in ("isup", "ibgm", "ibrx"))

@@ -67,11 +67,21 @@ class Setting:
 
 # Deck text
 
-def preamble(corner, title, top=True):
+def preamble(corner, title, top=True, ac=False):
+    """Title, models, cells and options.
+
+    The whole filter gets a shunt on every node and a small gmin, without which ngspice finds no DC solution.
+    An AC deck starts its DC solution from the loop's own levels and takes a larger shunt, since its nodes are all driven.
+    """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    options = ".options method=gear reltol=1e-4"
     if top:
         lines.append(f".include {TOP}")
-    lines.append(".options method=gear reltol=1e-4 rshunt=1e12")
+        options += f" rshunt={1e11 if ac else 1e12:g} abstol=1e-12 gmin=1e-11"
+    lines.append(options)
+    if top and ac:
+        half = corner.vdd / 2
+        lines.append(f".nodeset v(xdut.z)={half:.4g} v(xdut.x)={half:.4g} v(xdut.vref)={half:.4g}")
     return "\n".join(lines) + "\n"
 
 
@@ -240,7 +250,7 @@ class Characterisation:
 def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PER_DECADE, linear=None):
     """V(X) and the transfer K = I(OUT)/I(IN) over a sweep. linear gives (count) for a linear sweep."""
     sweep = f"ac lin {linear} {start:.9g} {stop:.9g}" if linear else f"ac dec {points} {start:.9g} {stop:.9g}"
-    deck = preamble(corner, f"zapnotch AC, code {code}") + filter_circuit(
+    deck = preamble(corner, f"zapnotch AC, code {code}", ac=True) + filter_circuit(
         corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g} ac 1") + (
         ".control\nset wr_singlescale\nset wr_vecnames\n"
         f"{sweep}\nlet vx = v(xdut.x)\nlet k = i(vout)\nwrdata {name}.txt vx k\n.endc\n.end\n")

@@ -44,16 +44,28 @@ repeat 2
     end
     let mv = mv + 500
   end
+  alter vout dc = 0.5
+  op
+  let ilow = i(vout)
+  set ilow = "$&ilow"
+  alter vout dc = 1.5
+  op
+  let routmeg = 1/($ilow - i(vout))/1e6
+  if code = 8
+    echo "rout8_mohm = $&routmeg"
+  else
+    echo "rout16_mohm = $&routmeg"
+  end
   alter vout dc = 1.0
   ac dec 40 100k 1g
   let gain = abs(i(vout)/i(vsx))
   let norm = gain/gain[0]
-  meas ac fpole when norm=0.7071 fall=1
-  let fpolemhz = fpole/1e6
+  meas ac path_pole_hz when norm=0.7071 fall=1
+  let polemhz = path_pole_hz/1e6
   if code = 8
-    echo "pole8_mhz = $&fpolemhz"
+    echo "pole8_mhz = $&polemhz"
   else
-    echo "pole16_mhz = $&fpolemhz"
+    echo "pole16_mhz = $&polemhz"
   end
   let code = code + 8
 end

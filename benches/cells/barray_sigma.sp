@@ -23,7 +23,9 @@ xc vdd 0 y x nrx pd pdb gp gn vcp vcn zn_conveyor
 xa vdd 0 out b4 b3 0 0 0 pd pdb gp gn vcp vcn zn_barray
 vout out 0 1.0
 
-.option reltol=1e-4.control
+.option reltol=1e-4
+
+.control
 set noaskquit
 ac lin 1 1k 1k
 let ratio = real(i(vout)/i(vsx))

@@ -20,7 +20,7 @@ xdut vdd 0 ibgm ibrx pd ngm nrx nfix vref pdi pdb z x s zn_bias
 save v(vref) v(xdut.t1) v(xdut.t2) v(xdut.holds) v(xdut.boost) i(vlg) i(vlr) i(vlf) i(vdd) v(z) v(s) v(xdut.prxb)
 tran 5n 8u
 meas tran pd_i_ua avg i(vdd) from=1u to=1.9u
-meas tran hold_end when v(xdut.holds)=1.65 fall=1
+
 meas tran boost_end when v(xdut.boost)=1.65 fall=1
 meas tran irx_boost find i(vlr) at=1.9u
 meas tran irx_boosted find i(vlr) at=3u

@@ -43,6 +43,8 @@ let target[2] = 40.8k
 let names = vector(3)
 let ibias = 1.25u
 let index = 0
+
+* search the bias for each Rx target
 repeat 3
   let rtarget = target[index]
   let step = 0
@@ -65,6 +67,7 @@ repeat 3
     let ibias = ibias*exp(ln(rx/rtarget)/slope)
     let step = step + 1
   end
+  * measure offset, Rx, gain and delay at the setting
   alter ibrxa dc = $&ibias
   alter ibrxb dc = $&ibias
   op
@@ -98,16 +101,16 @@ repeat 3
     echo "i_conveyor_ua = $convua"
   end
   if index = 1
-    echo "i_brx_fast_ua = $&ibiasua"
-    echo "rx_fast_kohm = $rxk"
-    echo "gain_dc_fast = $again"
-    echo "offset_fast_mv = $offsetmv"
+    echo "i_brx_9k7_ua = $&ibiasua"
+    echo "rx_9k7_kohm = $rxk"
+    echo "gain_dc_9k7 = $again"
+    echo "offset_9k7_mv = $offsetmv"
   end
   if index = 2
-    echo "i_brx_slow_ua = $&ibiasua"
-    echo "rx_slow_kohm = $rxk"
-    echo "gain_dc_slow = $again"
-    echo "offset_slow_mv = $offsetmv"
+    echo "i_brx_40k8_ua = $&ibiasua"
+    echo "rx_40k8_kohm = $rxk"
+    echo "gain_dc_40k8 = $again"
+    echo "offset_40k8_mv = $offsetmv"
   end
   let index = index + 1
 end

@@ -1,0 +1,49 @@
+conveyor and array headroom
+.include ../../cells/zn_conveyor.spice
+.include ../../cells/zn_barray.spice
+
+* supplies and controls
+vdd vdd 0 {vdd}
+.csparam vddval={vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vb4 b4 0 0
+vb3 b3 0 {vdd}
+ibrx vdd nrx 1.2u
+xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+
+* conveyor drives 20 pF, OUT on a source
+vy y 0 1.5 ac 1
+vsx x xc 0
+c1 xc 0 20p
+cw xc 0 0.2p
+cwp gp 0 0.2p
+cwn gn 0 0.2p
+xc vdd 0 y x nrx pd pdb gp gn vcp vcn zn_conveyor
+xa vdd 0 out b4 b3 0 0 0 pd pdb gp gn vcp vcn zn_barray
+vout out 0 1.0
+
+.option reltol=1e-4
+.control
+set noaskquit
+let ylevel = 1400
+repeat 2
+  alter vy dc = $&ylevel/1000
+  let mv = 500
+  repeat 2
+    alter vout dc = $&mv/1000
+    ac lin 1 1k 1k
+    let ratio = real(i(vout)/i(vsx))
+    let follow = real(v(x))
+    if ylevel = 1400
+      echo "ratio8_y1400_out$&mv = $&ratio"
+    else
+      echo "ratio8_y1700_out$&mv = $&ratio"
+    end
+    let mv = mv + 1000
+  end
+  echo "gain_dc_y$&ylevel = $&follow"
+  let ylevel = ylevel + 300
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+"""Plots for the datasheet, from the files that the benches leave in their run folders."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import measure  # noqa: E402
+
+
+def run_output(folder, target):
+    """Output current of the whole-filter transient: wake, then codes 0, 8 and 16."""
+    data = measure.read_wrdata(Path(folder) / "run.txt", ["iout"])
+    figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
+    axes.plot(data["scale"] * 1e6, data["iout"] * 1e6, linewidth=0.6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("I(OUT) (uA)")
+    axes.set_title(f"zapnotch, 1 uApk tone on 2 uA, codes 0, 8, 16 ({Path(folder).name}, schematic)")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=["run"])
+    parser.add_argument("folder", help="run folder of the bench")
+    parser.add_argument("target", help="PNG to write")
+    args = parser.parse_args(argv)
+    try:
+        run_output(args.folder, args.target)
+    except measure.MeasureError as error:
+        print(f"plot failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
