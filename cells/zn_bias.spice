@@ -22,16 +22,16 @@ XMRPOFF PRX PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PRX up in power-down
 
 * NRX line: one unit always, two more during the wake boost
 XMRU NRX PRX VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ 1:1 back into the NRX diode
-XMRB1 NRX PRXB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ boost unit
-XMRB2 NRX PRXB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ boost unit
+XMRB1 NRX PRX SB VDD sg13_hv_pmos w=8u l=2u ng=2 $ boost unit
+XMRB2 NRX PRX SB VDD sg13_hv_pmos w=8u l=2u ng=2 $ boost unit
+XMSB SB BSW VDD VDD sg13_hv_pmos w=8u l=0.45u $ source switch of the boost units, a few mV when on
 XMND NRX NRX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ NRX unit diode
 XMNOFF NRX PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds NRX low in power-down
 
-* boost gate: joined to PRX while BOOST is high, then let up slowly
-XMBN PRXB BOOST PRX VSS sg13_hv_nmos w=2u l=0.45u $ transmission gate
-XMBP PRXB BOOSTB PRX VDD sg13_hv_pmos w=2u l=0.45u $ transmission gate
-XMBUP PRXB BOOST VDD VDD sg13_hv_pmos w=0.5u l=8u $ weak pull-up, ends the boost as a ramp
-XCB PRXB VDD cap_cmim w=10u l=10u $ 0.15 pF sets the ramp with XMBUP
+* boost switch gate: low while BOOST is high, then let up slowly
+XMBD BSW BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls the switch on at once
+XMBU BSW BOOST VDD VDD sg13_hv_pmos w=0.5u l=8u $ weak pull-up, ends the boost as a ramp
+XCB BSW VSS cap_cmim w=28u l=28u $ 1.2 pF sets the ramp with XMBU, away from PRX so that it does not slow the wake-up
 
 * fixed reference, 5 uA from a kit resistor
 XMFSW RF PDI VDD VDD sg13_hv_pmos w=4u l=0.45u $ supply switch
@@ -44,14 +44,12 @@ XMTN PT NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 5 uA
 XMTP PT PT VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
 XMTOFF PT PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PT up in power-down
 
-* boost timer: about 2 us after PD falls
-XMT2 T2 PT VDD VDD sg13_hv_pmos w=1u l=2u ng=1 $ an eighth unit, 0.6 uA
+* boost timer: about 0.9 us after PD falls
+XMT2 T2 PT VDD VDD sg13_hv_pmos w=3u l=2u ng=1 $ three eighths of a unit, 1.9 uA
 XCT2 T2 VSS cap_cmim w=26u l=26u $ 1 pF
 XMT2R T2 PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ resets the timer in power-down
 XMB1P BOOST T2 VDD VDD sg13_hv_pmos w=1u l=0.45u $ threshold inverter, BOOST high until T2 crosses
 XMB1N BOOST T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ threshold inverter
-XMB2P BOOSTB BOOST VDD VDD sg13_hv_pmos w=2u l=0.45u $ complement for the transmission gate
-XMB2N BOOSTB BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u $ complement for the transmission gate
 
 * VREF: a strong divider when awake, a weak one always
 XMRS VR4 PDI VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch of the strong divider

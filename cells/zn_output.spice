@@ -29,12 +29,11 @@ XMFSW G PDB GF VSS sg13_hv_nmos w=8u l=0.45u $ opens in power-down, else the fol
 XMFS DF NFIX VSS VSS sg13_hv_nmos w=16u l=2u ng=4 $ four units, 20 uA through the follower
 XMFC G VBC DF VSS sg13_hv_nmos w=16u l=1u ng=4 $ cascode, so the follower current does not move with G
 XMGOFF G PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ turns the mirror off in power-down
-XCG G VSS cap_cmim w=16u l=16u $ 0.4 pF makes G the dominant pole of the follower loop
 
 * input and output of the 1:1 mirror, each with its cascode
-XMIN DI G VSS VSS sg13_hv_nmos w=24u l=1.5u ng=4 $ 10 uA standing plus signal, area traded between matching and the gate pole
+XMIN DI G VSS VSS sg13_hv_nmos w=48u l=3u ng=8 $ 10 uA standing plus signal; 144 um2 for matching, its gate capacitance is the loop's dominant pole
 XMCI S VBC DI VSS sg13_hv_nmos w=16u l=1u ng=4 $ input cascode, same drain voltage as the output side
-XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=1.5u ng=4 $ copy of XMIN
+XMOUT DO G VSS VSS sg13_hv_nmos w=48u l=3u ng=8 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
 
 * standing source at OUT: the next stage's mirror takes 20 uA with no signal

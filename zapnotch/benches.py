@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from . import measure, spice
-from .filterbench import (DC_INPUT, BenchError, Corner, Setting, ac_response, filter_circuit, preamble,
-                          set_bias)
+from .filterbench import (DC_INPUT, BenchError, Characterisation, Corner, ac_response, filter_circuit,
+                          preamble, set_bias)
 
 F_TARGET = 1e6
 Q_TARGET = 2.0
@@ -46,19 +46,25 @@ def allpass(corner):
 
 
 def tune(corner):
+    blocks = Characterisation.run(corner)
     reached = []
     for target in TUNE_TARGETS:
-        setting, _ = set_bias(corner, target, Q_TARGET, name=f"tune_{target / 1e6:.2f}")
+        setting, _ = set_bias(corner, target, Q_TARGET, name=f"tune_{target / 1e6:.2f}", blocks=blocks)
         reached.append(setting)
     say("fp_low_mhz", reached[0].fp / 1e6)
     say("fp_high_mhz", reached[-1].fp / 1e6)
     say("q_min", min(setting.q for setting in reached))
     say("q_max", max(setting.q for setting in reached))
-    low, high = (set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}")[0] for target in Q1_TARGETS)
-    say("q1_fp_low_mhz", low.fp / 1e6)
-    say("q1_fp_high_mhz", high.fp / 1e6)
-    say("q1_q_low", low.q)
-    say("q1_q_high", high.q)
+    for label, target in zip(("low", "high"), Q1_TARGETS):
+        # Stretch: a target that the bias can't reach leaves its figure unprinted, and the binding ones stand.
+        try:
+            reached = set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}", blocks=blocks)[0]
+        except (BenchError, measure.MeasureError, spice.SimulationError) as error:
+            (corner.folder / f"q1_{label}.why").write_text(f"{error}\n")
+            print(f"stretch target {target / 1e6:g} MHz at Q = 1 not reached, see q1_{label}.why", flush=True)
+            continue
+        say(f"q1_fp_{label}_mhz", reached.fp / 1e6)
+        say(f"q1_q_{label}", reached.q)
 
 
 def transient(corner, setting, name, code, input_source, pd, stop, step, vectors):
@@ -113,8 +119,9 @@ def settle(corner):
 
 def power(corner):
     """Active power at code 16 with 2 uA DC, at the 1 MHz setting and at the 1.6 MHz one."""
+    blocks = Characterisation.run(corner)
     for label, target in (("", F_TARGET), ("_1p6", 1.6e6)):
-        setting, _ = set_bias(corner, target, Q_TARGET, name=f"power{label}")
+        setting, _ = set_bias(corner, target, Q_TARGET, name=f"power{label}", blocks=blocks)
         data = transient(corner, setting, f"power{label}", 16, f"iph 0 in dc {DC_INPUT:.6g}", 0, 10e-6, 5e-9,
                          {"isup": "i(vsup)", "ibgm": "i(vxbgm)", "ibrx": "i(vxbrx)"})
         t = data["scale"]

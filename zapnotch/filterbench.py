@@ -18,6 +18,8 @@ PHOTODIODE_PF = 5.0
 PHOTODIODE_MOHM = 100.0
 DC_INPUT = 2e-6
 EDGE = 5e-9
+WAKE = 1e-6
+SETTLED = 11e-6
 
 # Bias search: DC sweep of a pin current (start, stop, step)
 CHARACTERISED_CURRENTS = [0.1e-6, 40e-6, 0.1e-6]
@@ -63,25 +65,25 @@ class Setting:
     fp: float = math.nan
     q: float = math.nan
     history: list = field(default_factory=list)
+    nodeset: Path = None
 
 
 # Deck text
 
-def preamble(corner, title, top=True, ac=False):
+def preamble(corner, title, top=True, nodeset=None):
     """Title, models, cells and options.
 
     The whole filter gets a shunt on every node and a small gmin, without which ngspice finds no DC solution.
-    An AC deck starts its DC solution from the loop's own levels and takes a larger shunt, since its nodes are all driven.
+    An AC deck starts its DC solution from a nodeset that a wake-up transient left, and takes a larger shunt.
     """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
     options = ".options method=gear reltol=1e-4"
     if top:
         lines.append(f".include {TOP}")
-        options += f" rshunt={1e11 if ac else 1e12:g} abstol=1e-12 gmin=1e-11"
+        options += f" rshunt={1e11 if nodeset else 1e12:g} abstol=1e-12 gmin=1e-11"
     lines.append(options)
-    if top and ac:
-        half = corner.vdd / 2
-        lines.append(f".nodeset v(xdut.z)={half:.4g} v(xdut.x)={half:.4g} v(xdut.vref)={half:.4g}")
+    if nodeset:
+        lines.append(f".include {nodeset}")
     return "\n".join(lines) + "\n"
 
 
@@ -247,10 +249,27 @@ class Characterisation:
 
 # Whole-filter AC
 
+def operating_point(corner, setting, code, name):
+    """Wake the filter in a transient and keep its node voltages as a nodeset for the AC decks."""
+    deck = preamble(corner, f"zapnotch wake-up for the DC solution, code {code}") + filter_circuit(
+        corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (WAKE, 0)]) + (
+        f".control\ntran 5n {WAKE + SETTLED:.6g}\nwrnodev {name}.ic\n.endc\n.end\n")
+    spice.run(deck, name, corner.folder)
+    written = (corner.folder / f"{name}.ic").read_text().splitlines()
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in written if line.startswith(".ic ")]
+    if len(lines) < 20:
+        raise BenchError(f"{name}.ic holds {len(lines)} node voltages")
+    path = corner.folder / f"{name}.nodeset"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PER_DECADE, linear=None):
     """V(X) and the transfer K = I(OUT)/I(IN) over a sweep. linear gives (count) for a linear sweep."""
+    if setting.nodeset is None:
+        raise BenchError("an AC deck needs the nodeset of a wake-up transient")
     sweep = f"ac lin {linear} {start:.9g} {stop:.9g}" if linear else f"ac dec {points} {start:.9g} {stop:.9g}"
-    deck = preamble(corner, f"zapnotch AC, code {code}", ac=True) + filter_circuit(
+    deck = preamble(corner, f"zapnotch AC, code {code}", nodeset=setting.nodeset) + filter_circuit(
         corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g} ac 1") + (
         ".control\nset wr_singlescale\nset wr_vecnames\n"
         f"{sweep}\nlet vx = v(xdut.x)\nlet k = i(vout)\nwrdata {name}.txt vx k\n.endc\n.end\n")
@@ -259,13 +278,15 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
     return data["scale"], data["vx"], data["k"]
 
 
-def set_bias(corner, fp, q, code=8, name="tune"):
+def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
     """Aim from block characterisation, then correct f_p by scaling both currents together.
 
-    Returns the Setting with the f_p and Q of the last pass, and the last sweep.
+    blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass,
+    and the last sweep.
     """
-    blocks = Characterisation.run(corner)
+    blocks = blocks or Characterisation.run(corner)
     setting = blocks.aim(fp, q)
+    setting.nodeset = operating_point(corner, setting, code, f"{name}_op")
     for step in range(CORRECTION_PASSES + 1):
         freq, vx, k = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
         setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
@@ -275,5 +296,5 @@ def set_bias(corner, fp, q, code=8, name="tune"):
         if step == CORRECTION_PASSES or abs(setting.fp / fp - 1) < FP_TOLERANCE:
             break
         scale = (fp / setting.fp) ** (1 / blocks.frequency_exponent(setting))
-        setting = Setting(setting.ibgm * scale, setting.ibrx * scale, history=setting.history)
+        setting = Setting(setting.ibgm * scale, setting.ibrx * scale, history=setting.history, nodeset=setting.nodeset)
     return setting, (freq, vx, k)
