@@ -10,4 +10,4 @@ Each gate line is driven by a follower inside a loop around its reference (commo
 
 ## Fix
 
-A 0.5 pF cap_cmim at HP and at HN makes them the dominant poles. The oscillation is gone (GP and GN move by a few mV with the signal) and the transient runs through. The loop bandwidth, and with it the array path pole, is lower; the notch and all-pass rows keep their margin at typical.
+A 0.5 pF cap_cmim at HP and at HN makes them the dominant poles. The oscillation is gone (GP and GN move by a few mV with the signal) and the transient runs through. The loop bandwidth, and with it the array path pole, is lower: 15 MHz at code 8 and 13 MHz at code 16 (barray_ratio cell bench, typical), against 91 and 84 MHz before and the 20 MHz of the block budget. The notch and all-pass rows keep their margin at every corner on the schematic.
