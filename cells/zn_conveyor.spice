@@ -1,10 +1,9 @@
 * zn_conveyor translinear follower
-* Every NMOS whose source is off VSS in the signal path is the isolated HV NMOS
-* (p-well in deep n-well) in layout. It is simulated as sg13_hv_nmos with its
-* bulk tied to its own source.
 .subckt zn_conveyor VDD VSS Y X NRX PD PDB GP GN VCP VCN
 
 * input followers
+* Each NMOS with its source off VSS must be the kit's isolated HV NMOS in layout, since body effect
+* would cost several percent of follower gain. It is simulated as sg13_hv_nmos with its bulk on its source.
 XMN1 KN Y A A sg13_hv_nmos w=0.5u l=1.4u $ long and narrow so Vgs matches MP2 Vsg and X sits on Y
 XKN PIN B KN KN sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
 XAC A VCN AS AS sg13_hv_nmos w=2u l=2u $ sink cascode, source near 0.2 V leaves room at Y = 1.4 V

@@ -14,6 +14,7 @@ F_TARGET = 1e6
 Q_TARGET = 2.0
 TUNE_TARGETS = [0.39e6, 0.7e6, 1.0e6, 1.3e6, 1.64e6]
 Q1_TARGETS = [0.3e6, 2.5e6]
+Q1_TOLERANCE = 0.15
 
 
 def say(name, value):
@@ -63,6 +64,9 @@ def tune(corner):
             (corner.folder / f"q1_{label}.why").write_text(f"{error}\n")
             print(f"stretch target {target / 1e6:g} MHz at Q = 1 not reached, see q1_{label}.why", flush=True)
             continue
+        if abs(reached.q - 1) > Q1_TOLERANCE:
+            print(f"stretch target {target / 1e6:g} MHz at Q = 1 ended at Q = {reached.q:.3g}", flush=True)
+            continue
         say(f"q1_fp_{label}_mhz", reached.fp / 1e6)
         say(f"q1_q_{label}", reached.q)
 
@@ -95,13 +99,16 @@ def run(corner):
     stop = starts[16] + 11 * period
     data = transient(corner, setting, "run", [(0.0, 0), (switch_8, 8), (switch_16, 16)],
                      f"iph 0 in sin({DC_INPUT:.6g} 1u {tone:.9g} {wake:.6g})", [(0.0, 1), (wake, 0)],
-                     stop, 2e-9, {"iout": "i(vout)"})
+                     stop, 2e-9, {"iout": "i(vout)", "vout": "v(out)"})
     amplitude = {code: measure.tone_amplitude(data["scale"], data["iout"], tone, start) for code, start in starts.items()}
+    awake = data["scale"] >= starts[0]
     say("tone_mhz", tone / 1e6)
     say("direct_ua", amplitude[0] * 1e6)
     say("notch_ua", amplitude[8] * 1e6)
     say("allpass_ua", amplitude[16] * 1e6)
     say("rejection_db", measure.rejection_db(amplitude[0], amplitude[8]))
+    say("out_low_v", float(np.min(data["vout"][awake])))
+    say("out_high_v", float(np.max(data["vout"][awake])))
 
 
 def settle(corner):

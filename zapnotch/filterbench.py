@@ -26,6 +26,7 @@ CHARACTERISED_CURRENTS = [0.1e-6, 40e-6, 0.1e-6]
 CORRECTION_PASSES = 2
 SWEEP_POINTS_PER_DECADE = 200
 FP_TOLERANCE = 1e-3
+FP_REACHED = 1e-2
 
 
 class BenchError(RuntimeError):
@@ -73,14 +74,14 @@ class Setting:
 def preamble(corner, title, top=True, nodeset=None):
     """Title, models, cells and options.
 
-    The whole filter gets a shunt on every node and a small gmin, without which ngspice finds no DC solution.
-    An AC deck starts its DC solution from a nodeset that a wake-up transient left, and takes a larger shunt.
+    Every deck gets a shunt on every node and a small gmin, without which ngspice finds no DC solution for the
+    blocks with zn_bias or the whole filter. An AC deck of the filter starts its DC solution from a nodeset that a
+    wake-up transient left, and takes a larger shunt.
     """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
-    options = ".options method=gear reltol=1e-4"
+    options = f".options method=gear reltol=1e-4 rshunt={1e11 if nodeset else 1e12:g} abstol=1e-12 gmin=1e-11"
     if top:
         lines.append(f".include {TOP}")
-        options += f" rshunt={1e11 if nodeset else 1e12:g} abstol=1e-12 gmin=1e-11"
     lines.append(options)
     if nodeset:
         lines.append(f".include {nodeset}")
@@ -297,4 +298,7 @@ def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
             break
         scale = (fp / setting.fp) ** (1 / blocks.frequency_exponent(setting))
         setting = Setting(setting.ibgm * scale, setting.ibrx * scale, history=setting.history, nodeset=setting.nodeset)
+    if abs(setting.fp / fp - 1) > FP_REACHED:
+        raise BenchError(f"f_p ended at {setting.fp / 1e6:.4g} MHz against {fp / 1e6:.4g} MHz after "
+                         f"{CORRECTION_PASSES} corrections")
     return setting, (freq, vx, k)
