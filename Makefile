@@ -3,11 +3,11 @@ PYTHON ?= python3
 CONFIG := signoff/zapnotch.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff pending main cells plots clean
+.PHONY: all check test signoff main cells clean
 
 all: check
 
-# unit tests of the measurements and the model
+# unit tests of the measurements and the bias aiming
 test:
 	$(PYTHON) -m pytest -q
 
@@ -28,6 +28,7 @@ main:
 CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio core_pd input_ac output_ac bias_wake
 cells:
 	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
+	signoff sim benches/cells/cells.toml barray_sigma --corner $(CORNER) --samples 30
 
 clean:
 	rm -rf build

@@ -15,8 +15,12 @@ XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 XMPS1 D1 PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA
 XMPS2 Z PC D1 VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode keeps the output resistance at Z high
 
-* sink at IN
-XMNS IN NFIX VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA, same density as NFIX so IN sits near V(NFIX)
+* sink at IN, from a PMOS unit of its own so that it tracks the source into Z
+XMPN DN PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit, 5 uA
+XMPNC NB PC DN VDD sg13_hv_pmos w=4u l=1u $ cascode, same Vds as the source devices
+XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ NMOS unit diode, at the Vds of the sink
+XMNBOFF NB PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the sink off in power-down
+XMNS IN NB VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA; IN sits near V(NB)
 
 * common-gate device
 XMCG Z VCG IN VSS sg13_hv_nmos w=40u l=0.5u ng=8 $ about 400 uS at 28 uA, input pole near 12 MHz with 5.3 pF at IN

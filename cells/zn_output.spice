@@ -20,14 +20,14 @@ XMBF VBF VBF VSS VSS sg13_hv_nmos w=40u l=1u ng=4 $ wide diode near threshold se
 XMBFOFF VBF PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBF down in power-down
 
 * standing current into S, keeps the input device on for negative signals
-XMS1 DS PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA
-XMS2 S PC DS VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode
+XMS1 DS PB VDD VDD sg13_hv_pmos w=64u l=2u ng=16 $ eight units, 40 uA
+XMS2 S PC DS VDD sg13_hv_pmos w=32u l=1u ng=8 $ cascode
 
 * flipped follower holding S
 XMF GF VBF S S sg13_hv_pmos w=48u l=0.5u ng=12 $ wide and short for gm at 20 uA; bulk on S so its threshold has no body term
 XMFSW G PDB GF VSS sg13_hv_nmos w=8u l=0.45u $ opens in power-down, else the follower drains S into G
-XMFS DF NFIX VSS VSS sg13_hv_nmos w=16u l=2u ng=4 $ four units, 20 uA through the follower
-XMFC G VBC DF VSS sg13_hv_nmos w=16u l=1u ng=4 $ cascode, so the follower current does not move with G
+XMFS DF NFIX VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA through the follower, which the standing current at OUT follows
+XMFC G VBC DF VSS sg13_hv_nmos w=24u l=1u ng=6 $ cascode, so the follower current does not move with G
 XMGOFF G PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ turns the mirror off in power-down
 
 * input and output of the 1:1 mirror, each with its cascode
@@ -36,7 +36,7 @@ XMCI S VBC DI VSS sg13_hv_nmos w=16u l=1u ng=4 $ input cascode, same drain volta
 XMOUT DO G VSS VSS sg13_hv_nmos w=48u l=3u ng=8 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
 
-* standing source at OUT: the next stage's mirror takes 20 uA with no signal
-XMO1 DP PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA, 10 uA of it balances the mirror's standing current
-XMO2 OUT PC DP VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode for output resistance
+* standing source at OUT: the next stage's mirror takes 30 uA with no signal, 12 uA or more at the corners with 12 uA in
+XMO1 DP PB VDD VDD sg13_hv_pmos w=64u l=2u ng=16 $ eight units, 40 uA, 10 uA of it balances the mirror's standing current
+XMO2 OUT PC DP VDD sg13_hv_pmos w=32u l=1u ng=8 $ cascode for output resistance
 .ends zn_output

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - SR-1
      - OUT could not drive the NMOS mirror input of the next stage without a 20 uA source that existed only in the benches (code 0, 2 uA DC: the diode turns off and OUT leaves its compliance).
      - high
-     - zn_output holds a 20 uA standing source at OUT, switched by PD and counted in active power. The bench load is the bare diode-connected NMOS, and the settling band stays at 1 % of the 2 uA signal (20 nA).
-     - settle, active_power, function_typical; cell bench output_ac
+     - zn_output holds a standing source at OUT (about 30 uA with no input, set from the fixed reference), switched by PD and counted in active power. The bench load is the bare diode-connected NMOS, and the settling band stays at 1 % of the 2 uA signal (20 nA). The first source of 20 uA left only 7.5 uA at slow_cold with 2 uA in, because of a DC imbalance in the input stage, which is mended.
+     - settle, active_power, function_typical, and the project's rows out_compliance_low, out_compliance_high and out_current_min; cell bench output_ac
    * - SR-2
      - No planned run puts the extracted conveyor core into the notch and all-pass benches, so 0.4 pF of routing at X (25.5 dB) would pass on the schematic.
      - high

@@ -144,6 +144,8 @@ def thd(corner):
     data = transient(corner, setting, "thd", 16, f"iph 0 in sin(6u 5u {F_TARGET:.9g} 0)", 0,
                      start + 10.5 / F_TARGET, 1e-9, {"iout": "i(vout)"})
     say("thd_db", measure.thd_db(data["scale"], data["iout"], F_TARGET, start))
+    window = data["scale"] >= start
+    say("iout_min_ua", float(np.min(data["iout"][window])) * 1e6)
 
 
 BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd)}

@@ -14,7 +14,7 @@ from . import measure  # noqa: E402
 
 def run_output(folder, target):
     """Output current of the whole-filter transient: wake, then codes 0, 8 and 16."""
-    data = measure.read_wrdata(Path(folder) / "run.txt", ["iout"])
+    data = measure.read_wrdata(Path(folder) / "run.txt", ["iout", "vout"])
     figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
     axes.plot(data["scale"] * 1e6, data["iout"] * 1e6, linewidth=0.6)
     axes.set_xlabel("time (us)")
