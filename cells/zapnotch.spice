@@ -12,8 +12,8 @@ XARRAY VDD VSS OUT B4 B3 B2 B1 B0 PDI PDB GP GN VCP VCN zn_barray
 XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 
 * integrator capacitors, 20 pF each; bottom plates on VSS and on the low-impedance S
-XC1 X VSS cap_cmim w=115.4u l=115.4u
-XC2 Z S cap_cmim w=115.4u l=115.4u
+XC1 X VSS cap_cmim w=115.4u l=115.4u $ 13317 um2 at 1.5 fF/um2 is 20.0 pF
+XC2 Z S cap_cmim w=115.4u l=115.4u $ equal to C1
 
 * estimated wire loads, to be replaced by extraction
 CWIN IN VSS 100f

@@ -1,7 +1,6 @@
 """Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
