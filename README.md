@@ -45,7 +45,7 @@ Every locked row of the specification, with the worst corner.
 
 Rows of the project's own: the OUT voltage stays between 0.81 V (slow_cold) and 0.97 V (fast_hot) in the whole-circuit transient (0.5 to 1.5 V required), and OUT still sources 4.7 uA (slow_cold) into the next-stage diode with 11 uA peak at IN (at least 1 uA required).
 
-All figures come from one run of `.ci/run` on a clean clone of commit 30c10b6 (`signoff run signoff/zapnotch.toml`, SIGNOFF OPEN with model_fp the only open row), on the schematic netlists with estimated wire loads. Nothing is extracted yet. The output of the whole-circuit transient at typical from that run:
+All figures come from `.ci/run` on a clean clone of commit 30c10b6 (`signoff run signoff/zapnotch.toml`, SIGNOFF OPEN with model_fp the only open row), and a second run on commit 1f83efd, which changed only comments and an import, gave the same table, on the schematic netlists with estimated wire loads. Nothing is extracted yet. The output of the whole-circuit transient at typical from that run:
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 
