@@ -28,7 +28,7 @@ def fine_notch(corner, setting, freq, k, name):
 
 
 def notch(corner):
-    setting, (freq, _, _) = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
     freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "notch_coarse")
     freq, k = fine_notch(corner, setting, freq, k, "notch_fine")
     say("fp_mhz", setting.fp / 1e6)
@@ -38,7 +38,7 @@ def notch(corner):
 
 
 def allpass(corner):
-    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
     freq, _, k = ac_response(corner, setting, 16, 10e3, 10e6, "allpass")
     say("fp_mhz", setting.fp / 1e6)
     say("q", setting.q)
@@ -49,7 +49,7 @@ def tune(corner):
     blocks = Characterisation.run(corner)
     reached = []
     for target in TUNE_TARGETS:
-        setting, _ = set_bias(corner, target, Q_TARGET, name=f"tune_{target / 1e6:.2f}", blocks=blocks)
+        setting = set_bias(corner, target, Q_TARGET, name=f"tune_{target / 1e6:.2f}", blocks=blocks)
         reached.append(setting)
     say("fp_low_mhz", reached[0].fp / 1e6)
     say("fp_high_mhz", reached[-1].fp / 1e6)
@@ -58,7 +58,7 @@ def tune(corner):
     for label, target in zip(("low", "high"), Q1_TARGETS):
         # Stretch: a target that the bias can't reach leaves its figure unprinted, and the binding ones stand.
         try:
-            reached = set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}", blocks=blocks)[0]
+            reached = set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}", blocks=blocks)
         except (BenchError, measure.MeasureError, spice.SimulationError) as error:
             (corner.folder / f"q1_{label}.why").write_text(f"{error}\n")
             print(f"stretch target {target / 1e6:g} MHz at Q = 1 not reached, see q1_{label}.why", flush=True)
@@ -84,7 +84,7 @@ def transient(corner, setting, name, code, input_source, pd, stop, step, vectors
 
 def run(corner):
     """Wake, then codes 0, 8 and 16 in one transient, with a tone at the notch frequency."""
-    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
     freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "run_coarse")
     freq, k = fine_notch(corner, setting, freq, k, "run_fine")
     tone = measure.notch_frequency(freq, k)
@@ -112,7 +112,7 @@ def run(corner):
 
 def settle(corner):
     """2 uA DC input, code 8: output settling after PD is released."""
-    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
     release, stop = 5e-6, 45e-6
     data = transient(corner, setting, "settle", 8, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (release, 0)],
                      stop, 2e-9, {"iout": "i(vout)", "vpd": "v(pd)"})
@@ -127,7 +127,7 @@ def power(corner):
     """Active power at code 16 with 2 uA DC, at the 1 MHz setting and at the 1.6 MHz one."""
     blocks = Characterisation.run(corner)
     for label, target in (("", F_TARGET), ("_1p6", 1.6e6)):
-        setting, _ = set_bias(corner, target, Q_TARGET, name=f"power{label}", blocks=blocks)
+        setting = set_bias(corner, target, Q_TARGET, name=f"power{label}", blocks=blocks)
         data = transient(corner, setting, f"power{label}", 16, f"iph 0 in dc {DC_INPUT:.6g}", 0, 10e-6, 5e-9,
                          {"isup": "i(vsup)", "ibgm": "i(vxbgm)", "ibrx": "i(vxbrx)"})
         t = data["scale"]
@@ -138,7 +138,7 @@ def power(corner):
 
 def thd(corner):
     """All-pass mode, 5 uA peak on 6 uA DC at 1 MHz."""
-    setting, _ = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
     start = 10e-6
     data = transient(corner, setting, "thd", 16, f"iph 0 in sin(6u 5u {F_TARGET:.9g} 0)", 0,
                      start + 10.5 / F_TARGET, 1e-9, {"iout": "i(vout)"})

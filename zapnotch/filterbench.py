@@ -266,7 +266,7 @@ def operating_point(corner, setting, code, name):
 
 
 def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PER_DECADE, linear=None):
-    """V(X) and the transfer K = I(OUT)/I(IN) over a sweep. linear gives (count) for a linear sweep."""
+    """V(X) and the transfer K = I(OUT)/I(IN) over a sweep; linear is the point count of a linear sweep."""
     if setting.nodeset is None:
         raise BenchError("an AC deck needs the nodeset of a wake-up transient")
     sweep = f"ac lin {linear} {start:.9g} {stop:.9g}" if linear else f"ac dec {points} {start:.9g} {stop:.9g}"
@@ -282,14 +282,13 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
 def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
     """Aim from block characterisation, then correct f_p by scaling both currents together.
 
-    blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass,
-    and the last sweep.
+    blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass.
     """
     blocks = blocks or Characterisation.run(corner)
     setting = blocks.aim(fp, q)
     setting.nodeset = operating_point(corner, setting, code, f"{name}_op")
     for step in range(CORRECTION_PASSES + 1):
-        freq, vx, k = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
+        freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
         setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
         setting.history.append((setting.ibgm, setting.ibrx, setting.fp, setting.q))
         print(f"{name} pass {step}: IBGM {setting.ibgm * 1e6:.4g} uA, IBRX {setting.ibrx * 1e6:.4g} uA, "
@@ -301,4 +300,4 @@ def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
     if abs(setting.fp / fp - 1) > FP_REACHED:
         raise BenchError(f"f_p ended at {setting.fp / 1e6:.4g} MHz against {fp / 1e6:.4g} MHz after "
                          f"{CORRECTION_PASSES} corrections")
-    return setting, (freq, vx, k)
+    return setting
