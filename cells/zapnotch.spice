@@ -7,8 +7,8 @@ XBIAS VDD VSS IBGM IBRX PD NGM NRX NFIX VREF PDI PDB Z X S zn_bias
 * signal path
 XIN VDD VSS IN Z NFIX PDI PDB zn_input
 XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
-XCONV VDD VSS Z X NRX PDI PDB GP GN VCP VCN zn_conveyor
-XARRAY VDD VSS OUT B4 B3 B2 B1 B0 PDI PDB GP GN VCP VCN zn_barray
+XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN zn_core
+XDEC VDD VSS B4 B3 B2 B1 B0 PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 zn_decode
 XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 
 * integrator capacitors, 20 pF each; bottom plates on VSS and on the low-impedance S

@@ -185,19 +185,19 @@ def ota_gm(corner):
 
 
 def conveyor_rx(corner):
-    """Rx of zn_conveyor against the IBRX pin current, with its array at code 8 and zn_bias making its lines."""
+    """Rx of zn_core against the IBRX pin current, with its array at code 8 and zn_bias making its lines."""
     body = (f"vdd vdd 0 {corner.vdd}\nigm vdd ibgm 6u\nirx vdd ibrx 6u\nvpd pd 0 0\n"
             "xb vdd 0 ibgm ibrx pd ngm nrx nfix vref pdi pdb zh xh sh zn_bias\n"
             "ch1 zh 0 1p\nch2 xh 0 1p\nch3 sh 0 1p\n"
             "ey y 0 vref 0 1\nix 0 x {delta}\nvo o 0 1.0\n"
             f"vb3 b3 0 {corner.vdd}\nvb0 b0 0 0\n"
-            f"{CONVEYOR_INSTANCE}\n{ARRAY_INSTANCE}\n")
+            f"{CORE_INSTANCE}\n{DECODE_INSTANCE}\n")
     currents, slope = _table(corner, "char_rx", body, "irx", "v(x)", 0.2e-6)
     return currents, slope
 
 
-CONVEYOR_INSTANCE = "xc vdd 0 y x nrx pdi pdb gp gn vcp vcn zn_conveyor"
-ARRAY_INSTANCE = "xa vdd 0 o b0 b3 b0 b0 b0 pdi pdb gp gn vcp vcn zn_barray"
+CORE_INSTANCE = "xc vdd 0 y x nrx o pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn zn_core"
+DECODE_INSTANCE = "xd vdd 0 b0 b3 b0 b0 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode"
 
 
 def _interpolate(target, currents, values):

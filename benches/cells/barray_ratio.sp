@@ -1,6 +1,6 @@
 array ratio and path pole
-.include ../../cells/zn_conveyor.spice
-.include ../../cells/zn_barray.spice
+.include ../../cells/zn_core.spice
+.include ../../cells/zn_decode.spice
 
 * supplies and controls
 vdd vdd 0 {vdd}
@@ -19,8 +19,8 @@ c1 xc 0 20p
 cw xc 0 0.2p
 cwp gp 0 0.2p
 cwn gn 0 0.2p
-xc vdd 0 y x nrx pd pdb gp gn vcp vcn zn_conveyor
-xa vdd 0 out b4 b3 0 0 0 pd pdb gp gn vcp vcn zn_barray
+xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn zn_core
+xdec vdd 0 b4 b3 0 0 0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
 vout out 0 1.0
 
 .option reltol=1e-4

@@ -1,6 +1,6 @@
 conveyor Rx, gain and offset
-.include ../../cells/zn_conveyor.spice
-.include ../../cells/zn_barray.spice
+.include ../../cells/zn_core.spice
+.include ../../cells/zn_decode.spice
 
 * supplies and controls
 vdda vdda 0 {vdd}
@@ -17,8 +17,8 @@ xbda nrxa nrxa 0 0 sg13_hv_nmos w=4u l=2u
 vy y 0 1.5 ac 1
 c1a xa 0 20p
 cwa xa 0 0.2p
-xca vdda 0 y xa nrxa pd pdb gpa gna vcpa vcna zn_conveyor
-xaa vddr 0 outa b4 b3 0 0 0 pd pdb gpa gna vcpa vcna zn_barray
+xca vdda 0 y xa nrxa outa pd pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0a gpa gna zn_core
+xda vddr 0 b4 b3 0 0 0 pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0a zn_decode
 vouta outa 0 1.0
 
 * copy B takes a test current at X
@@ -28,8 +28,8 @@ vyb yb 0 1.5
 c1b xb 0 20p
 cwb xb 0 0.2p
 iinj 0 xb dc 0 ac 1
-xcb vddb 0 yb xb nrxb pd pdb gpb gnb vcpb vcnb zn_conveyor
-xab vddr 0 outb b4 b3 0 0 0 pd pdb gpb gnb vcpb vcnb zn_barray
+xcb vddb 0 yb xb nrxb outb pd pdb on4b on3b on2b on1b on0b onb4b onb3b onb2b onb1b onb0b gpb gnb zn_core
+xdb vddr 0 b4 b3 0 0 0 pdb on4b on3b on2b on1b on0b onb4b onb3b onb2b onb1b onb0b zn_decode
 voutb outb 0 1.0
 
 .option reltol=1e-4
@@ -72,11 +72,9 @@ repeat 3
   alter ibrxb dc = $&ibias
   op
   let offsetmv = (v(xa) - v(y))*1000
-  let supplyua = (-i(vdda) - i(vddr)/2)*1e6
-  let convua = -i(vdda)*1e6
+  let supplyua = -i(vdda)*1e6
   set offsetmv = "$&offsetmv"
   set supplyua = "$&supplyua"
-  set convua = "$&convua"
   ac lin 1 1k 1k
   let rxk = 1/real(1/v(xb))/1000
   let again = real(v(xa))
@@ -98,7 +96,6 @@ repeat 3
     echo "offset_mv = $offsetmv"
     echo "c_added_ff = $&caddff"
     echo "i_supply_ua = $supplyua"
-    echo "i_conveyor_ua = $convua"
   end
   if index = 1
     echo "i_brx_9k7_ua = $&ibiasua"

@@ -1,6 +1,6 @@
 conveyor and array power-down current
-.include ../../cells/zn_conveyor.spice
-.include ../../cells/zn_barray.spice
+.include ../../cells/zn_core.spice
+.include ../../cells/zn_decode.spice
 
 * supplies, power-down asserted, code 31
 vdd vdd 0 {vdd}
@@ -22,8 +22,8 @@ vy y 0 1.5
 vhold hold 0 1.5
 rhold hold x 10meg
 c1 x 0 20p
-xc vdd 0 y x nrx pd pdb gp gn vcp vcn zn_conveyor
-xa vdd 0 out b4 b3 b2 b1 b0 pd pdb gp gn vcp vcn zn_barray
+xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn zn_core
+xdec vdd 0 b4 b3 b2 b1 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
 vout out 0 1.0
 
 .option reltol=1e-4 method=gear

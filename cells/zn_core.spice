@@ -1,0 +1,175 @@
+* zn_core conveyor with its current array
+.subckt zn_core VDD VSS Y X NRX OUT PD PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN
+
+* input followers
+* MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost
+* several percent of follower gain. Every other NMOS keeps its bulk on VSS.
+XMN1 KN Y A A sg13_hv_nmos w=0.5u l=1.4u $ long and narrow so Vgs matches MP2 Vsg and X sits on Y
+XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
+XAC A VCN AS VSS sg13_hv_nmos w=2u l=2u $ sink cascode, source near 0.2 V leaves room at Y = 1.4 V
+XMA1 AS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 2
+XMA2 AS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 2
+XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u $ MN1 current reused as the PMOS bias line, wide for headroom
+XMS B PVC VDD VDD sg13_hv_pmos w=8u l=2u $ twice XVC2 feeds MP1; from PIN, B and XKN would hold each other off at wake-up
+XMP1 KP Y B B sg13_hv_pmos w=2.5u l=1u $ wide so Vsg matches MN2 Vgs at half current
+XKP VSS A KP KP sg13_hv_pmos w=2.5u l=1u $ gate on A holds MP1 Vsd constant
+
+* output followers
+XMN2 FP B X X sg13_hv_nmos w=1.8u l=1.5u $ equal gm with MP2 keeps the pair linear, long for low gds
+XMP2 FN A X X sg13_hv_pmos w=4u l=1u $ equal gm with MN2 keeps the square-law pair linear
+
+* PMOS reference, eight units
+XRP1 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP2 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP3 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP4 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP5 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP6 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP7 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+XRP8 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+
+* PMOS gate-line loop
+XCP HP VCP FP VDD sg13_hv_pmos w=4u l=0.5u $ same current density as the array cascodes
+XHP HP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
+XFP VSS HP GP GP sg13_hv_pmos w=8u l=0.5u $ follower drives the array gates
+XCHP HP VDD cap_cmim w=18u l=18u $ 0.5 pF makes HP the dominant pole of the gate-line loop, which rang without it
+XFS GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD
+
+* NMOS reference, eight units
+XRN1 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN2 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN3 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN4 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN5 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN6 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN7 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN8 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+
+* NMOS gate-line loop
+XCN HN VCN FN VSS sg13_hv_nmos w=4u l=0.5u $ same current density as the array cascodes
+XHN HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD
+XFN VDD HN GN VSS sg13_hv_nmos w=8u l=0.5u $ follower drives the array gates
+XCHN HN VSS cap_cmim w=18u l=18u $ 0.5 pF makes HN the dominant pole of the gate-line loop
+XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, sink 1 of 2
+XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, sink 2 of 2
+
+* cascode bias
+XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=4u $ long diode puts FP about 0.5 V under VDD
+XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
+XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=4u $ long diode keeps FN near 0.35 V
+XBNS VCN PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
+XVC1 PVC NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one bench-diode copy; VCN taken from PIN would hold the sink cascode off at wake-up
+XVC2 PVC PVC VDD VDD sg13_hv_pmos w=4u l=2u $ PMOS diode for the cascode bias
+
+* power-down clamps
+XZ1 PIN PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ10 PVC PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ2 A PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ3 HP PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ4 GP PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ5 VCP PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ6 B PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ7 HN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ8 GN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ9 VCN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+
+* connect each bit's gates to the line or to the rail
+XSP0 GP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP1 GP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP2 GP2 ONB2 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP3 GP3 ONB3 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSP4 GP4 ONB4 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTP3 GP3 ON3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTP4 GP4 ON4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN0 GN0 ON0 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN1 GN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN2 GN2 ON2 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN3 GN3 ON3 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN4 GN4 ON4 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTN3 GN3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XTN4 GN4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+
+* cascodes, one per bit
+XCP0 OUT VCP UP0 VDD sg13_hv_pmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
+XCP1 OUT VCP UP1 VDD sg13_hv_pmos w=5u l=0.5u ng=2 $ density of the reference cascode
+XCP2 OUT VCP UP2 VDD sg13_hv_pmos w=10u l=0.5u ng=4 $ density of the reference cascode
+XCP3 OUT VCP UP3 VDD sg13_hv_pmos w=20u l=0.5u ng=8 $ density of the reference cascode
+XCP4 OUT VCP UP4 VDD sg13_hv_pmos w=40u l=0.5u ng=16 $ density of the reference cascode
+XCN0 OUT VCN UN0 VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
+XCN1 OUT VCN UN1 VSS sg13_hv_nmos w=5u l=0.5u ng=2 $ density of the reference cascode
+XCN2 OUT VCN UN2 VSS sg13_hv_nmos w=10u l=0.5u ng=4 $ density of the reference cascode
+XCN3 OUT VCN UN3 VSS sg13_hv_nmos w=20u l=0.5u ng=8 $ density of the reference cascode
+XCN4 OUT VCN UN4 VSS sg13_hv_nmos w=40u l=0.5u ng=16 $ density of the reference cascode
+
+* PMOS units
+XP0A UP0 GP0 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP1A UP1 GP1 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP1B UP1 GP1 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP2A UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP2B UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP2C UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP2D UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3A UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3B UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3C UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3D UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3E UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3F UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3G UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP3H UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4A UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4B UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4C UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4D UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4E UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4F UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4G UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4H UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4I UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4J UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4K UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4L UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4M UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4N UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4O UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP4P UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+
+* NMOS units
+XN0A UN0 GN0 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN1A UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN1B UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN2A UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN2B UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN2C UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN2D UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3A UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3B UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3C UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3D UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3E UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3F UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3G UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN3H UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4A UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4B UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4C UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4D UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4E UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4F UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4G UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4H UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4I UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4J UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4K UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4L UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4M UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4N UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4O UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN4P UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+.ends zn_core
