@@ -555,3 +555,83 @@ def overshoot_pct(t, y, t_step, final_window, initial_window=None):
     direction = math.copysign(1.0, step)
     excursion = float(np.max(direction * (y[t >= t_step] - final)))
     return 100 * max(excursion, 0.0) / abs(step)
+
+
+# Wake-up excursion
+
+def wake_peak(t, y, t_start, final):
+    """Largest excess of y over ``final`` from t_start on, and 0 when y never passes it."""
+    t, y = _record(t, y)
+    t_start = _check_instant("t_start", t, t_start)
+    final = _number("final", final)
+    _, values = _segment(t, y, t_start, t[-1])
+    return max(float(np.max(values)) - final, 0.0)
+
+
+def wake_min(t, y, t_start, final):
+    """Lowest y from the instant it first reaches half of a positive ``final``, searched from t_start on.
+
+    A record that never reaches half of final raises MeasureError, because the output never came up.
+    """
+    t, y = _record(t, y)
+    t_start = _check_instant("t_start", t, t_start)
+    final = _number("final", final, positive=True)
+
+    # Find where y first reaches half of final
+    half = final / 2
+    if _at_time(t, y, t_start) >= half:
+        reached = t_start
+    else:
+        reached = crossing_time(t, y, half, "rise", after=t_start)
+
+    # Take the lowest point from there on
+    _, values = _segment(t, y, reached, t[-1])
+    return float(np.min(values))
+
+
+# Output compliance
+
+def compliance_window(v, i_out, i_load, tolerance=0.01):
+    """Output voltages between which i_out stays within ``tolerance`` of its value at the load's operating point.
+
+    v is a rising sweep of the output voltage, i_out the current that the output sources at each point and
+    i_load the current that the load (the next stage's diode) would draw at the same voltage.  The operating
+    point is the first voltage at which i_load overtakes i_out.  Returns (v0, i0, v_low, v_high) with the
+    crossings interpolated.  A window that reaches either end of the sweep raises MeasureError.
+    """
+    v = _scale("v", v, min_length=3)
+    i_out = _vector("i_out", i_out, min_length=3)
+    i_load = _vector("i_load", i_load, min_length=3)
+    _same_length(v, i_out, "v", "i_out")
+    _same_length(v, i_load, "v", "i_load")
+    tolerance = _number("tolerance", tolerance, positive=True)
+
+    # Find the operating point
+    excess = i_out - i_load
+    pairs = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+    if pairs.size == 0:
+        raise MeasureError("the load never takes over the output current within the sweep")
+    index = int(pairs[0])
+    fraction = excess[index] / (excess[index] - excess[index + 1])
+    v0 = float(v[index] + fraction * (v[index + 1] - v[index]))
+    i0 = float(np.interp(v0, v, i_out))
+    if i0 <= 0:
+        raise MeasureError(f"the output current at the operating point is {i0:g}, not positive")
+
+    # Walk out from the operating point to the first points outside the band
+    band = tolerance * i0
+    outside = np.abs(i_out - i0) > band
+
+    def edge(step):
+        position = index if step < 0 else index + 1
+        while 0 <= position < v.size:
+            if outside[position]:
+                inner = position - step
+                error, inner_error = abs(i_out[position] - i0), abs(i_out[inner] - i0)
+                share = (band - inner_error) / (error - inner_error)
+                return float(v[inner] + share * (v[position] - v[inner]))
+            position += step
+        side = "low" if step < 0 else "high"
+        raise MeasureError(f"the output stays within {tolerance:.1%} to the {side} end of the sweep")
+
+    return v0, i0, edge(-1), edge(+1)
