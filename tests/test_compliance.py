@@ -45,8 +45,10 @@ def test_unequal_knees_in_either_order():
     print("compliance: a soft knee at one end and a sharp one at the other, in both orders")
     v = np.linspace(0, 3.3, 3301)
     soft, sharp = 0.1 * math.log(100), 0.05 * math.log(100)
-    soft_low = CURRENT * (1 - np.exp(-np.clip(v - 0.2, 0, None) / 0.1)) * (1 - np.exp(np.clip(v - 2.8, None, 0) / 0.05))
-    soft_high = CURRENT * (1 - np.exp(-np.clip(v - 0.2, 0, None) / 0.05)) * (1 - np.exp(np.clip(v - 2.8, None, 0) / 0.1))
+    rise = {width: 1 - np.exp(-np.clip(v - 0.2, 0, None) / width) for width in (0.05, 0.1)}
+    fall = {width: 1 - np.exp(np.clip(v - 2.8, None, 0) / width) for width in (0.05, 0.1)}
+    soft_low = CURRENT * rise[0.1] * fall[0.05]
+    soft_high = CURRENT * rise[0.05] * fall[0.1]
     low_a, high_a = compliance_window(v, soft_low, diode_curve(v))[2:]
     low_b, high_b = compliance_window(v, soft_high, diode_curve(v))[2:]
     assert low_a == pytest.approx(0.2 + soft, abs=0.012) and high_a == pytest.approx(2.8 - sharp, abs=0.012)
@@ -98,3 +100,43 @@ def test_garbled_input_raises():
             compliance_window(*case)
     with pytest.raises(MeasureError):
         compliance_window(v, good_out, good_load, tolerance=0)
+
+
+def write_record(folder, sweeps):
+    """A compliance.txt as ngspice writes it: time, then the swept voltage and both currents."""
+    rows = []
+    time = 0.0
+    for knee in sweeps:
+        for v in np.linspace(0, 3.3, 1101):
+            rows.append((time, v, float(output_curve(v, high_knee=knee)), float(diode_curve(v))))
+            time += 1e-8
+        time += 1e-6
+    text = "time vsweep iout iload\n" + "".join(f"{row[0]:.9e} {row[1]:.9e} {row[2]:.9e} {row[3]:.9e}\n"
+                                                for row in rows)
+    (folder / "compliance.txt").write_text(text)
+    return [(start * (11.01e-6 + 1e-6), start * (11.01e-6 + 1e-6) + 11.0e-6) for start in range(len(sweeps))]
+
+
+def test_post_takes_the_narrower_window(tmp_path):
+    print("compliance post: two sweeps, the lower high edge of the two is reported")
+    from zapnotch.post import compliance
+    edge = 0.05 * math.log(100)
+    for knees in ((2.8, 2.5), (2.5, 2.8)):
+        windows = write_record(tmp_path, knees)
+        figures = compliance(tmp_path, windows)
+        assert figures["out_high_v"] == pytest.approx(2.5 - edge, abs=5e-3)
+        assert figures["out_low_v"] == pytest.approx(0.2 + edge, abs=5e-3)
+        assert figures["v_diode"] == pytest.approx(0.9, abs=5e-3)
+        assert figures["i_diode_ua"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_post_needs_its_record_and_windows(tmp_path):
+    print("compliance post: a missing record, no window or an empty window raises")
+    from zapnotch.post import compliance
+    with pytest.raises(MeasureError):
+        compliance(tmp_path, [(0, 1e-6)])
+    write_record(tmp_path, (2.8,))
+    with pytest.raises(MeasureError):
+        compliance(tmp_path, [])
+    with pytest.raises(MeasureError):
+        compliance(tmp_path, [(1.0, 2.0)])
