@@ -7,10 +7,10 @@ vdd vdd 0 {vdd}
 vsup vdd vddip 0
 
 * bias mirrors left on at the typical 1 MHz setting
-ibgm pbgm 0 4u
+ibgm pbgm 0 1.264u
 xdbgm pbgm pbgm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xobgm ibgm pbgm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-ibrx pbrx 0 4u
+ibrx pbrx 0 0.963u
 xdbrx pbrx pbrx vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xobrx ibrx pbrx vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 

@@ -20,6 +20,7 @@ CWIN IN VSS 100f
 CWZ Z VSS 50f
 CWX X VSS 30f
 CWS S VSS 50f
+CBS S VSS 100f $ bottom plate of C2 to the substrate, about 0.1 pF for its 20 pF of Metal5 (estimate), until C2 is extracted
 CWOUT OUT VSS 100f
 CWGP GP VDD 50f
 CWGN GN VSS 50f

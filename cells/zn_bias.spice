@@ -62,12 +62,12 @@ XCVR VREF VSS cap_cmim w=26u l=26u $ 1 pF against the OTA's input kick
 XMW1 W5 W5 VDD VDD sg13_hv_pmos w=2u l=1u $ six equal diodes near threshold, 15 nA at typical and 0.4 uA at fast_hot
 XMW2 W4 W4 W5 W5 sg13_hv_pmos w=2u l=1u $ weak divider
 XMW3 VREF VREF W4 W4 sg13_hv_pmos w=2u l=1u $ weak divider, VDD/2
-XMW4 VSH VSH VREF VREF sg13_hv_pmos w=2u l=1u $ weak divider, VDD/3 for S
-XMW5 W1 W1 VSH VSH sg13_hv_pmos w=2u l=1u $ weak divider
+XMW4 W2 W2 VREF VREF sg13_hv_pmos w=2u l=1u $ weak divider
+XMW5 W1 W1 W2 W2 sg13_hv_pmos w=2u l=1u $ weak divider
 XMW6 VSS VSS W1 W1 sg13_hv_pmos w=2u l=1u $ weak divider
 
 * hold switches on the capacitor nodes, open as soon as PD falls
 XMHZ Z PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, little charge and capacitance
 XMHX X PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, each 0.1 pF at X costs 0.5 % of depth
-XMHS S PDI VSH VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size
+XMHS S PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ S works at VDD/2 too, set by the servo of zn_output
 .ends zn_bias

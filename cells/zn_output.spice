@@ -7,36 +7,75 @@ XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
 XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
 
 * PMOS cascode gate
-XMN2 PC NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 5 uA into the cascode bias diode
-XMPC PC PC VDD VDD sg13_hv_pmos w=2u l=4u ng=1 $ W/L a sixteenth of the unit, leaves the sources about 0.4 V
+XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ half unit, 2.5 uA into the cascode bias diode
+XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ a sixteenth of the unit's W/L at half its current, leaves the sources about 0.4 V
 XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
-* NMOS cascode gate and follower gate
-XMPR1 VBC PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit source, 5 uA
-XMBC VBC VBC VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ narrow diode puts the mirror drains about 0.35 V up
+* NMOS cascode gate
+XMPR1 VBC PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
+XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=8u ng=1 $ keeps the mirror drains 70 mV above saturation with 14 uA into S at slow_cold
 XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
-XMPR2 VBF PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit source, 5 uA
-XMBF VBF VBF VSS VSS sg13_hv_nmos w=40u l=1u ng=4 $ wide diode near threshold sets S about 1.3 V
+
+* mid-supply reference, a copy of the strong VREF divider of zn_bias
+XMHT H3 PD VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch
+XMH1 H2 H2 H3 H3 sg13_hv_pmos w=6u l=2u $ four equal diodes put VH at VDD/2
+XMH2 VH VH H2 H2 sg13_hv_pmos w=6u l=2u
+XMH3 H1 H1 VH VH sg13_hv_pmos w=6u l=2u
+XMH4 H0 H0 H1 H1 sg13_hv_pmos w=6u l=2u
+XMHB H0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch
+
+* follower replica: one finger of XMF at a twelfth of its current
+XMRS SR PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
+XMFR GR VBF SR SR sg13_hv_pmos w=4u l=0.5u ng=1 $ one of the twelve fingers of XMF
+XMGR GR GR VSS VSS sg13_hv_nmos w=2u l=8u ng=1 $ puts the replica's drain near G
+
+* servo that sets VBF so that the replica source, and with it S, sits at VH
+XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
+XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
+XMA2 DB VH TA TA sg13_hv_pmos w=8u l=2u ng=2
+XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
+XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XCBF VBF VSS cap_cmim w=12u l=12u $ 0.2 pF, dominant pole of the servo and an AC ground for XMF
 XMBFOFF VBF PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBF down in power-down
 
-* standing current into S, keeps the input device on for negative signals
-XMS1 DS PB VDD VDD sg13_hv_pmos w=64u l=2u ng=16 $ eight units, 40 uA
-XMS2 S PC DS VDD sg13_hv_pmos w=32u l=1u ng=8 $ cascode
+* EN about 0.6 us after PD falls, once VBF has settled; held low in power-down
+XMTES TE NFIX VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ half unit, 2.5 uA, discharges TE once NFIX is up
+XMTER TE PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ sets TE in power-down
+XCTE TE VSS cap_cmim w=18u l=18u $ 0.5 pF
+XMEP EN TE VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMEN EN TE VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* standing current into S
+XMS1 DS PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units, 50 uA
+XMS2 S PC DS VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode
+XMSD DS EN VSS VDD sg13_hv_pmos w=2u l=0.45u $ takes the source current to VSS until EN
 
 * flipped follower holding S
-XMF GF VBF S S sg13_hv_pmos w=48u l=0.5u ng=12 $ wide and short for gm at 20 uA; bulk on S so its threshold has no body term
-XMFSW G PDB GF VSS sg13_hv_nmos w=8u l=0.45u $ opens in power-down, else the follower drains S into G
+XMF GF VBF S S sg13_hv_pmos w=48u l=0.5u ng=12 $ wide and short for gm at 30 uA; bulk on S so its threshold has no body term
+XMFSW G EN GF VSS sg13_hv_nmos w=8u l=0.45u $ closes at EN
 XMFS DF NFIX VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA through the follower, which the standing current at OUT follows
 XMFC G VBC DF VSS sg13_hv_nmos w=24u l=1u ng=6 $ cascode, so the follower current does not move with G
-XMGOFF G PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ turns the mirror off in power-down
+XMFD DF EN VDD VDD sg13_hv_pmos w=2u l=0.45u $ feeds the sink from VDD until EN
+XMGOFF G ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the mirror off until EN
 
 * input and output of the 1:1 mirror, each with its cascode
-XMIN DI G VSS VSS sg13_hv_nmos w=48u l=3u ng=8 $ 10 uA standing plus signal; 144 um2 for matching, its gate capacitance is the loop's dominant pole
+XMIN DI G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ 20 uA standing plus signal; 144 um2 at gm/Id near 6 for matching
 XMCI S VBC DI VSS sg13_hv_nmos w=16u l=1u ng=4 $ input cascode, same drain voltage as the output side
-XMOUT DO G VSS VSS sg13_hv_nmos w=48u l=3u ng=8 $ copy of XMIN
+XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
 
-* standing source at OUT: the next stage's mirror takes 30 uA with no signal, 12 uA or more at the corners with 12 uA in
-XMO1 DP PB VDD VDD sg13_hv_pmos w=64u l=2u ng=16 $ eight units, 40 uA, 10 uA of it balances the mirror's standing current
-XMO2 OUT PC DP VDD sg13_hv_pmos w=32u l=1u ng=8 $ cascode for output resistance
+* standing source at OUT, 50 uA less the mirror's 20 uA standing current
+XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units, 50 uA
+XMO2 OUT PC DP VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode for output resistance
+XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
+
+* TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
+XMTNR TN EN VDD VDD sg13_hv_pmos w=1u l=0.45u
+XMTNS TN NFIX VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ quarter unit, 1.25 uA
+XCTN TN VSS cap_cmim w=18u l=18u $ 0.5 pF, about 2.5 V/us
+
+* OUT held at VSS until TN is down, so that the wake-up of the loop does not reach the next stage
+XMCL OUT TN VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends zn_output

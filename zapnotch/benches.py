@@ -111,7 +111,7 @@ def run(corner):
 
 
 def settle(corner):
-    """2 uA DC input, code 8: output settling after PD is released."""
+    """2 uA DC input, code 8: output settling and excursion after PD is released."""
     setting = set_bias(corner, F_TARGET, Q_TARGET)
     release, stop = 5e-6, 45e-6
     data = transient(corner, setting, "settle", 8, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (release, 0)],
@@ -121,6 +121,8 @@ def settle(corner):
     final = float(np.interp(40e-6 + release - 5e-6, t, data["iout"]))
     say("final_ua", final * 1e6)
     say("t_us", measure.settle_time(t, data["iout"], edge, 0.01 * DC_INPUT, final=final) * 1e6)
+    say("wake_peak_ua", measure.wake_peak(t, data["iout"], edge, final) * 1e6)
+    say("wake_min_ua", measure.wake_min(t, data["iout"], edge, final) * 1e6)
 
 
 def power(corner):
