@@ -14,9 +14,10 @@ XMinn   nb INN tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ matches XMinp
 
 * cascode bias
 XMbn    vbn ptail VDD VDD sg13_hv_pmos w=20u l=1u ng=2 $ two tail fingers, 2 I_BGM
-XMbnd   vbn vbn   VSS VSS sg13_hv_nmos w=0.5u l=4u $ W/L of 1/8 keeps the NMOS mirrors out of triode at 88 uS
+XMbnt   vnt vbn   VSS VSS sg13_hv_nmos w=0.5u l=2.8u $ runs in triode; its Vds, a little over the mirror's Vdsat, tracks it with current
+XMbnd   vbn vbn   vnt VSS sg13_hv_nmos w=1u l=0.45u $ cascode replica at the current density of XMcna
 XMbp    vbp NGM   VSS VSS sg13_hv_nmos w=8u l=2u ng=2 $ two bias-diode copies, 2 I_BGM
-XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=0.5u l=3u $ W/L of 1/6 keeps the PMOS mirrors out of triode at 88 uS
+XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=1u l=2u $ W/L of 1/2 keeps 50 mV on the mirrors and their cascodes from 0.35 to 3 uA of IBGM
 
 * NMOS diodes, wide-swing
 XMcna   na  vbn sna VSS sg13_hv_nmos w=2u l=0.45u $ twice the mirror width for a small overdrive
