@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/zapnotch.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff main cells clean
+.PHONY: all check test signoff main cells crossings clean
 
 all: check
 
@@ -29,6 +29,11 @@ CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_rat
 cells:
 	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim benches/cells/cells.toml barray_sigma --corner $(CORNER) --samples 30
+
+# shortest bench of each block and the whole-filter notch and settle at the crossings of the ranges, once
+CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v0,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
+crossings:
+	signoff sim benches/crossings.toml bias_wake input_ac ota_ratio conv_rx barray_ratio output_ac margin notch settle --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build
