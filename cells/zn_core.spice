@@ -19,45 +19,72 @@ XMN2 FP B X X sg13_hv_nmos w=1.8u l=1.5u $ equal gm with MP2 keeps the pair line
 XMP2 FN A X X sg13_hv_pmos w=4u l=1u $ equal gm with MN2 keeps the square-law pair linear
 
 * PMOS reference, eight units
-XRP1 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP2 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP3 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP4 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP5 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP6 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP7 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
-XRP8 FP GP VDD VDD sg13_hv_pmos w=1u l=4u $ array unit
+* Units of the array and reference run at about 0.32 V of Vdsat for AC matching, and are small
+* so that the gate lines stay light.
+XRP1 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP2 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP3 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP4 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP5 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP6 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP7 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
+XRP8 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
 
 * PMOS gate-line loop
-XCP HP VCP FP VDD sg13_hv_pmos w=4u l=0.5u $ same current density as the array cascodes
-XHP HP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
-XFP VSS HP GP GP sg13_hv_pmos w=8u l=0.5u $ follower drives the array gates
-XCHP HP VDD cap_cmim w=18u l=18u $ 0.5 pF makes HP the dominant pole of the gate-line loop, which rang without it
-XFS GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD
+* Each loop sets half of the array path delay, which must equal the output mirror path delay at
+* f_p so that the notch zero sits on the poles. The array gates hang behind the bit resistors,
+* so the code changes little of the load that the follower sees in the loop.
+XCP HP VCP FP VDD sg13_hv_pmos w=21u l=0.5u $ density of the array cascodes at four NRX copies
+XHP1 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 4
+XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
+XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
+XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
+XHPC HP VCN HPS VSS sg13_hv_nmos w=4u l=1u $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low
+XFP VSS HP GP VDD sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on VDD, so no well of its own sits on GP
+XCHP HP VDD cap_cmim w=5.5u l=5.5u $ 45 fF; with the gate of XFP it sets the crossover
+XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
+XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
+XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4
+XFS4 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 4 of 4
 
 * NMOS reference, eight units
-XRN1 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN2 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN3 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN4 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN5 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN6 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN7 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
-XRN8 FN GN VSS VSS sg13_hv_nmos w=1.5u l=6u $ array unit
+XRN1 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN2 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN3 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN4 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN5 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN6 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN7 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN8 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCN FN VSS sg13_hv_nmos w=4u l=0.5u $ same current density as the array cascodes
-XHN HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD
-XFN VDD HN GN VSS sg13_hv_nmos w=8u l=0.5u $ follower drives the array gates
-XCHN HN VSS cap_cmim w=18u l=18u $ 0.5 pF makes HN the dominant pole of the gate-line loop
-XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, sink 1 of 2
-XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, sink 2 of 2
+XCN HN VCA FN VSS sg13_hv_nmos w=11u l=0.5u $ density of the array cascodes at four half-MD copies
+XHN1 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
+XHN2 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
+XHN3 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
+XHN4 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
+XFN VDD HN GN VSS sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA
+XCHN HN VSS cap_cmim w=5.5u l=5.5u $ 45 fF; with the gate of XFN it sets the crossover
+XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
+XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 2 of 12
+XFK3 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 3 of 12
+XFK4 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 4 of 12
+XFK5 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 5 of 12
+XFK6 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 6 of 12
+XFK7 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 7 of 12
+XFK8 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 8 of 12
+XFK9 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 9 of 12
+XFK10 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 10 of 12
+XFK11 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 11 of 12
+XFK12 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 12 of 12
 
 * cascode bias
-XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=4u $ long diode puts FP about 0.5 V under VDD
+XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=5u $ long diode leaves the PMOS units about 0.11 V above Vdsat
 XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
-XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=4u $ long diode keeps FN near 0.35 V
+XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=4u $ long diode for the sink cascode and XHPC
 XBNS VCN PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
+XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=5.5u $ puts FN near 0.39 V, so the NMOS units have headroom and OUT can go to 0.5 V
+XBAS VCA PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
 XVC1 PVC NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one bench-diode copy; VCN taken from PIN would hold the sink cascode off at wake-up
 XVC2 PVC PVC VDD VDD sg13_hv_pmos w=4u l=2u $ PMOS diode for the cascode bias
 
@@ -72,23 +99,38 @@ XZ6 B PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC curren
 XZ7 HN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XZ8 GN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XZ9 VCN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XZ11 VCA PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 
-* connect each bit's gates to the line or to the rail
-XSP0 GP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSP1 GP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSP2 GP2 ONB2 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSP3 GP3 ONB3 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSP4 GP4 ONB4 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
+* connect each bit's gates to the line, through its delay resistor, or to the rail
+* Each bit's switch and rhigh resistor give its gates 4.3 ns of RC delay at typical, whatever its
+* weight, so that every code has the same array path delay. The rhigh share makes that delay
+* track the output mirror path, which is slowest where the kit resistors are high. The lengths
+* allow for the resistor's own capacitance and the switch resistance.
+XSP0 SP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
+XSP1 SP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
+XSP2 SP2 ONB2 GP VDD sg13_hv_pmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
+XSP3 SP3 ONB3 GP VDD sg13_hv_pmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
+XSP4 SP4 ONB4 GP VDD sg13_hv_pmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
+XRG0 SP0 GP0 VSS rhigh w=0.5u l=101.84u $ bit 0 delay
+XRG1 SP1 GP1 VSS rhigh w=0.5u l=64.49u $ bit 1 delay
+XRG2 SP2 GP2 VSS rhigh w=0.5u l=36.14u $ bit 2 delay
+XRG3 SP3 GP3 VSS rhigh w=0.5u l=18.72u $ bit 3 delay
+XRG4 SP4 GP4 VSS rhigh w=0.5u l=9.45u $ bit 4 delay
 XTP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP3 GP3 ON3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP4 GP4 ON4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSN0 GN0 ON0 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSN1 GN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSN2 GN2 ON2 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSN3 GN3 ON3 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
-XSN4 GN4 ON4 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
+XSN0 SN0 ON0 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size
+XSN1 SN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size
+XSN2 SN2 ON2 GN VSS sg13_hv_nmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
+XSN3 SN3 ON3 GN VSS sg13_hv_nmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
+XSN4 SN4 ON4 GN VSS sg13_hv_nmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
+XRH0 SN0 GN0 VSS rhigh w=0.5u l=79.64u $ bit 0 delay
+XRH1 SN1 GN1 VSS rhigh w=0.5u l=46.2u $ bit 1 delay
+XRH2 SN2 GN2 VSS rhigh w=0.5u l=24.4u $ bit 2 delay
+XRH3 SN3 GN3 VSS rhigh w=0.5u l=12.39u $ bit 3 delay
+XRH4 SN4 GN4 VSS rhigh w=0.5u l=6.22u $ bit 4 delay
 XTN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
@@ -96,80 +138,80 @@ XTN3 GN3 ONB3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC c
 XTN4 GN4 ONB4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 
 * cascodes, one per bit
-XCP0 OUT VCP UP0 VDD sg13_hv_pmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
-XCP1 OUT VCP UP1 VDD sg13_hv_pmos w=5u l=0.5u ng=2 $ density of the reference cascode
-XCP2 OUT VCP UP2 VDD sg13_hv_pmos w=10u l=0.5u ng=4 $ density of the reference cascode
-XCP3 OUT VCP UP3 VDD sg13_hv_pmos w=20u l=0.5u ng=8 $ density of the reference cascode
-XCP4 OUT VCP UP4 VDD sg13_hv_pmos w=40u l=0.5u ng=16 $ density of the reference cascode
-XCN0 OUT VCN UN0 VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
-XCN1 OUT VCN UN1 VSS sg13_hv_nmos w=5u l=0.5u ng=2 $ density of the reference cascode
-XCN2 OUT VCN UN2 VSS sg13_hv_nmos w=10u l=0.5u ng=4 $ density of the reference cascode
-XCN3 OUT VCN UN3 VSS sg13_hv_nmos w=20u l=0.5u ng=8 $ density of the reference cascode
-XCN4 OUT VCN UN4 VSS sg13_hv_nmos w=40u l=0.5u ng=16 $ density of the reference cascode
+XCP0 OUT VCP UP0 VDD sg13_hv_pmos w=5u l=0.5u ng=1 $ 5 um a unit, gm well above the units' gds
+XCP1 OUT VCP UP1 VDD sg13_hv_pmos w=10u l=0.5u ng=2 $ 5 um a unit, gm well above the units' gds
+XCP2 OUT VCP UP2 VDD sg13_hv_pmos w=20u l=0.5u ng=4 $ 5 um a unit, gm well above the units' gds
+XCP3 OUT VCP UP3 VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ 5 um a unit, gm well above the units' gds
+XCP4 OUT VCP UP4 VDD sg13_hv_pmos w=80u l=0.5u ng=16 $ 5 um a unit, gm well above the units' gds
+XCN0 OUT VCA UN0 VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
+XCN1 OUT VCA UN1 VSS sg13_hv_nmos w=5u l=0.5u ng=2 $ density of the reference cascode
+XCN2 OUT VCA UN2 VSS sg13_hv_nmos w=10u l=0.5u ng=4 $ density of the reference cascode
+XCN3 OUT VCA UN3 VSS sg13_hv_nmos w=20u l=0.5u ng=8 $ density of the reference cascode
+XCN4 OUT VCA UN4 VSS sg13_hv_nmos w=40u l=0.5u ng=16 $ density of the reference cascode
 
 * PMOS units
-XP0A UP0 GP0 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP1A UP1 GP1 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP1B UP1 GP1 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP2A UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP2B UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP2C UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP2D UP2 GP2 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3A UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3B UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3C UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3D UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3E UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3F UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3G UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP3H UP3 GP3 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4A UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4B UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4C UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4D UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4E UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4F UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4G UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4H UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4I UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4J UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4K UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4L UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4M UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4N UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4O UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
-XP4P UP4 GP4 VDD VDD sg13_hv_pmos w=1u l=4u $ unit
+XP0A UP0 GP0 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP1A UP1 GP1 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP1B UP1 GP1 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP2A UP2 GP2 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP2B UP2 GP2 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP2C UP2 GP2 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP2D UP2 GP2 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3A UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3B UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3C UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3D UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3E UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3F UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3G UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP3H UP3 GP3 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4A UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4B UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4C UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4D UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4E UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4F UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4G UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4H UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4I UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4J UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4K UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4L UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4M UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4N UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4O UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
+XP4P UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
 
 * NMOS units
-XN0A UN0 GN0 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN1A UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN1B UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN2A UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN2B UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN2C UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN2D UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3A UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3B UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3C UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3D UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3E UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3F UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3G UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN3H UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4A UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4B UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4C UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4D UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4E UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4F UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4G UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4H UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4I UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4J UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4K UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4L UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4M UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4N UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4O UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
-XN4P UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=6u $ unit
+XN0A UN0 GN0 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN1A UN1 GN1 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN1B UN1 GN1 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN2A UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN2B UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN2C UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN2D UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3A UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3B UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3C UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3D UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3E UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3F UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3G UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN3H UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4A UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4B UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4C UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4D UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4E UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4F UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4G UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4H UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4I UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4J UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4K UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4L UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4M UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4N UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4O UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN4P UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
 .ends zn_core
