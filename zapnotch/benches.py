@@ -6,14 +6,17 @@ import sys
 import numpy as np
 
 from . import measure, spice
-from .filterbench import (DC_INPUT, BenchError, Characterisation, Corner, ac_response, filter_circuit,
-                          preamble, set_bias)
+from .filterbench import (DC_INPUT, BenchError, Characterisation, Corner, Setting, ac_response, filter_circuit,
+                          operating_point, preamble, sample_bias, set_bias)
 
 F_TARGET = 1e6
 Q_TARGET = 2.0
 TUNE_TARGETS = [0.39e6, 0.7e6, 1.0e6, 1.3e6, 1.64e6]
 Q1_TARGETS = [0.3e6, 2.5e6]
 Q1_TOLERANCE = 0.15
+ZERO_CODES = (7, 8, 9)
+ZERO_BAND = (0.5, 2.0)
+ZERO_POINTS = 151
 
 
 def say(name, value):
@@ -28,13 +31,31 @@ def fine_notch(corner, setting, freq, k, name):
 
 
 def notch(corner):
-    setting = set_bias(corner, F_TARGET, Q_TARGET)
+    setting = sample_bias(corner, F_TARGET, Q_TARGET)
     freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "notch_coarse")
     freq, k = fine_notch(corner, setting, freq, k, "notch_fine")
+    notch_frequency = measure.notch_frequency(freq, k)
     say("fp_mhz", setting.fp / 1e6)
     say("q", setting.q)
-    say("notch_mhz", measure.notch_frequency(freq, k) / 1e6)
+    say("notch_mhz", notch_frequency / 1e6)
+    say("offset_pct", measure.offset_pct(notch_frequency, setting.fp))
     say("depth_db", measure.notch_depth_db(freq, k))
+
+    # Fit the zero at the codes around the notch, on the nominal run only
+    if corner.is_sample:
+        return
+    offsets = []
+    for code in ZERO_CODES:
+        at_code = setting if code == 8 else Setting(
+            setting.ibgm, setting.ibrx, setting.fp, setting.q,
+            nodeset=operating_point(corner, setting, code, f"zero_{code}_op"))
+        low, high = (setting.fp * edge for edge in ZERO_BAND)
+        freq, _, k = ac_response(corner, at_code, code, low, high, f"zero_{code}", linear=ZERO_POINTS)
+        zero, pole, _ = measure.zero_and_pole(freq, k, low * 1.01, high / 1.01)
+        offsets.append(measure.offset_pct(zero, setting.fp))
+        say(f"zero{code}_pct", offsets[-1])
+        say(f"pole{code}_pct", measure.offset_pct(pole, setting.fp))
+    say("zero_worst_pct", measure.largest_by_magnitude(offsets))
 
 
 def allpass(corner):
@@ -83,11 +104,9 @@ def transient(corner, setting, name, code, input_source, pd, stop, step, vectors
 
 
 def run(corner):
-    """Wake, then codes 0, 8 and 16 in one transient, with a tone at the notch frequency."""
+    """Wake, then codes 0, 8 and 16 in one transient, with the pilot tone on the f_p that the bias was set for."""
     setting = set_bias(corner, F_TARGET, Q_TARGET)
-    freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "run_coarse")
-    freq, k = fine_notch(corner, setting, freq, k, "run_fine")
-    tone = measure.notch_frequency(freq, k)
+    tone = F_TARGET
     period = 1 / tone
     wake = 1e-6
     starts = {0: 6e-6, 8: 0.0, 16: 0.0}
@@ -102,6 +121,7 @@ def run(corner):
     amplitude = {code: measure.tone_amplitude(data["scale"], data["iout"], tone, start) for code, start in starts.items()}
     awake = data["scale"] >= starts[0]
     say("tone_mhz", tone / 1e6)
+    say("fp_mhz", setting.fp / 1e6)
     say("direct_ua", amplitude[0] * 1e6)
     say("notch_ua", amplitude[8] * 1e6)
     say("allpass_ua", amplitude[16] * 1e6)

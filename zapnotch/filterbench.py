@@ -21,6 +21,10 @@ EDGE = 5e-9
 WAKE = 1e-6
 SETTLED = 11e-6
 
+# Kit sections that make a mismatch sample: .lib FILE SECTION_mismatch (or _stat)
+MISMATCH_SECTION = re.compile(r"(?im)^\.lib\s+(\S+)\s+(\S+)_mismatch(?=\s*$)")
+STATISTICAL_SECTION = re.compile(r"(?im)^\.lib\s+\S+\s+\S+_(?:mismatch|stat)\s*$")
+
 # Bias search: DC sweep of a pin current (start, stop, step)
 CHARACTERISED_CURRENTS = [0.1e-6, 40e-6, 0.1e-6]
 CORRECTION_PASSES = 2
@@ -55,6 +59,32 @@ class Corner:
                 raise BenchError(f"{path}: no such file")
         return cls(header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                    os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+    @property
+    def is_sample(self):
+        """True when the header loads a statistical section of the kit (a mismatch sample)."""
+        return bool(STATISTICAL_SECTION.search(self.header.read_text()))
+
+    def nominal(self):
+        """The same corner with the plain kit sections in place of the _mismatch ones, or None.
+
+        None means that the header loads a statistical section with no plain counterpart in its
+        library file, so that no nominal deck can be written.
+        """
+        text = self.header.read_text()
+        for library, section in MISMATCH_SECTION.findall(text):
+            library = Path(library)
+            if not library.is_file() or not re.search(rf"(?im)^\.lib\s+{re.escape(section)}\s*$",
+                                                      library.read_text(errors="replace")):
+                return None
+        plain = MISMATCH_SECTION.sub(lambda match: match.group(0)[:-len("_mismatch")], text)
+        if STATISTICAL_SECTION.search(plain):
+            return None
+        folder = self.folder / "nominal"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(plain)
+        return Corner(header, self.netlist, folder, self.vdd, f"{self.name} nominal")
 
 
 @dataclass
@@ -300,4 +330,32 @@ def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
     if abs(setting.fp / fp - 1) > FP_REACHED:
         raise BenchError(f"f_p ended at {setting.fp / 1e6:.4g} MHz against {fp / 1e6:.4g} MHz after "
                          f"{CORRECTION_PASSES} corrections")
+    return setting
+
+
+def sample_bias(corner, fp, q, code=8, name="tune"):
+    """The bias for a bench run: its own setting, or for a mismatch sample that of the nominal run.
+
+    A sample takes the pin currents that the nominal run at its corner reaches (characterisation
+    and AC correction on the nominal deck), because a die is not trimmed before the binding rows.
+    A sample whose header has no nominal counterpart aims from its own block characterisation
+    with no AC correction. Either way the sample's own f_p and Q at that bias are measured and
+    returned.
+    """
+    if not corner.is_sample:
+        return set_bias(corner, fp, q, code, name)
+    nominal = corner.nominal()
+    if nominal is not None:
+        reached = set_bias(nominal, fp, q, code, name)
+        print(f"{name}: sample takes the nominal bias, IBGM {reached.ibgm * 1e6:.4g} uA, "
+              f"IBRX {reached.ibrx * 1e6:.4g} uA", flush=True)
+        setting = Setting(reached.ibgm, reached.ibrx)
+    else:
+        setting = Characterisation.run(corner).aim(fp, q)
+        print(f"{name}: no nominal deck for this sample, aimed from its block characterisation alone, "
+              f"IBGM {setting.ibgm * 1e6:.4g} uA, IBRX {setting.ibrx * 1e6:.4g} uA", flush=True)
+    setting.nodeset = operating_point(corner, setting, code, f"{name}_sample_op")
+    freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_sample")
+    setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
+    print(f"{name}: sample f_p {setting.fp / 1e6:.5g} MHz, Q {setting.q:.4g}", flush=True)
     return setting

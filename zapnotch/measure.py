@@ -555,3 +555,134 @@ def overshoot_pct(t, y, t_step, final_window, initial_window=None):
     direction = math.copysign(1.0, step)
     excursion = float(np.max(direction * (y[t >= t_step] - final)))
     return 100 * max(excursion, 0.0) / abs(step)
+
+
+# Zero and pole of a biquad
+
+FIT_ITERATIONS = 20
+FIT_ORDER = 3
+FIT_RESIDUAL = 2e-3
+
+
+def _complex_pair(roots, label):
+    pair = [root for root in roots if root.imag > 0]
+    if len(pair) != 1:
+        raise MeasureError(f"the fit has {len(pair)} complex {label} pairs, one is needed")
+    return pair[0]
+
+
+def zero_and_pole(freq, gain, low, high):
+    """Natural frequencies (Hz) of the complex zero pair and pole pair of gain, and the pole Q.
+
+    A rational function of third order over third order is fitted from low to high by linear
+    least squares, reweighted by the last denominator (Sanathanan-Koerner) for a fixed count of
+    passes.  The third order takes up the real poles and zeros of the fast paths around the
+    biquad, so that the pairs are not pulled by the phase those add in the band.  A fit that
+    misses the response by more than 0.2 % of its largest magnitude in the band, or that does
+    not give exactly one complex zero pair and one complex pole pair within half the lower band
+    edge to twice the upper one, raises MeasureError.
+    """
+    freq = _frequency(freq, min_length=12)
+    gain = _vector("gain", gain, complex_ok=True, min_length=12)
+    _same_length(freq, gain, "freq", "gain")
+    if gain.dtype.kind != "c":
+        raise MeasureError("gain: the fit needs the complex response, not its magnitude")
+    low, high = _band(freq, low, high)
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 4 * FIT_ORDER:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points between {low:g} and {high:g} Hz")
+
+    # Normalise s to the band centre and the gain to its peak
+    omega = 2 * np.pi * math.sqrt(low * high)
+    s = 2j * np.pi * freq[inside] / omega
+    k = gain[inside]
+    scale = float(np.max(np.abs(k)))
+    if scale == 0:
+        raise MeasureError("gain: zero throughout the band")
+    k = k / scale
+
+    # Iterate the linearised fit
+    columns = [s**power for power in range(FIT_ORDER + 1)] + [-k * s**power for power in range(1, FIT_ORDER + 1)]
+    weight = np.ones(s.size)
+    for _ in range(FIT_ITERATIONS):
+        matrix = np.stack([column * weight for column in columns], axis=1)
+        solution, *_ = np.linalg.lstsq(np.concatenate((matrix.real, matrix.imag)),
+                                       np.concatenate(((k * weight).real, (k * weight).imag)), rcond=None)
+        numerator = solution[:FIT_ORDER + 1][::-1]
+        denominator = np.concatenate(([1.0], solution[FIT_ORDER + 1:]))[::-1]
+        values = np.polyval(denominator, s)
+        if np.any(values == 0):
+            raise MeasureError("the fitted denominator vanishes inside the band")
+        weight = 1 / np.abs(values)
+
+    # Check the fit and read the pairs
+    residual = float(np.max(np.abs(np.polyval(numerator, s) / values - k)))
+    if not math.isfinite(residual) or residual > FIT_RESIDUAL:
+        raise MeasureError(f"the fit misses the response by {residual:.3g} of its peak")
+    zero = _complex_pair(np.roots(numerator), "zero")
+    pole = _complex_pair(np.roots(denominator), "pole")
+    if pole.real >= 0:
+        raise MeasureError("the fitted pole pair is unstable")
+    zero_frequency, pole_frequency = (abs(root) * omega / (2 * math.pi) for root in (zero, pole))
+    for label, frequency in (("zero", zero_frequency), ("pole", pole_frequency)):
+        if not low / 2 <= frequency <= 2 * high:
+            raise MeasureError(f"the fitted {label} pair at {frequency:g} Hz is far outside the band")
+    return zero_frequency, pole_frequency, abs(pole) / (-2 * pole.real)
+
+
+def offset_pct(frequency, reference):
+    """100 (frequency / reference - 1)."""
+    frequency = _number("frequency", frequency, positive=True)
+    reference = _number("reference", reference, positive=True)
+    return 100 * (frequency / reference - 1)
+
+
+def largest_by_magnitude(values):
+    """The value of largest magnitude, with its sign; a tie goes to the first."""
+    array = _vector("values", values, min_length=1)
+    return float(array[int(np.argmax(np.abs(array)))])
+
+
+def largest(named_values):
+    """(name, value) of the largest of a mapping of finite numbers; the first name wins a tie."""
+    try:
+        items = list(named_values.items())
+    except AttributeError:
+        raise MeasureError(f"expected a mapping of names to values, got {type(named_values).__name__}") from None
+    if not items:
+        raise MeasureError("no values to pick the largest from")
+    checked = [(name, _number(str(name), value)) for name, value in items]
+    best = checked[0]
+    for name, value in checked[1:]:
+        if value > best[1]:
+            best = (name, value)
+    return best
+
+
+def window_mean(t, y, window):
+    """Time-weighted mean of y over window, a (start, stop) in seconds inside the record."""
+    t, y = _record(t, y)
+    try:
+        start, stop = window
+    except (TypeError, ValueError):
+        raise MeasureError(f"window: expected (start, stop), got {window!r}") from None
+    start, stop = _number("window start", start), _number("window stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the record {t[0]:g} to {t[-1]:g} s")
+    if np.count_nonzero((t >= start) & (t <= stop)) < 3:
+        raise MeasureError(f"fewer than three samples from {start:g} to {stop:g} s")
+    return _window_mean(t, y, start, stop)
+
+
+def window_ratio(t, y, window, reference, floor):
+    """Mean of y over window over its mean over reference, each a (start, stop) in seconds.
+
+    A reference mean whose magnitude is not above floor raises MeasureError, because the ratio
+    of two near-zero levels says nothing.
+    """
+    floor = _number("floor", floor, positive=True)
+    level = window_mean(t, y, window)
+    reference_level = window_mean(t, y, reference)
+    if abs(reference_level) <= floor:
+        raise MeasureError(f"reference level {reference_level:g} is not above {floor:g}")
+    return level / reference_level
