@@ -244,3 +244,29 @@ def test_sample_without_plain_sections_has_no_nominal(tmp_path):
     assert missing.is_sample and missing.nominal() is None
     statistical = corner_with(tmp_path, [".lib {library} mos_tt_stat"])
     assert statistical.is_sample and statistical.nominal() is None
+
+
+# Wake-up retry
+
+def test_wake_up_runs_again_at_a_finer_step_only_on_timestep_errors(tmp_path, monkeypatch):
+    corner = corner_with(tmp_path, [".lib {library} mos_tt"])
+    corner.folder.mkdir()
+    steps = []
+
+    def fake_run(deck, name, folder):
+        steps.append(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[1])
+        if len(steps) == 1:
+            raise filterbench.spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.1e-06")
+        (folder / f"{name}.ic").write_text("".join(f".ic v(n{index}) = 1.0\n" for index in range(25)))
+
+    monkeypatch.setattr(filterbench.spice, "run", fake_run)
+    path = filterbench.operating_point(corner, filterbench.Setting(1e-6, 1e-6), 8, "wake")
+    assert steps == ["5e-09", "2e-09"]
+    assert path.read_text().startswith(".nodeset v(n0)")
+
+    def broken_run(deck, name, folder):
+        raise filterbench.spice.SimulationError("Unable to open cells.spice")
+
+    monkeypatch.setattr(filterbench.spice, "run", broken_run)
+    with pytest.raises(filterbench.spice.SimulationError, match="Unable"):
+        filterbench.operating_point(corner, filterbench.Setting(1e-6, 1e-6), 8, "wake")

@@ -20,6 +20,7 @@ DC_INPUT = 2e-6
 EDGE = 5e-9
 WAKE = 1e-6
 SETTLED = 11e-6
+WAKE_STEPS = (5e-9, 2e-9, 1e-9)
 
 # Kit sections that make a mismatch sample: .lib FILE SECTION_mismatch (or _stat)
 MISMATCH_SECTION = re.compile(r"(?im)^\.lib\s+(\S+)\s+(\S+)_mismatch(?=\s*$)")
@@ -281,11 +282,24 @@ class Characterisation:
 # Whole-filter AC
 
 def operating_point(corner, setting, code, name):
-    """Wake the filter in a transient and keep its node voltages as a nodeset for the AC decks."""
-    deck = preamble(corner, f"zapnotch wake-up for the DC solution, code {code}") + filter_circuit(
-        corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (WAKE, 0)]) + (
-        f".control\ntran 5n {WAKE + SETTLED:.6g}\nwrnodev {name}.ic\n.endc\n.end\n")
-    spice.run(deck, name, corner.folder)
+    """Wake the filter in a transient and keep its node voltages as a nodeset for the AC decks.
+
+    ngspice stops some wake-ups (mismatch samples) with "timestep too small" just after PD falls,
+    and the same deck passes with a finer print step, so a failed wake-up is run again at the
+    steps of WAKE_STEPS in turn.
+    """
+    for attempt, step in enumerate(WAKE_STEPS):
+        deck = preamble(corner, f"zapnotch wake-up for the DC solution, code {code}") + filter_circuit(
+            corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (WAKE, 0)]) + (
+            f".control\ntran {step:.6g} {WAKE + SETTLED:.6g}\nwrnodev {name}.ic\n.endc\n.end\n")
+        try:
+            spice.run(deck, name, corner.folder)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(WAKE_STEPS) - 1:
+                raise
+            print(f"{name}: wake-up stopped at a {step * 1e9:g} ns step, run again at "
+                  f"{WAKE_STEPS[attempt + 1] * 1e9:g} ns", flush=True)
     written = (corner.folder / f"{name}.ic").read_text().splitlines()
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in written if line.startswith(".ic ")]
     if len(lines) < 20:
