@@ -92,9 +92,14 @@ def tune(corner):
 
 
 def transient(corner, setting, name, code, input_source, pd, stop, step, vectors):
-    """Run a whole-filter transient and return its time and vectors."""
+    """Run a whole-filter transient and return its time and vectors.
+
+    A transient that starts awake (pd a constant 0) takes the nodeset of the bias setting's
+    wake-up, because ngspice finds no initial DC solution of the filter without it.
+    """
     lets = "\n".join(f"let {vector} = {expression}" for vector, expression in vectors.items())
-    deck = preamble(corner, f"zapnotch transient {name}") + filter_circuit(corner, setting, code, input_source, pd) + (
+    awake = isinstance(pd, int) and pd == 0
+    deck = preamble(corner, f"zapnotch transient {name}", nodeset=setting.nodeset if awake else None) + filter_circuit(corner, setting, code, input_source, pd) + (
         ".control\nset wr_singlescale\nset wr_vecnames\n"
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n{lets}\n"
         f"linearize {' '.join(vectors)}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")

@@ -1,0 +1,36 @@
+# Notch zero below the pole frequency
+
+## Symptom
+
+The notch sat 1.3 to 1.9 % below the f_p that the bias setting reached, so the function rows, which had put their tone on the measured notch, read deeper than a tone on the fixed 1 MHz pilot would get. The notch bench (schematic, commit 68026f4) gave:
+
+| Corner | f_p | notch | offset |
+|---|---|---|---|
+| typical | 0.99995 MHz | 0.98354 MHz | -1.64 % |
+| slow_cold | 0.99987 MHz | 0.98678 MHz | -1.31 % |
+| fast_hot | 0.99999 MHz | 0.98111 MHz | -1.89 % |
+
+A zero offset of d costs a tone on f_p as much as an in-phase error of 2 Q d, so -1.6 % left about 23 dB at 1 MHz although the minimum was 38 to 45 dB deep.
+
+## Cause
+
+A delay of the array path (X current to OUT) that the output mirror path (S to OUT) does not share lowers the zero by about f_p B tau / (2 Q). The array path delay at 1 MHz was 21 ns at code 8 (phase of I(OUT)/I(X) in an exploration AC deck of zn_core alone, typical, 50 fF on each gate line), set by the 0.5 pF capacitors of the gate-line loops. A second run with those capacitors at a quarter (7.3 ns, but 6 dB of peaking) put the zero at +0.3 %. Between the two runs the zero moves by 0.14 % per ns at every corner, and the delay that puts it on f_p is about 12 ns at slow_cold, 9.6 ns at typical and 8.1 ns at fast_hot. It tracks the output mirror, whose currents come from the kit-resistor reference: that reference is low at slow_cold (high rhigh, 3.0 V) and high at fast_hot. A change of that resistor by 20 % alone moved the zero by 0.11 %.
+
+## Fix
+
+The array path delay is now matched to the output mirror path, about 10 ns at typical, in two parts.
+
+- The gate-line loops are faster and contribute about 6 ns with little spread over the corners (see the design note on the gate-line loops).
+- Each bit's gates sit behind its switch and an rhigh resistor sized for 4.3 ns of RC delay at typical, whatever the bit's weight. The switch widths scale with the weight, and the resistor lengths allow for the resistor's own capacitance. The rhigh delay is 39 % longer at slow_cold and 34 % shorter at fast_hot, which gives the tracking.
+
+The delay is then 11.9, 9.9 and 9.1 ns (slow_cold, typical, fast_hot) and equal within 0.1 ns for every bit. With minimum switches and equal resistance a bit, bit 0 had been 2 ns slower than bit 3.
+
+The notch bench now prints the notch offset and fits a biquad zero pair to K(f) from 0.5 to 2 f_p at codes 7, 8 and 9 (schematic, the netlist of commit 26a5b62):
+
+| Corner | notch offset | zero at 7, 8, 9 | depth | tone at 1 MHz (run bench) |
+|---|---|---|---|---|
+| typical | -0.07 % | -0.01, -0.06, -0.12 % | 43.1 dB | 41.9 dB |
+| slow_cold | +0.07 % | +0.11, +0.07, +0.04 % | 42.4 dB | 42.5 dB |
+| fast_hot | -0.10 % | -0.04, -0.10, -0.16 % | 38.5 dB | 37.8 dB |
+
+The row notch_zero_offset holds the largest of the three zero offsets within 0.3 %. Note that the balance holds only for the output mirror it was matched to. A change of the output mirror path moves the zero by about 0.14 % per ns of its delay at f_p, and must be met by a change of XCHP and XCHN or of the bit resistors.
