@@ -94,12 +94,14 @@ def tune(corner):
 def transient(corner, setting, name, code, input_source, pd, stop, step, vectors):
     """Run a whole-filter transient and return its time and vectors.
 
-    A transient that starts awake (pd a constant 0) takes the nodeset of the bias setting's
-    wake-up, because ngspice finds no initial DC solution of the filter without it.
+    A transient that starts awake (pd a constant 0) at a constant code first wakes the filter
+    at that code and takes its node voltages as a nodeset, because ngspice finds no initial DC
+    solution of the whole filter without one at some corners.
     """
     lets = "\n".join(f"let {vector} = {expression}" for vector, expression in vectors.items())
-    awake = isinstance(pd, int) and pd == 0
-    deck = preamble(corner, f"zapnotch transient {name}", nodeset=setting.nodeset if awake else None) + filter_circuit(corner, setting, code, input_source, pd) + (
+    awake = isinstance(pd, int) and pd == 0 and isinstance(code, int)
+    nodeset = operating_point(corner, setting, code, f"{name}_op") if awake else None
+    deck = preamble(corner, f"zapnotch transient {name}", nodeset=nodeset) + filter_circuit(corner, setting, code, input_source, pd) + (
         ".control\nset wr_singlescale\nset wr_vecnames\n"
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n{lets}\n"
         f"linearize {' '.join(vectors)}\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")

@@ -11,3 +11,16 @@ The systematic in-phase error at code 8 is only about 1 % (38.6 dB), so the mism
 ## Fix
 
 The input and output devices of the output mirror are 48 um by 3 um, four times the area at the same current density. The same run now gives 34.1 to 60.0 dB and a mean less three sigma of 22.2 dB (notch bench, 30 samples, typical, schematic). The OTA's copy mismatch (sigma 4.7 % in the ota_ratio cell bench) moves the notch frequency, which the notch bench follows, and not the depth.
+
+## Samples at the nominal bias
+
+A sample used to aim its own bias for f_p, which is a trim per die. Now every sample takes the pin currents that the nominal run at its corner reaches: the notch bench writes a copy of the sample's header with the plain kit sections in place of the `_mismatch` ones, runs the characterisation and AC correction on it, and then simulates the sample's own filter at that bias. A sample whose header has no plain counterpart aims from its own block characterisation with no AC correction. Every sample prints its f_p, Q, notch frequency and notch offset. Note that ngspice stopped the wake-up of one sample with "timestep too small" at a 5 ns step, so a failed wake-up is run again at 2 ns and then 1 ns.
+
+The 30-sample run at typical (`signoff sim signoff/zapnotch.toml notch --corner typical -j 3`, schematic) gives:
+
+| Core | depth, mean | sigma | mean less 3 sigma | range | f_p | notch offset, sigma |
+|---|---|---|---|---|---|---|
+| delay-matched (commit 26a5b62) | 43.8 dB | 8.1 dB | 19.6 dB | 32.4 to 62.9 dB | 0.926 to 1.076 MHz | 2.6 % |
+| 0.5 pF loops (commit 68026f4) | 41.0 dB | 5.3 dB | 25.1 dB | 33.1 to 51.4 dB | 0.932 to 1.065 MHz | 2.5 % |
+
+The row needs 20 dB and is missed with the delay-matched core. The shallowest samples are alike in both (32 to 33 dB), but the delay-matched core has a smaller systematic in-phase error (43 dB at the nominal minimum against 41 dB), so more samples cancel to 50 to 63 dB, and that spread in dB is what the statistic takes off. The random part is dominated by the output mirror. The array adds a ratio sigma of 0.29 % at code 8 (barray_sigma, 30 samples, typical), against 0.27 % before. The notch offset from the sample's own f_p (sigma 2.6 %) is the OTA's z and zc copy mismatch, and it moves the notch, not the depth.

@@ -23,7 +23,7 @@ The array path delay is now matched to the output mirror path, about 10 ns at ty
 - The gate-line loops are faster and contribute about 6 ns with little spread over the corners (see the design note on the gate-line loops).
 - Each bit's gates sit behind its switch and an rhigh resistor sized for 4.3 ns of RC delay at typical, whatever the bit's weight. The switch widths scale with the weight, and the resistor lengths allow for the resistor's own capacitance. The rhigh delay is 39 % longer at slow_cold and 34 % shorter at fast_hot, which gives the tracking.
 
-The delay is then 11.9, 9.9 and 9.1 ns (slow_cold, typical, fast_hot) and equal within 0.1 ns for every bit. With minimum switches and equal resistance a bit, bit 0 had been 2 ns slower than bit 3.
+The delay at code 8 is then 11.4, 9.9 and 8.8 ns (slow_cold, typical, fast_hot, exploration AC deck) and equal within 0.1 ns for every bit. With minimum switches and equal resistance a bit, bit 0 had been 2 ns slower than bit 3.
 
 The notch bench now prints the notch offset and fits a biquad zero pair to K(f) from 0.5 to 2 f_p at codes 7, 8 and 9 (schematic, the netlist of commit 26a5b62):
 
