@@ -7,7 +7,7 @@ XBIAS VDD VSS IBGM IBRX PD NGM NRX NFIX VREF PDI PDB Z X S zn_bias
 * signal path
 XIN VDD VSS IN Z NFIX PDI PDB zn_input
 XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
-XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN zn_core
+XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A zn_core
 XDEC VDD VSS B4 B3 B2 B1 B0 PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 zn_decode
 XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 

@@ -106,7 +106,7 @@ def main(argv=None):
         worst = {}
         for label, target in SETTINGS:
             setting = set_bias(corner, target, 2.0, name=f"margin_{label}", blocks=blocks)
-            for block, (margin, device) in margins(corner, setting, f"margin_{label}_op").items():
+            for block, (margin, device) in margins(corner, setting, f"margin_{label}_show").items():
                 print(f"{label} {block}: {margin * 1e3:.0f} mV at {device}", flush=True)
                 if block not in worst or margin < worst[block]:
                     worst[block] = margin
