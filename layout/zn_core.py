@@ -1,0 +1,451 @@
+# zn_core layout
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes in um: width, length, fingers drawn
+SIZE = {
+    "XMN1": (0.5, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (4, 2, 1), "XMA2": (4, 2, 1),
+    "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
+    "XMN2": (1.8, 1.5, 1), "XMP2": (4, 1, 1),
+    "XCP": (4, 0.5, 1), "XHP": (4, 2, 1), "XFP": (8, 0.5, 2), "XFS": (8, 2, 2),
+    "XCN": (4, 0.5, 1), "XHN": (4, 2, 1), "XFN": (8, 0.5, 2), "XFK1": (4, 2, 1), "XFK2": (4, 2, 1),
+    "XBP": (1, 4, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 4, 1), "XBNS": (4, 2, 1),
+    "XVC1": (4, 2, 1), "XVC2": (4, 2, 1),
+    "clamp": (0.5, 0.5, 1), "switch": (0.5, 0.5, 1),
+    "unit_p": (1, 4, 1), "unit_n": (1.5, 6, 1),
+    "XCP0": (2.5, 0.5, 1), "XCP1": (5, 0.5, 2), "XCP2": (10, 0.5, 4), "XCP3": (20, 0.5, 8), "XCP4": (40, 0.5, 16),
+    "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
+    "XCHP": (18, 18), "XCHN": (18, 18),
+}
+
+# terminals: drain gate source bulk
+NETS = {
+    "XMN1": "KN Y A A", "XKN": "PIN B KN VSS", "XAC": "A VCN AS VSS",
+    "XMA1": "AS NRX VSS VSS", "XMA2": "AS NRX VSS VSS",
+    "XMD": "PIN PIN VDD VDD", "XMS": "B PVC VDD VDD", "XMP1": "KP Y B B", "XKP": "VSS A KP KP",
+    "XMN2": "FP B X X", "XMP2": "FN A X X",
+    "XCP": "HP VCP FP VDD", "XHP": "HP NRX VSS VSS", "XFP": "VSS HP GP GP", "XFS": "GP PIN VDD VDD",
+    "XCN": "HN VCN FN VSS", "XHN": "HN PIN VDD VDD", "XFN": "VDD HN GN VSS",
+    "XFK1": "GN NRX VSS VSS", "XFK2": "GN NRX VSS VSS",
+    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN PVC VDD VDD",
+    "XVC1": "PVC NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
+    "XZ1": "PIN PDB VDD VDD", "XZ10": "PVC PDB VDD VDD", "XZ2": "A PDB VDD VDD", "XZ3": "HP PDB VDD VDD",
+    "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
+    "XZ6": "B PD VSS VSS", "XZ7": "HN PD VSS VSS", "XZ8": "GN PD VSS VSS", "XZ9": "VCN PD VSS VSS",
+    "dummy_p": "VDD VDD VDD VDD", "dummy_n": "VSS VSS VSS VSS",
+}
+for bit in range(5):
+    NETS[f"XSP{bit}"] = f"GP{bit} ONB{bit} GP VDD"
+    NETS[f"XTP{bit}"] = f"GP{bit} ON{bit} VDD VDD"
+    NETS[f"XSN{bit}"] = f"GN{bit} ON{bit} GN VSS"
+    NETS[f"XTN{bit}"] = f"GN{bit} ONB{bit} VSS VSS"
+    NETS[f"XCP{bit}"] = f"OUT VCP UP{bit} VDD"
+    NETS[f"XCN{bit}"] = f"OUT VCN UN{bit} VSS"
+
+PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2", "ON1", "ON0",
+         "ONB4", "ONB3", "ONB2", "ONB1", "ONB0", "GP", "GN"]
+
+# common-centroid plan of each array: R the reference, 0 to 4 the bit; the last row is the first reversed
+CENTROID = ["43R4243424R34", "3R41R404R14R3"]
+TAPS_BEFORE = (4, 9)
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0), (44, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
+
+# spacing in nm
+GAP = 700            # Activ to Activ inside a segment
+SEGMENT_GAP = 3200   # between segments of different wells (NW.b1, NBL.c, NBL.d)
+TRACK = 500          # routing track pitch
+PAD = 290            # via landing: 0.19 um via with 0.05 um all round
+TRUNK = 600          # Metal3 trunk pitch
+ROW_CLEAR = 2600     # least space between the wells and diffusions of two rows
+RING = 1640          # n-well ring of an isolated p-well, its tie enclosed by 0.62 um (NW.e1)
+RING_CLEAR = 700     # ring to the island's NMOS (NW.d1) and its P+ tap (nmosi.c)
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def size_of(name):
+    if name.startswith("XZ"):
+        return SIZE["clamp"]
+    if name[:3] in ("XSP", "XTP", "XSN", "XTN"):
+        return SIZE["switch"]
+    if name in SIZE:
+        return SIZE[name]
+    if name.startswith(("XRP", "XP", "dummy_p")):
+        return SIZE["unit_p"]
+    return SIZE["unit_n"]
+
+
+def is_pmos(name):
+    return name == "dummy_p" or name.startswith(("XRP", "XP", "XSP", "XTP", "XCP")) or name in {
+        "XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XBP", "XBNS", "XVC2",
+        "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
+
+
+class Chip:
+    def __init__(self):
+        kit = os.environ["KLAYOUT_PATH"]
+        sys.path.append(os.path.join(kit, "python"))
+        sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
+        import sg13g2_pycell_lib  # noqa: F401  registers the kit's PCells
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("zn_core")
+        self.cells = {}
+
+    def layer(self, spec, purpose=0):
+        return self.layout.layer(spec[0], spec[1] + purpose)
+
+    def box(self, spec, left, bottom, right, top):
+        self.top.shapes(self.layer(spec)).insert(db.Box(left, bottom, right, top))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+
+    def via(self, level, x, y):
+        half, pad = 95, PAD // 2
+        self.box(VIA[level], x - half, y - half, x + half, y + half)
+        self.box(METAL[level], x - pad, y - pad, x + pad, y + pad)
+        self.box(METAL[level + 1], x - pad, y - pad, x + pad, y + pad)
+
+    def label(self, level, net, x, y):
+        pad = PAD // 2
+        self.top.shapes(self.layer(METAL[level], 2)).insert(db.Box(x - pad, y - pad, x + pad, y + pad))
+        self.top.shapes(self.layer(METAL[level], 2)).insert(db.Text(net, db.Trans(x, y)))
+
+    def mos(self, name, x, y):
+        """A kit MOS PCell with its fingers joined by a poly bar; its pins."""
+        width, length, fingers = size_of(name)
+        cell = self.pcell("pmosHV" if is_pmos(name) else "nmosHV",
+                          {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
+        self.place(cell, x, y)
+        stripes = sorted((shape.bbox() for shape in cell.shapes(self.layer(METAL[1])).each()),
+                         key=lambda box: box.left)
+        polys = sorted((shape.bbox() for shape in cell.shapes(self.layer(GATPOLY)).each()),
+                       key=lambda box: box.left)
+        active = cell.bbox_per_layer(self.layer(ACTIV))
+        top = y + active.top
+
+        # join the fingers above the channel and contact the bar
+        left, right = polys[0].left + x, polys[-1].right + x
+        self.box(GATPOLY, left, top + 180, right, top + 600)
+        centre = (left + right) // 2
+        self.box(CONT, centre - 80, top + 370, centre + 80, top + 530)
+        self.box(METAL[1], centre - 130, top + 320, centre + 130, top + 580)
+
+        drain, gate, source, _ = NETS[name.split(".")[0]].split()
+        pins = [("up", centre, top + 580, gate)]
+        for index, stripe in enumerate(stripes):
+            pins.append(("down", (stripe.left + stripe.right) // 2 + x, y, source if index % 2 == 0 else drain))
+        return x + active.right, pins
+
+    def tap(self, substrate, x, y, height, net):
+        """A column of contacts on N+ (well tie) or P+ in pSD (substrate tie)."""
+        width = 360
+        self.box(ACTIV, x, y, x + width, y + height)
+        count = max(1, (height - 140 + 180) // 340)
+        first = y + (height - (count * 340 - 180)) // 2
+        for index in range(count):
+            bottom = first + index * 340
+            self.box(CONT, x + 100, bottom, x + 260, bottom + 160)
+        self.box(METAL[1], x + 80, first - 50, x + 280, first + count * 340 - 180 + 50)
+        if substrate:
+            self.box(PSD, x - 100, y - 100, x + width + 100, y + height + 100)
+        return x + width, [("down", x + 180, first - 50, net)]
+
+
+class Row:
+    """Segments of devices side by side, a source-drain channel below and a gate channel above."""
+
+    def __init__(self, segments, order=None, gate_order=None, both_sides=()):
+        self.segments = segments
+        self.order, self.gate_order = order or [], gate_order or []
+        self.both_sides = set(both_sides)
+
+    def height(self):
+        return max(um(size_of(item)[0] / size_of(item)[2]) if item != "tap" else 800
+                   for _, items in self.segments for item in items)
+
+    def extent(self):
+        """How far wells and diffusions reach below the row base and above it."""
+        isolated = any(well == "iso" for well, _ in self.segments)
+        margin = RING + RING_CLEAR if isolated else 620
+        return margin, self.height() + max(margin, 800)
+
+    def build(self, chip, x, y):
+        self.y = y
+        self.pins = []
+        height = self.height()
+        for index, ((well, net), items) in enumerate(self.segments):
+            if index:
+                x += SEGMENT_GAP
+            start = x
+            segment_height = max(um(size_of(item)[0] / size_of(item)[2]) if item != "tap" else 800
+                                 for item in items)
+            if well == "iso":
+                x += RING + RING_CLEAR
+            for position, item in enumerate(items):
+                if position:
+                    x += GAP
+                if item == "tap":
+                    x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
+                else:
+                    x, pins = chip.mos(item, x, y)
+                self.pins += pins
+            if well == "nwell":
+                chip.box(NWELL, start - 620, y - 620, x + 620, y + segment_height + 620)
+            if well == "iso":
+                x = self.ring(chip, start, x + RING_CLEAR, y, segment_height)
+        self.right = x
+        return x
+
+    def ring(self, chip, left, inner_right, y, height):
+        """n-well ring with its N+ tie around an isolated p-well, over nBuLay."""
+        bottom, top = y - RING_CLEAR - RING, y + height + RING_CLEAR + RING
+        outer = db.Box(left, bottom, inner_right + RING, top)
+        inner = outer.enlarged(-RING, -RING)
+        chip.box(NBULAY, outer.left, outer.bottom, outer.right, outer.top)
+        chip.top.shapes(chip.layer(NWELL)).insert(db.Region(outer) - db.Region(inner))
+        tie = outer.enlarged(-620, -620)
+        chip.top.shapes(chip.layer(ACTIV)).insert(db.Region(tie) - db.Region(tie.enlarged(-400, -400)))
+        count = (tie.height() - 400 + 180) // 340
+        for side in (tie.left, tie.right - 400):
+            for index in range(count):
+                bottom_cont = tie.bottom + 200 + index * 340
+                chip.box(CONT, side + 120, bottom_cont, side + 280, bottom_cont + 160)
+            chip.box(METAL[1], side + 100, tie.bottom + 150, side + 300, tie.bottom + 200 + count * 340 - 130)
+            self.pins.append(("down", side + 200, tie.bottom + 150, "VDD"))
+        return outer.right
+
+    def channels(self):
+        """Nets of the source-drain channel and of the gate channel, in track order."""
+        below, above = list(self.order), list(self.gate_order)
+        for (well, net), items in self.segments:
+            found = []
+            for item in items:
+                if item == "tap":
+                    found.append(("down", net))
+                    continue
+                drain, gate, source, _ = NETS[item].split()
+                found += [("up", gate), ("down", source), ("down", drain)]
+            if well == "iso":
+                found.append(("down", "VDD"))
+            for side, name in found:
+                tracks = below if side == "down" else above
+                if name not in tracks:
+                    tracks.append(name)
+        return below, above
+
+    def track_y(self):
+        below, above = self.channels()
+        tracks = {}
+        for index, net in enumerate(below):
+            tracks[("down", net)] = self.y - 1145 - index * TRACK
+        base = self.y + self.height() + 1045
+        for index, net in enumerate(above):
+            tracks[("up", net)] = base + index * TRACK
+        return tracks
+
+    def span(self):
+        below, above = self.channels()
+        return 1000 + len(below) * TRACK, self.height() + 900 + len(above) * TRACK
+
+    def route(self, chip):
+        """Stubs from every pin to its track, and the tracks' extent in x."""
+        tracks = self.track_y()
+        extent = {}
+        for side, x, y, net in self.pins:
+            track = tracks[(side, net)]
+            width = 160 if side == "down" else 200
+            chip.box(METAL[1], x - width // 2, min(y, track) - 100, x + width // 2, max(y, track) + 100)
+            chip.via(1, x, track)
+            low, high = extent.get((side, net), (x, x))
+            extent[(side, net)] = (min(low, x), max(high, x))
+        return {key: (tracks[key], low, high) for key, (low, high) in extent.items()}
+
+
+def array_rows(kind):
+    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns."""
+    reference, unit, dummy = ("XRP", "XP", "dummy_p") if kind == "p" else ("XRN", "XN", "dummy_n")
+    well = ("nwell", "VDD") if kind == "p" else ("sub", "VSS")
+    plan = [CENTROID[0], CENTROID[1], CENTROID[0][::-1]]
+    counts = {}
+    rows = []
+    gate = ["GP", "GP0", "GP1", "GP2", "GP3", "GP4"] if kind == "p" else ["GN", "GN0", "GN1", "GN2", "GN3", "GN4"]
+    drain = (["VDD", "FP"] + [f"UP{bit}" for bit in range(5)]) if kind == "p" else (
+        ["VSS", "FN"] + [f"UN{bit}" for bit in range(5)])
+    for line in [None] + plan + [None]:
+        items = ["tap", dummy]
+        for column in range(13):
+            if column in TAPS_BEFORE:
+                items.append("tap")
+            if line is None:
+                items.append(dummy)
+                continue
+            symbol = line[column]
+            counts[symbol] = counts.get(symbol, 0) + 1
+            if symbol == "R":
+                name = f"{reference}{counts[symbol]}"
+            else:
+                name = f"{unit}{symbol}{chr(ord('A') + counts[symbol] - 1)}"
+            NETS.setdefault(name, f"{drain[1] if symbol == 'R' else drain[2 + int(symbol)]} "
+                                  f"{gate[0] if symbol == 'R' else gate[1 + int(symbol)]} {well[1]} {well[1]}")
+            items.append(name)
+        items += [dummy, "tap"]
+        if line is None:
+            rows.append(Row([(well, items)]))
+        else:
+            rows.append(Row([(well, items)], order=drain, gate_order=gate, both_sides=gate))
+    return rows
+
+
+def floorplan():
+    switches_n = ["tap"] + [f"X{kind}N{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
+    switches_p = ["tap"] + [f"X{kind}P{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
+    return (
+        [Row([(("sub", "VSS"), switches_n)]),
+         Row([(("sub", "VSS"), ["tap"] + [f"XCN{bit}" for bit in range(5)] + ["tap"])])]
+        + array_rows("n")
+        + [Row([(("sub", "VSS"), ["tap", "XHP", "XCN", "XFN", "XFK1", "XFK2", "XBPS", "XBN", "XVC1",
+                                  "XZ7", "XZ8", "XZ9", "tap"])]),
+           Row([(("iso", "A"), ["tap", "XMN1"]),
+                (("sub", "VSS"), ["tap", "XKN", "XAC", "XMA1", "XMA2", "XZ6", "tap"]),
+                (("nwell", "B"), ["tap", "XMP1"]),
+                (("nwell", "KP"), ["tap", "XKP"]),
+                (("iso", "X"), ["tap", "XMN2"]),
+                (("nwell", "X"), ["tap", "XMP2"]),
+                (("nwell", "VDD"), ["tap", "XMS", "XZ2"])]),
+           Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
+                                    "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
+                (("nwell", "GP"), ["tap", "XFP"])])]
+        + array_rows("p")
+        + [Row([(("nwell", "VDD"), ["tap"] + [f"XCP{bit}" for bit in range(5)] + ["tap"])]),
+           Row([(("nwell", "VDD"), switches_p)])]
+    )
+
+
+def capacitors(chip, x, y):
+    """XCHP and XCHN side by side; their plates come down to Metal2 pins on tracks below."""
+    pins = []
+    for index, (name, top_net, bottom_net) in enumerate((("XCHP", "HP", "VDD"), ("XCHN", "HN", "VSS"))):
+        width, length = SIZE[name]
+        cell = chip.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
+        left = x + index * (um(width) + 6000)
+        chip.place(cell, left, y)
+        pins.append(("top", left + 3000, y + 1000, top_net))
+        pins.append(("bottom", left + um(width) - 3000, y - 600, bottom_net))
+    return pins
+
+
+def build(path):
+    chip = Chip()
+    rows = floorplan()
+
+    # stack the rows with their channels
+    y = 0
+    previous_top = None
+    for row in rows:
+        below, above = row.extent()
+        sd_span, gate_span = row.span()
+        if previous_top is not None:
+            y = max(previous_top[0] + ROW_CLEAR + below, previous_top[1] + 400 + sd_span)
+        row.build(chip, 0, y)
+        previous_top = (y + above, y + gate_span)
+
+    # route each row's channels
+    tracks = []
+    for index, row in enumerate(rows):
+        for (side, net), (track, low, high) in row.route(chip).items():
+            tracks.append({"net": net, "row": index, "y": track, "low": low, "high": high,
+                           "both": net in row.both_sides})
+
+    # capacitors above the last row, on their own channel
+    cap_y = previous_top[1] + 3000 + 2500
+    cap_tracks = {"HP": cap_y - 2645, "VDD": cap_y - 3145, "HN": cap_y - 3645, "VSS": cap_y - 4145}
+    for kind, x, y_pin, net in capacitors(chip, 0, cap_y):
+        track = cap_tracks[net]
+        for level in (2, 3, 4):
+            chip.via(level, x, track)
+        for level in (3, 4):
+            chip.box(METAL[level], x - PAD // 2, track - 300, x + PAD // 2, track + 300)
+        if kind == "top":
+            chip.box(TOPVIA1, x - 210, track - 210, x + 210, track + 210)
+            chip.box(METAL[5], x - 310, track - 310, x + 310, track + 310)
+            chip.box(TOPMETAL1, x - 820, track - 820, x + 820, y_pin + 1000)
+        else:
+            chip.box(METAL[5], x - 310, track - 310, x + 310, y_pin + 100)
+        tracks.append({"net": net, "row": len(rows), "y": track, "low": x, "high": x, "both": False})
+
+    # local jumpers for nets that stay in one row; trunks on the right for the rest and for ports
+    rows_of = {}
+    for track in tracks:
+        rows_of.setdefault(track["net"], set()).add(track["row"])
+    right_edge = max(row.right for row in rows) + 2000
+    jumpers = {}
+    for net, where in rows_of.items():
+        if len(where) == 1 and net not in PORTS:
+            row_tracks = [track for track in tracks if track["net"] == net]
+            if len(row_tracks) > 1:
+                row = next(iter(where))
+                taken = jumpers.setdefault(row, [])
+                x = min(track["high"] for track in row_tracks)
+                while any(abs(x - other) < TRUNK for other in taken):
+                    x += TRUNK
+                taken.append(x)
+                for track in row_tracks:
+                    track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
+                    chip.via(2, x, track["y"])
+                ys = [track["y"] for track in row_tracks]
+                chip.box(METAL[3], x - PAD // 2, min(ys) - PAD // 2, x + PAD // 2, max(ys) + PAD // 2)
+    trunk_nets = sorted(net for net, where in rows_of.items() if len(where) > 1 or net in PORTS)
+    left_nets = sorted({track["net"] for track in tracks if track["both"]})
+    left_edge = -2000 - len(left_nets) * TRUNK
+    for side, nets, origin in (("right", trunk_nets, right_edge), ("left", left_nets, left_edge)):
+        for index, net in enumerate(nets):
+            x = origin + index * TRUNK
+            ys = []
+            for track in tracks:
+                if track["net"] != net or (side == "left" and not track["both"]):
+                    continue
+                track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
+                chip.via(2, x, track["y"])
+                ys.append(track["y"])
+            chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
+            if side == "right" and net in PORTS:
+                chip.label(3, net, x, max(ys))
+
+    # the tracks themselves
+    for track in tracks:
+        chip.box(METAL[2], track["low"] - PAD // 2, track["y"] - PAD // 2, track["high"] + PAD // 2,
+                 track["y"] + PAD // 2)
+
+    # thick gate oxide over every device
+    devices = db.Region()
+    for layer in (ACTIV,):
+        devices += db.Region(chip.top.begin_shapes_rec(chip.layer(layer)))
+    box = devices.bbox().enlarged(1000, 1000)
+    chip.box(TGO, box.left, box.bottom, box.right, box.top)
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    chip.layout.write(path)
+    print(f"zn_core: {len(rows)} rows, {len(trunk_nets)} trunks, {chip.top.bbox().width() / 1000:.1f} by "
+          f"{chip.top.bbox().height() / 1000:.1f} um, written to {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/zn_core.gds")
