@@ -32,3 +32,19 @@ cells:
 
 clean:
 	rm -rf build
+
+# drawn core: GDS, its picture and the project's own layout rules
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+export KLAYOUT_PATH
+
+.PHONY: layout layout-picture layout-rules
+
+layout:
+	$(PYTHON_EXE) layout/zn_core.py build/layout/zn_core.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/zn_core.gds doc/plots/zn_core_layout.png
+
+layout-rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/zn_core.gds

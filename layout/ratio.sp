@@ -1,0 +1,27 @@
+zn_core array ratio at code 8
+
+* supplies and code 8, the decode's lines tied to the rails
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+von3 on3 0 {vdd}
+vonb3 onb3 0 0
+von on 0 0
+vonb onb 0 {vdd}
+ibrx vdd nrx 1.2u
+xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+
+* conveyor drives C1 through the sense source, OUT held at 1 V
+vy y 0 1.5 ac 1
+vsx x xc 0
+c1 xc 0 20p
+xc vdd 0 y x nrx out pd pdb on on3 on on on onb onb3 onb onb onb gp gn zn_core
+vout out 0 1.0
+
+.option reltol=1e-4
+.control
+ac lin 1 1k 1k
+let ratio = real(i(vout)/i(vsx))
+echo "ratio8 = $&ratio"
+.endc
+.end
