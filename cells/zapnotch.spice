@@ -15,12 +15,22 @@ XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 XC1 X VSS cap_cmim w=115.4u l=115.4u $ 13317 um2 at 1.5 fF/um2 is 20.0 pF
 XC2 Z S cap_cmim w=115.4u l=115.4u $ equal to C1
 
-* estimated wire loads, to be replaced by extraction
+* estimated wire loads between the blocks, to be replaced by extraction of the top level
 CWIN IN VSS 100f
 CWZ Z VSS 50f
 CWX X VSS 30f
 CWS S VSS 50f
 CWOUT OUT VSS 100f
-CWGP GP VDD 50f
-CWGN GN VSS 50f
+
+* well junctions of the drawn zn_core, which its extraction leaves out
+* Each value is the kit's isolbox junction at the net's working voltage: the p-well to its
+* n-well ring (cj 0.967 fF/um2, cjsw 0.436 fF/um on the perimeter less 3 um), and the n-well to
+* the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner term 5.6 fF).
+* X island (XMN2): 14.85 um2, 15.7 um, 19.9 fF at 0 V, 13.3 fF at 1.65 V below VDD
+* X n-well (XMP2): 20.86 um2, 18.4 um, 15.8 fF at 0 V, 10.4 fF at 1.65 V
+* GP n-well (XFP): 22.85 um2, 19.2 um, 16.3 fF at 0 V, 9.9 fF at 2.3 V
+* The A island of XMN1 (9.99 um2, 13.5 um, 8.6 fF at 2.5 V) is not carried: A is no port of zn_core.
+CJXI X VDD 13.3f
+CJXW X VSS 10.4f
+CJGP GP VSS 9.9f
 .ends zapnotch
