@@ -35,6 +35,7 @@ NETS = {
     "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
     "XZ6": "B PD VSS VSS", "XZ7": "HN PD VSS VSS", "XZ8": "GN PD VSS VSS", "XZ9": "VCN PD VSS VSS",
     "dummy_p": "VDD VDD VDD VDD", "dummy_n": "VSS VSS VSS VSS",
+    "XCHP": "HP VDD", "XCHN": "HN VSS",
 }
 for bit in range(5):
     NETS[f"XSP{bit}"] = f"GP{bit} ONB{bit} GP VDD"
@@ -51,6 +52,9 @@ PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2",
 CENTROID = ["43R4243424R34", "3R41R404R14R3"]
 TAPS_BEFORE = (4, 9)
 
+# trunks nearest the rows, to keep the array path's lines short
+NEAR_TRUNKS = ["GN", "GP", "FN", "FP"] + [f"{line}{bit}" for bit in (3, 4, 2, 1, 0) for line in ("GN", "GP")] + ["X"]
+
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0), (44, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -60,9 +64,9 @@ VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
 # spacing in nm
 GAP = 700            # Activ to Activ inside a segment
 SEGMENT_GAP = 3200   # between segments of different wells (NW.b1, NBL.c, NBL.d)
-TRACK = 500          # routing track pitch
+TRACK = 800          # routing track pitch, wide to keep coupling between lines down
 PAD = 290            # via landing: 0.19 um via with 0.05 um all round
-TRUNK = 600          # Metal3 trunk pitch
+TRUNK = 1000         # Metal3 trunk pitch
 ROW_CLEAR = 2600     # least space between the wells and diffusions of two rows
 RING = 1640          # n-well ring of an isolated p-well, its tie enclosed by 0.62 um (NW.e1)
 RING_CLEAR = 700     # ring to the island's NMOS (NW.d1) and its P+ tap (nmosi.c)
@@ -114,8 +118,8 @@ class Chip:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.cells[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    def place(self, cell, x, y, rotation=db.Trans.R0):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, x, y)))
 
     def via(self, level, x, y):
         half, pad = 95, PAD // 2
@@ -154,6 +158,29 @@ class Chip:
             pins.append(("down", (stripe.left + stripe.right) // 2 + x, y, source if index % 2 == 0 else drain))
         return x + active.right, pins
 
+    def unit(self, name, x, y):
+        """An array unit turned upright, so that its row is short: source below, drain and gate above."""
+        width, length, _ = size_of(name)
+        cell = self.pcell("pmosHV" if is_pmos(name) else "nmosHV", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
+        active = cell.bbox_per_layer(self.layer(ACTIV))
+        self.place(cell, x + active.top, y, db.Trans.R90)
+        stripes = sorted((shape.bbox() for shape in cell.shapes(self.layer(METAL[1])).each()),
+                         key=lambda box: box.left)
+        poly = next(cell.shapes(self.layer(GATPOLY)).each()).bbox()
+        right = x + active.top
+
+        # contact the gate on a poly tab beside the channel, clear of the drain contacts
+        tab = y + poly.right - 200
+        self.box(GATPOLY, right, tab - 400, right + 530, tab)
+        self.box(CONT, right + 300, tab - 310, right + 460, tab - 150)
+        self.box(METAL[1], right + 250, tab - 360, right + 510, tab - 100)
+
+        drain, gate, source, _ = NETS[name].split()
+        middle = x + active.top // 2
+        pins = [("down", middle, y + stripes[0].left, source), ("up", middle, y + stripes[-1].right, drain),
+                ("up", right + 380, tab - 100, gate)]
+        return right + 600, pins
+
     def tap(self, substrate, x, y, height, net):
         """A column of contacts on N+ (well tie) or P+ in pSD (substrate tie)."""
         width = 360
@@ -172,14 +199,19 @@ class Chip:
 class Row:
     """Segments of devices side by side, a source-drain channel below and a gate channel above."""
 
-    def __init__(self, segments, order=None, gate_order=None, both_sides=()):
-        self.segments = segments
+    def __init__(self, segments, order=None, gate_order=None, both_sides=(), upright=False, name=""):
+        self.segments, self.upright, self.name = segments, upright, name
         self.order, self.gate_order = order or [], gate_order or []
         self.both_sides = set(both_sides)
 
+    def item_height(self, item):
+        if item == "tap":
+            return 800
+        width, length, fingers = size_of(item)
+        return um(length) + 680 if self.upright else um(width / fingers)
+
     def height(self):
-        return max(um(size_of(item)[0] / size_of(item)[2]) if item != "tap" else 800
-                   for _, items in self.segments for item in items)
+        return max(self.item_height(item) for _, items in self.segments for item in items)
 
     def extent(self):
         """How far wells and diffusions reach below the row base and above it."""
@@ -195,8 +227,7 @@ class Row:
             if index:
                 x += SEGMENT_GAP
             start = x
-            segment_height = max(um(size_of(item)[0] / size_of(item)[2]) if item != "tap" else 800
-                                 for item in items)
+            segment_height = max(self.item_height(item) for item in items)
             if well == "iso":
                 x += RING + RING_CLEAR
             for position, item in enumerate(items):
@@ -204,6 +235,8 @@ class Row:
                     x += GAP
                 if item == "tap":
                     x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
+                elif self.upright:
+                    x, pins = chip.unit(item, x, y)
                 else:
                     x, pins = chip.mos(item, x, y)
                 self.pins += pins
@@ -242,7 +275,7 @@ class Row:
                     found.append(("down", net))
                     continue
                 drain, gate, source, _ = NETS[item].split()
-                found += [("up", gate), ("down", source), ("down", drain)]
+                found += [("up", gate), ("down", source), ("up" if self.upright else "down", drain)]
             if well == "iso":
                 found.append(("down", "VDD"))
             for side, name in found:
@@ -308,9 +341,10 @@ def array_rows(kind):
             items.append(name)
         items += [dummy, "tap"]
         if line is None:
-            rows.append(Row([(well, items)]))
+            rows.append(Row([(well, items)], upright=True))
         else:
-            rows.append(Row([(well, items)], order=drain, gate_order=gate, both_sides=gate))
+            rows.append(Row([(well, items)], order=drain[:1], gate_order=gate + drain[1:], both_sides=gate,
+                            upright=True))
     return rows
 
 
@@ -322,7 +356,7 @@ def floorplan():
          Row([(("sub", "VSS"), ["tap"] + [f"XCN{bit}" for bit in range(5)] + ["tap"])])]
         + array_rows("n")
         + [Row([(("sub", "VSS"), ["tap", "XHP", "XCN", "XFN", "XFK1", "XFK2", "XBPS", "XBN", "XVC1",
-                                  "XZ7", "XZ8", "XZ9", "tap"])]),
+                                  "XZ7", "XZ8", "XZ9", "tap"])], name="loop_n"),
            Row([(("iso", "A"), ["tap", "XMN1"]),
                 (("sub", "VSS"), ["tap", "XKN", "XAC", "XMA1", "XMA2", "XZ6", "tap"]),
                 (("nwell", "B"), ["tap", "XMP1"]),
@@ -332,24 +366,46 @@ def floorplan():
                 (("nwell", "VDD"), ["tap", "XMS", "XZ2"])]),
            Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
                                     "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
-                (("nwell", "GP"), ["tap", "XFP"])])]
+                (("nwell", "GP"), ["tap", "XFP"])], name="loop_p")]
         + array_rows("p")
         + [Row([(("nwell", "VDD"), ["tap"] + [f"XCP{bit}" for bit in range(5)] + ["tap"])]),
            Row([(("nwell", "VDD"), switches_p)])]
     )
 
 
-def capacitors(chip, x, y):
-    """XCHP and XCHN side by side; their plates come down to Metal2 pins on tracks below."""
-    pins = []
-    for index, (name, top_net, bottom_net) in enumerate((("XCHP", "HP", "VDD"), ("XCHN", "HN", "VSS"))):
-        width, length = SIZE[name]
-        cell = chip.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
-        left = x + index * (um(width) + 6000)
-        chip.place(cell, left, y)
-        pins.append(("top", left + 3000, y + 1000, top_net))
-        pins.append(("bottom", left + um(width) - 3000, y - 600, bottom_net))
-    return pins
+def stack(chip, x, y, level):
+    """Vias from a Metal2 track up to the given metal at one point."""
+    for step in range(2, level):
+        chip.via(step, x, y)
+    for step in range(3, min(level, 5)):
+        chip.box(METAL[step], x - PAD // 2, y - 300, x + PAD // 2, y + 300)
+
+
+def capacitor(chip, name, row, tracks, x):
+    """A loop capacitor beside its row; both plates come down to the row's source-drain tracks."""
+    width, length = SIZE[name]
+    plate, rail = NETS[name].split()
+    top = next(track for track in tracks if track["row"] == row and track["net"] == plate and track["side"] == "down")
+    low = next(track for track in tracks if track["row"] == row and track["net"] == rail and track["side"] == "down")
+    left, bottom = x + 2000, min(top["y"], low["y"]) - 3000
+    chip.place(chip.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}), left, bottom)
+
+    # top plate: a TopMetal1 strip from the plate to a stack beside the bottom plate
+    stack(chip, x, top["y"], 5)
+    chip.box(TOPVIA1, x - 210, top["y"] - 210, x + 210, top["y"] + 210)
+    chip.box(METAL[5], x - 310, top["y"] - 310, x + 310, top["y"] + 310)
+    chip.box(TOPMETAL1, x - 820, top["y"] - 820, left + 3000, top["y"] + 820)
+
+    # bottom plate: a stack straight under it
+    stack(chip, left + 4000, low["y"], 5)
+    for track, at in ((top, x), (low, left + 4000)):
+        track["low"], track["high"] = min(track["low"], at), max(track["high"], at)
+    return [(x, top["y"] - 300, top["y"] + 300), (left + 4000, low["y"] - 300, low["y"] + 300)], left + um(width) + 600
+
+
+def free(occupied, x, low, high):
+    return all(abs(x - other) >= TRUNK or high + TRUNK <= bottom or low - TRUNK >= top
+               for other, bottom, top in occupied)
 
 
 def build(path):
@@ -371,68 +427,61 @@ def build(path):
     tracks = []
     for index, row in enumerate(rows):
         for (side, net), (track, low, high) in row.route(chip).items():
-            tracks.append({"net": net, "row": index, "y": track, "low": low, "high": high,
+            tracks.append({"net": net, "row": index, "side": side, "y": track, "low": low, "high": high,
                            "both": net in row.both_sides})
 
-    # capacitors above the last row, on their own channel
-    cap_y = previous_top[1] + 3000 + 2500
-    cap_tracks = {"HP": cap_y - 2645, "VDD": cap_y - 3145, "HN": cap_y - 3645, "VSS": cap_y - 4145}
-    for kind, x, y_pin, net in capacitors(chip, 0, cap_y):
-        track = cap_tracks[net]
-        for level in (2, 3, 4):
-            chip.via(level, x, track)
-        for level in (3, 4):
-            chip.box(METAL[level], x - PAD // 2, track - 300, x + PAD // 2, track + 300)
-        if kind == "top":
-            chip.box(TOPVIA1, x - 210, track - 210, x + 210, track + 210)
-            chip.box(METAL[5], x - 310, track - 310, x + 310, track + 310)
-            chip.box(TOPMETAL1, x - 820, track - 820, x + 820, y_pin + 1000)
-        else:
-            chip.box(METAL[5], x - 310, track - 310, x + 310, y_pin + 100)
-        tracks.append({"net": net, "row": len(rows), "y": track, "low": x, "high": x, "both": False})
+    # loop capacitors beside their rows, clear of one another
+    occupied = []
+    x = max(row.right for row in rows if row.name in ("loop_n", "loop_p")) + 3000
+    for name, row_name in (("XCHN", "loop_n"), ("XCHP", "loop_p")):
+        row = next(index for index, row in enumerate(rows) if row.name == row_name)
+        columns, right = capacitor(chip, name, row, tracks, x)
+        occupied += columns
+        x = right + 2000
 
-    # local jumpers for nets that stay in one row; trunks on the right for the rest and for ports
-    rows_of = {}
-    for track in tracks:
-        rows_of.setdefault(track["net"], set()).add(track["row"])
-    right_edge = max(row.right for row in rows) + 2000
-    jumpers = {}
-    for net, where in rows_of.items():
-        if len(where) == 1 and net not in PORTS:
-            row_tracks = [track for track in tracks if track["net"] == net]
-            if len(row_tracks) > 1:
-                row = next(iter(where))
-                taken = jumpers.setdefault(row, [])
-                x = min(track["high"] for track in row_tracks)
-                while any(abs(x - other) < TRUNK for other in taken):
-                    x += TRUNK
-                taken.append(x)
-                for track in row_tracks:
-                    track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
-                    chip.via(2, x, track["y"])
-                ys = [track["y"] for track in row_tracks]
-                chip.box(METAL[3], x - PAD // 2, min(ys) - PAD // 2, x + PAD // 2, max(ys) + PAD // 2)
-    trunk_nets = sorted(net for net, where in rows_of.items() if len(where) > 1 or net in PORTS)
+    # Metal3 trunks joining the tracks of each net, placed where the tracks overlap and clear of others
+    nets = sorted({track["net"] for track in tracks},
+                  key=lambda net: (net not in NEAR_TRUNKS, NEAR_TRUNKS.index(net) if net in NEAR_TRUNKS else 0, net))
+    trunks = {}
+    for net in nets:
+        own = [track for track in tracks if track["net"] == net]
+        if len(own) < 2:
+            continue
+        ys = [track["y"] for track in own]
+        x = min(max(track["low"] for track in own), min(track["high"] for track in own))
+        while not free(occupied, x, min(ys) - 300, max(ys) + 300):
+            x += TRUNK
+        occupied.append((x, min(ys) - 300, max(ys) + 300))
+        trunks[net] = (x, max(ys))
+        for track in own:
+            track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
+            chip.via(2, x, track["y"])
+        chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
+
+    # second feed of the array gate lines from the left, so that each line is driven from both ends
     left_nets = sorted({track["net"] for track in tracks if track["both"]})
-    left_edge = -2000 - len(left_nets) * TRUNK
-    for side, nets, origin in (("right", trunk_nets, right_edge), ("left", left_nets, left_edge)):
-        for index, net in enumerate(nets):
-            x = origin + index * TRUNK
-            ys = []
-            for track in tracks:
-                if track["net"] != net or (side == "left" and not track["both"]):
-                    continue
-                track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
-                chip.via(2, x, track["y"])
-                ys.append(track["y"])
-            chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
-            if side == "right" and net in PORTS:
-                chip.label(3, net, x, max(ys))
+    edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
+    for index, net in enumerate(left_nets):
+        x = edge + index * TRUNK
+        own = [track for track in tracks if track["net"] == net and track["both"]]
+        for track in own:
+            track["low"] = min(track["low"], x)
+            chip.via(2, x, track["y"])
+        ys = [track["y"] for track in own]
+        chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
+
+    # port labels on the trunk, or on the track of a net with one track
+    for net in PORTS:
+        if net in trunks:
+            chip.label(3, net, *trunks[net])
+        else:
+            track = next(track for track in tracks if track["net"] == net)
+            chip.label(2, net, track["high"], track["y"])
 
     # the tracks themselves
     for track in tracks:
-        chip.box(METAL[2], track["low"] - PAD // 2, track["y"] - PAD // 2, track["high"] + PAD // 2,
-                 track["y"] + PAD // 2)
+        high = max(track["high"], track["low"] + 300)
+        chip.box(METAL[2], track["low"] - PAD // 2, track["y"] - PAD // 2, high + PAD // 2, track["y"] + PAD // 2)
 
     # thick gate oxide over every device
     devices = db.Region()
@@ -443,7 +492,7 @@ def build(path):
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     chip.layout.write(path)
-    print(f"zn_core: {len(rows)} rows, {len(trunk_nets)} trunks, {chip.top.bbox().width() / 1000:.1f} by "
+    print(f"zn_core: {len(rows)} rows, {len(trunks)} trunks, {chip.top.bbox().width() / 1000:.1f} by "
           f"{chip.top.bbox().height() / 1000:.1f} um, written to {path}")
 
 
