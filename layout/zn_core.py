@@ -63,7 +63,14 @@ VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
 
 # spacing in nm
 GAP = 700            # Activ to Activ inside a segment
-SEGMENT_GAP = 3200   # between segments of different wells (NW.b1, NBL.c, NBL.d)
+# Activ to Activ between segments of different wells, or to the outer edge of an isolation ring
+SEGMENT_GAP = {
+    ("nwell", "sub"): 1600,   # NWell over P+ 0.62 and to N+ 0.62 (NW.c1, NW.d1)
+    ("nwell", "nwell"): 3100, # NWell of another net 1.8 (NW.b1)
+    ("iso", "sub"): 1200,     # nBuLay to N+ 1.0 (NBL.e)
+    ("iso", "nwell"): 2900,   # nBuLay to NWell of another net 2.2 (NBL.d)
+    ("iso", "iso"): 3200,     # nBuLay of another net 3.2 (NBL.c)
+}
 TRACK = 800          # routing track pitch, wide to keep coupling between lines down
 PAD = 290            # via landing: 0.19 um via with 0.05 um all round
 TRUNK = 1000         # Metal3 trunk pitch
@@ -223,9 +230,11 @@ class Row:
         self.y = y
         self.pins = []
         height = self.height()
-        for index, ((well, net), items) in enumerate(self.segments):
-            if index:
-                x += SEGMENT_GAP
+        previous = None
+        for (well, net), items in self.segments:
+            if previous:
+                x += SEGMENT_GAP[tuple(sorted((previous, well)))]
+            previous = well
             start = x
             segment_height = max(self.item_height(item) for item in items)
             if well == "iso":
@@ -357,13 +366,15 @@ def floorplan():
         + array_rows("n")
         + [Row([(("sub", "VSS"), ["tap", "XHP", "XCN", "XFN", "XFK1", "XFK2", "XBPS", "XBN", "XVC1",
                                   "XZ7", "XZ8", "XZ9", "tap"])], name="loop_n"),
-           Row([(("iso", "A"), ["tap", "XMN1"]),
-                (("sub", "VSS"), ["tap", "XKN", "XAC", "XMA1", "XMA2", "XZ6", "tap"]),
-                (("nwell", "B"), ["tap", "XMP1"]),
+           Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "XAC", "tap"]),
+                (("iso", "A"), ["tap", "XMN1"]),
+                (("nwell", "VDD"), ["tap", "XZ2"]),
                 (("nwell", "KP"), ["tap", "XKP"]),
-                (("iso", "X"), ["tap", "XMN2"]),
                 (("nwell", "X"), ["tap", "XMP2"]),
-                (("nwell", "VDD"), ["tap", "XMS", "XZ2"])]),
+                (("iso", "X"), ["tap", "XMN2"]),
+                (("nwell", "B"), ["tap", "XMP1"]),
+                (("nwell", "VDD"), ["tap", "XMS"]),
+                (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])]),
            Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
                                     "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
                 (("nwell", "GP"), ["tap", "XFP"])], name="loop_p")]
