@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 # device sizes in um: width, length, fingers drawn
+# Devices of 8 um are drawn as two fingers of 4 um where the schematic has one; LVS merges them.
 SIZE = {
     "XMN1": (0.5, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (4, 2, 1), "XMA2": (4, 2, 1),
     "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
@@ -159,7 +160,7 @@ class Chip:
         self.box(CONT, centre - 80, top + 370, centre + 80, top + 530)
         self.box(METAL[1], centre - 130, top + 320, centre + 130, top + 580)
 
-        drain, gate, source, _ = NETS[name.split(".")[0]].split()
+        drain, gate, source, _ = NETS[name].split()
         pins = [("up", centre, top + 580, gate)]
         for index, stripe in enumerate(stripes):
             pins.append(("down", (stripe.left + stripe.right) // 2 + x, y, source if index % 2 == 0 else drain))
@@ -229,7 +230,6 @@ class Row:
     def build(self, chip, x, y):
         self.y = y
         self.pins = []
-        height = self.height()
         previous = None
         for (well, net), items in self.segments:
             if previous:
@@ -374,7 +374,9 @@ def floorplan():
                 (("iso", "X"), ["tap", "XMN2"]),
                 (("nwell", "B"), ["tap", "XMP1"]),
                 (("nwell", "VDD"), ["tap", "XMS"]),
-                (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])]),
+                (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])],
+               order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
+               gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
            Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
                                     "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
                 (("nwell", "GP"), ["tap", "XFP"])], name="loop_p")]
