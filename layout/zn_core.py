@@ -462,6 +462,8 @@ def build(path):
             continue
         ys = [track["y"] for track in own]
         x = min(max(track["low"] for track in own), min(track["high"] for track in own))
+        if any(track["both"] for track in own):
+            x = max(track["high"] for track in own if track["both"]) + TRUNK
         while not free(occupied, x, min(ys) - 300, max(ys) + 300):
             x += TRUNK
         occupied.append((x, min(ys) - 300, max(ys) + 300))
@@ -471,7 +473,7 @@ def build(path):
             chip.via(2, x, track["y"])
         chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
 
-    # second feed of the array gate lines from the left, so that each line is driven from both ends
+    # second feed of the array gate lines from the left, so that each line is driven from both ends alike
     left_nets = sorted({track["net"] for track in tracks if track["both"]})
     edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
     for index, net in enumerate(left_nets):
