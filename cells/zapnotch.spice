@@ -26,11 +26,11 @@ CWOUT OUT VSS 100f
 * Each value is the kit's isolbox junction at the net's working voltage: the p-well to its
 * n-well ring (cj 0.967 fF/um2, cjsw 0.436 fF/um on the perimeter less 3 um), and the n-well to
 * the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner term 5.6 fF).
-* X island (XMN2): 14.85 um2, 15.7 um, 19.9 fF at 0 V, 13.3 fF at 1.65 V below VDD
+* X island (XMN2): 13.14 um2, 14.7 um, 17.8 fF at 0 V, 11.9 fF at 1.65 V below VDD
 * X n-well (XMP2): 20.86 um2, 18.4 um, 15.8 fF at 0 V, 10.4 fF at 1.65 V
 * GP n-well (XFP): 22.85 um2, 19.2 um, 16.3 fF at 0 V, 9.9 fF at 2.3 V
-* The A island of XMN1 (9.99 um2, 13.5 um, 8.6 fF at 2.5 V) is not carried: A is no port of zn_core.
-CJXI X VDD 13.3f
+* The A island of XMN1 (8.69 um2, 12.5 um, 7.6 fF at 2.5 V) is not carried: A is no port of zn_core.
+CJXI X VDD 11.9f
 CJXW X VSS 10.4f
 CJGP GP VSS 9.9f
 .ends zapnotch

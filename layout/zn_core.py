@@ -77,7 +77,9 @@ PAD = 290            # via landing: 0.19 um via with 0.05 um all round
 TRUNK = 1000         # Metal3 trunk pitch
 ROW_CLEAR = 2600     # least space between the wells and diffusions of two rows
 RING = 1640          # n-well ring of an isolated p-well, its tie enclosed by 0.62 um (NW.e1)
-RING_CLEAR = 700     # ring to the island's NMOS (NW.d1) and its P+ tap (nmosi.c)
+RING_CLEAR = 650     # ring to the island's NMOS (NW.d1)
+TAP_CLEAR = 650      # ring to the island's P+ tap (NW.f1)
+ISLAND_GAP = 400     # the island's tap to its NMOS, pSD kept 0.4 um from the gate (pSD.j1)
 
 
 def um(value):
@@ -238,10 +240,10 @@ class Row:
             start = x
             segment_height = max(self.item_height(item) for item in items)
             if well == "iso":
-                x += RING + RING_CLEAR
+                x += RING + TAP_CLEAR
             for position, item in enumerate(items):
                 if position:
-                    x += GAP
+                    x += ISLAND_GAP if well == "iso" else GAP
                 if item == "tap":
                     x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
                 elif self.upright:
@@ -453,6 +455,11 @@ def build(path):
         x = right + 2000
 
     # Metal3 trunks joining the tracks of each net, placed where the tracks overlap and clear of others
+    # The code lines run from the top switch row to the bottom one, so they go left of everything to stay off
+    # the follower.
+    left_nets = sorted({track["net"] for track in tracks if track["both"]})
+    edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
+    code_edge = edge - 1000 - 10 * TRUNK
     nets = sorted({track["net"] for track in tracks},
                   key=lambda net: (net not in NEAR_TRUNKS, NEAR_TRUNKS.index(net) if net in NEAR_TRUNKS else 0, net))
     trunks = {}
@@ -464,6 +471,8 @@ def build(path):
         x = min(max(track["low"] for track in own), min(track["high"] for track in own))
         if any(track["both"] for track in own):
             x = max(track["high"] for track in own if track["both"]) + TRUNK
+        if net.startswith("ON"):
+            x = code_edge
         while not free(occupied, x, min(ys) - 300, max(ys) + 300):
             x += TRUNK
         occupied.append((x, min(ys) - 300, max(ys) + 300))
@@ -474,8 +483,6 @@ def build(path):
         chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
 
     # second feed of the array gate lines from the left, so that each line is driven from both ends alike
-    left_nets = sorted({track["net"] for track in tracks if track["both"]})
-    edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
     for index, net in enumerate(left_nets):
         x = edge + index * TRUNK
         own = [track for track in tracks if track["net"] == net and track["both"]]
