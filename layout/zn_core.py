@@ -1,0 +1,522 @@
+# zn_core layout
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes in um: width, length, fingers drawn
+# Devices of 8 um are drawn as two fingers of 4 um where the schematic has one; LVS merges them.
+SIZE = {
+    "XMN1": (0.5, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (4, 2, 1), "XMA2": (4, 2, 1),
+    "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
+    "XMN2": (1.8, 1.5, 1), "XMP2": (4, 1, 1),
+    "XCP": (4, 0.5, 1), "XHP": (4, 2, 1), "XFP": (8, 0.5, 2), "XFS": (8, 2, 2),
+    "XCN": (4, 0.5, 1), "XHN": (4, 2, 1), "XFN": (8, 0.5, 2), "XFK1": (4, 2, 1), "XFK2": (4, 2, 1),
+    "XBP": (1, 4, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 4, 1), "XBNS": (4, 2, 1),
+    "XVC1": (4, 2, 1), "XVC2": (4, 2, 1),
+    "clamp": (0.5, 0.5, 1), "switch": (0.5, 0.5, 1),
+    "unit_p": (1, 4, 1), "unit_n": (1.5, 6, 1),
+    "XCP0": (2.5, 0.5, 1), "XCP1": (5, 0.5, 2), "XCP2": (10, 0.5, 4), "XCP3": (20, 0.5, 8), "XCP4": (40, 0.5, 16),
+    "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
+    "XCHP": (18, 18), "XCHN": (18, 18),
+}
+
+# terminals: drain gate source bulk
+NETS = {
+    "XMN1": "KN Y A A", "XKN": "PIN B KN VSS", "XAC": "A VCN AS VSS",
+    "XMA1": "AS NRX VSS VSS", "XMA2": "AS NRX VSS VSS",
+    "XMD": "PIN PIN VDD VDD", "XMS": "B PVC VDD VDD", "XMP1": "KP Y B B", "XKP": "VSS A KP KP",
+    "XMN2": "FP B X X", "XMP2": "FN A X X",
+    "XCP": "HP VCP FP VDD", "XHP": "HP NRX VSS VSS", "XFP": "VSS HP GP GP", "XFS": "GP PIN VDD VDD",
+    "XCN": "HN VCN FN VSS", "XHN": "HN PIN VDD VDD", "XFN": "VDD HN GN VSS",
+    "XFK1": "GN NRX VSS VSS", "XFK2": "GN NRX VSS VSS",
+    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN PVC VDD VDD",
+    "XVC1": "PVC NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
+    "XZ1": "PIN PDB VDD VDD", "XZ10": "PVC PDB VDD VDD", "XZ2": "A PDB VDD VDD", "XZ3": "HP PDB VDD VDD",
+    "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
+    "XZ6": "B PD VSS VSS", "XZ7": "HN PD VSS VSS", "XZ8": "GN PD VSS VSS", "XZ9": "VCN PD VSS VSS",
+    "dummy_p": "VDD VDD VDD VDD", "dummy_n": "VSS VSS VSS VSS",
+    "XCHP": "HP VDD", "XCHN": "HN VSS",
+}
+for bit in range(5):
+    NETS[f"XSP{bit}"] = f"GP{bit} ONB{bit} GP VDD"
+    NETS[f"XTP{bit}"] = f"GP{bit} ON{bit} VDD VDD"
+    NETS[f"XSN{bit}"] = f"GN{bit} ON{bit} GN VSS"
+    NETS[f"XTN{bit}"] = f"GN{bit} ONB{bit} VSS VSS"
+    NETS[f"XCP{bit}"] = f"OUT VCP UP{bit} VDD"
+    NETS[f"XCN{bit}"] = f"OUT VCN UN{bit} VSS"
+
+PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2", "ON1", "ON0",
+         "ONB4", "ONB3", "ONB2", "ONB1", "ONB0", "GP", "GN"]
+
+# common-centroid plan of each array: R the reference, 0 to 4 the bit; the last row is the first reversed
+CENTROID = ["43R4243424R34", "3R41R404R14R3"]
+TAPS_BEFORE = (4, 9)
+
+# trunks nearest the rows, to keep the array path's lines short
+NEAR_TRUNKS = ["GN", "GP", "FN", "FP"] + [f"{line}{bit}" for bit in (3, 4, 2, 1, 0) for line in ("GN", "GP")] + ["X"]
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0), (44, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
+
+# spacing in nm
+GAP = 700            # Activ to Activ inside a segment
+# Activ to Activ between segments of different wells, or to the outer edge of an isolation ring
+SEGMENT_GAP = {
+    ("nwell", "sub"): 1600,   # NWell over P+ 0.62 and to N+ 0.62 (NW.c1, NW.d1)
+    ("nwell", "nwell"): 3100, # NWell of another net 1.8 (NW.b1)
+    ("iso", "sub"): 1200,     # nBuLay to N+ 1.0 (NBL.e)
+    ("iso", "nwell"): 2900,   # nBuLay to NWell of another net 2.2 (NBL.d)
+    ("iso", "iso"): 3200,     # nBuLay of another net 3.2 (NBL.c)
+}
+TRACK = 800          # routing track pitch, wide to keep coupling between lines down
+PAD = 290            # via landing: 0.19 um via with 0.05 um all round
+TRUNK = 1000         # Metal3 trunk pitch
+ROW_CLEAR = 2600     # least space between the wells and diffusions of two rows
+RING = 1640          # n-well ring of an isolated p-well, its tie enclosed by 0.62 um (NW.e1)
+RING_CLEAR = 650     # ring to the island's NMOS (NW.d1)
+TAP_CLEAR = 650      # ring to the island's P+ tap (NW.f1)
+ISLAND_GAP = 400     # the island's tap to its NMOS, pSD kept 0.4 um from the gate (pSD.j1)
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def size_of(name):
+    if name.startswith("XZ"):
+        return SIZE["clamp"]
+    if name[:3] in ("XSP", "XTP", "XSN", "XTN"):
+        return SIZE["switch"]
+    if name in SIZE:
+        return SIZE[name]
+    if name.startswith(("XRP", "XP", "dummy_p")):
+        return SIZE["unit_p"]
+    return SIZE["unit_n"]
+
+
+def is_pmos(name):
+    return name == "dummy_p" or name.startswith(("XRP", "XP", "XSP", "XTP", "XCP")) or name in {
+        "XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XBP", "XBNS", "XVC2",
+        "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
+
+
+class Chip:
+    def __init__(self):
+        kit = os.environ["KLAYOUT_PATH"]
+        sys.path.append(os.path.join(kit, "python"))
+        sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
+        import sg13g2_pycell_lib  # noqa: F401  registers the kit's PCells
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("zn_core")
+        self.cells = {}
+
+    def layer(self, spec, purpose=0):
+        return self.layout.layer(spec[0], spec[1] + purpose)
+
+    def box(self, spec, left, bottom, right, top):
+        self.top.shapes(self.layer(spec)).insert(db.Box(left, bottom, right, top))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, cell, x, y, rotation=db.Trans.R0):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, x, y)))
+
+    def via(self, level, x, y):
+        half, pad = 95, PAD // 2
+        self.box(VIA[level], x - half, y - half, x + half, y + half)
+        self.box(METAL[level], x - pad, y - pad, x + pad, y + pad)
+        self.box(METAL[level + 1], x - pad, y - pad, x + pad, y + pad)
+
+    def label(self, level, net, x, y):
+        pad = PAD // 2
+        self.top.shapes(self.layer(METAL[level], 2)).insert(db.Box(x - pad, y - pad, x + pad, y + pad))
+        self.top.shapes(self.layer(METAL[level], 2)).insert(db.Text(net, db.Trans(x, y)))
+
+    def mos(self, name, x, y):
+        """A kit MOS PCell with its fingers joined by a poly bar; its pins."""
+        width, length, fingers = size_of(name)
+        cell = self.pcell("pmosHV" if is_pmos(name) else "nmosHV",
+                          {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
+        self.place(cell, x, y)
+        stripes = sorted((shape.bbox() for shape in cell.shapes(self.layer(METAL[1])).each()),
+                         key=lambda box: box.left)
+        polys = sorted((shape.bbox() for shape in cell.shapes(self.layer(GATPOLY)).each()),
+                       key=lambda box: box.left)
+        active = cell.bbox_per_layer(self.layer(ACTIV))
+        top = y + active.top
+
+        # join the fingers above the channel and contact the bar
+        left, right = polys[0].left + x, polys[-1].right + x
+        self.box(GATPOLY, left, top + 180, right, top + 600)
+        centre = (left + right) // 2
+        self.box(CONT, centre - 80, top + 370, centre + 80, top + 530)
+        self.box(METAL[1], centre - 130, top + 320, centre + 130, top + 580)
+
+        drain, gate, source, _ = NETS[name].split()
+        pins = [("up", centre, top + 580, gate)]
+        for index, stripe in enumerate(stripes):
+            pins.append(("down", (stripe.left + stripe.right) // 2 + x, y, source if index % 2 == 0 else drain))
+        return x + active.right, pins
+
+    def unit(self, name, x, y):
+        """An array unit turned upright, so that its row is short: source below, drain and gate above."""
+        width, length, _ = size_of(name)
+        cell = self.pcell("pmosHV" if is_pmos(name) else "nmosHV", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"})
+        active = cell.bbox_per_layer(self.layer(ACTIV))
+        self.place(cell, x + active.top, y, db.Trans.R90)
+        stripes = sorted((shape.bbox() for shape in cell.shapes(self.layer(METAL[1])).each()),
+                         key=lambda box: box.left)
+        poly = next(cell.shapes(self.layer(GATPOLY)).each()).bbox()
+        right = x + active.top
+
+        # contact the gate on a poly tab beside the channel, clear of the drain contacts
+        tab = y + poly.right - 200
+        self.box(GATPOLY, right, tab - 400, right + 530, tab)
+        self.box(CONT, right + 300, tab - 310, right + 460, tab - 150)
+        self.box(METAL[1], right + 250, tab - 360, right + 510, tab - 100)
+
+        drain, gate, source, _ = NETS[name].split()
+        middle = x + active.top // 2
+        pins = [("down", middle, y + stripes[0].left, source), ("up", middle, y + stripes[-1].right, drain),
+                ("up", right + 380, tab - 100, gate)]
+        return right + 600, pins
+
+    def tap(self, substrate, x, y, height, net):
+        """A column of contacts on N+ (well tie) or P+ in pSD (substrate tie)."""
+        width = 360
+        self.box(ACTIV, x, y, x + width, y + height)
+        count = max(1, (height - 140 + 180) // 340)
+        first = y + (height - (count * 340 - 180)) // 2
+        for index in range(count):
+            bottom = first + index * 340
+            self.box(CONT, x + 100, bottom, x + 260, bottom + 160)
+        self.box(METAL[1], x + 80, first - 50, x + 280, first + count * 340 - 180 + 50)
+        if substrate:
+            self.box(PSD, x - 100, y - 100, x + width + 100, y + height + 100)
+        return x + width, [("down", x + 180, first - 50, net)]
+
+
+class Row:
+    """Segments of devices side by side, a source-drain channel below and a gate channel above."""
+
+    def __init__(self, segments, order=None, gate_order=None, both_sides=(), upright=False, name=""):
+        self.segments, self.upright, self.name = segments, upright, name
+        self.order, self.gate_order = order or [], gate_order or []
+        self.both_sides = set(both_sides)
+
+    def item_height(self, item):
+        if item == "tap":
+            return 800
+        width, length, fingers = size_of(item)
+        return um(length) + 680 if self.upright else um(width / fingers)
+
+    def height(self):
+        return max(self.item_height(item) for _, items in self.segments for item in items)
+
+    def extent(self):
+        """How far wells and diffusions reach below the row base and above it."""
+        isolated = any(well == "iso" for well, _ in self.segments)
+        margin = RING + RING_CLEAR if isolated else 620
+        return margin, self.height() + max(margin, 800)
+
+    def build(self, chip, x, y):
+        self.y = y
+        self.pins = []
+        previous = None
+        for (well, net), items in self.segments:
+            if previous:
+                x += SEGMENT_GAP[tuple(sorted((previous, well)))]
+            previous = well
+            start = x
+            segment_height = max(self.item_height(item) for item in items)
+            if well == "iso":
+                x += RING + TAP_CLEAR
+            for position, item in enumerate(items):
+                if position:
+                    x += ISLAND_GAP if well == "iso" else GAP
+                if item == "tap":
+                    x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
+                elif self.upright:
+                    x, pins = chip.unit(item, x, y)
+                else:
+                    x, pins = chip.mos(item, x, y)
+                self.pins += pins
+            if well == "nwell":
+                chip.box(NWELL, start - 620, y - 620, x + 620, y + segment_height + 620)
+            if well == "iso":
+                x = self.ring(chip, start, x + RING_CLEAR, y, segment_height)
+        self.right = x
+        return x
+
+    def ring(self, chip, left, inner_right, y, height):
+        """n-well ring with its N+ tie around an isolated p-well, over nBuLay."""
+        bottom, top = y - RING_CLEAR - RING, y + height + RING_CLEAR + RING
+        outer = db.Box(left, bottom, inner_right + RING, top)
+        inner = outer.enlarged(-RING, -RING)
+        chip.box(NBULAY, outer.left, outer.bottom, outer.right, outer.top)
+        chip.top.shapes(chip.layer(NWELL)).insert(db.Region(outer) - db.Region(inner))
+        tie = outer.enlarged(-620, -620)
+        chip.top.shapes(chip.layer(ACTIV)).insert(db.Region(tie) - db.Region(tie.enlarged(-400, -400)))
+        count = (tie.height() - 400 + 180) // 340
+        for side in (tie.left, tie.right - 400):
+            for index in range(count):
+                bottom_cont = tie.bottom + 200 + index * 340
+                chip.box(CONT, side + 120, bottom_cont, side + 280, bottom_cont + 160)
+            chip.box(METAL[1], side + 100, tie.bottom + 150, side + 300, tie.bottom + 200 + count * 340 - 130)
+            self.pins.append(("down", side + 200, tie.bottom + 150, "VDD"))
+        return outer.right
+
+    def channels(self):
+        """Nets of the source-drain channel and of the gate channel, in track order."""
+        below, above = list(self.order), list(self.gate_order)
+        for (well, net), items in self.segments:
+            found = []
+            for item in items:
+                if item == "tap":
+                    found.append(("down", net))
+                    continue
+                drain, gate, source, _ = NETS[item].split()
+                found += [("up", gate), ("down", source), ("up" if self.upright else "down", drain)]
+            if well == "iso":
+                found.append(("down", "VDD"))
+            for side, name in found:
+                tracks = below if side == "down" else above
+                if name not in tracks:
+                    tracks.append(name)
+        return below, above
+
+    def track_y(self):
+        below, above = self.channels()
+        tracks = {}
+        for index, net in enumerate(below):
+            tracks[("down", net)] = self.y - 1145 - index * TRACK
+        base = self.y + self.height() + 1045
+        for index, net in enumerate(above):
+            tracks[("up", net)] = base + index * TRACK
+        return tracks
+
+    def span(self):
+        below, above = self.channels()
+        return 1000 + len(below) * TRACK, self.height() + 900 + len(above) * TRACK
+
+    def route(self, chip):
+        """Stubs from every pin to its track, and the tracks' extent in x."""
+        tracks = self.track_y()
+        extent = {}
+        for side, x, y, net in self.pins:
+            track = tracks[(side, net)]
+            width = 160 if side == "down" else 200
+            chip.box(METAL[1], x - width // 2, min(y, track) - 100, x + width // 2, max(y, track) + 100)
+            chip.via(1, x, track)
+            low, high = extent.get((side, net), (x, x))
+            extent[(side, net)] = (min(low, x), max(high, x))
+        return {key: (tracks[key], low, high) for key, (low, high) in extent.items()}
+
+
+def array_rows(kind):
+    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns."""
+    reference, unit, dummy = ("XRP", "XP", "dummy_p") if kind == "p" else ("XRN", "XN", "dummy_n")
+    well = ("nwell", "VDD") if kind == "p" else ("sub", "VSS")
+    plan = [CENTROID[0], CENTROID[1], CENTROID[0][::-1]]
+    counts = {}
+    rows = []
+    gate = ["GP", "GP0", "GP1", "GP2", "GP3", "GP4"] if kind == "p" else ["GN", "GN0", "GN1", "GN2", "GN3", "GN4"]
+    drain = (["VDD", "FP"] + [f"UP{bit}" for bit in range(5)]) if kind == "p" else (
+        ["VSS", "FN"] + [f"UN{bit}" for bit in range(5)])
+    for line in [None] + plan + [None]:
+        items = ["tap", dummy]
+        for column in range(13):
+            if column in TAPS_BEFORE:
+                items.append("tap")
+            if line is None:
+                items.append(dummy)
+                continue
+            symbol = line[column]
+            counts[symbol] = counts.get(symbol, 0) + 1
+            if symbol == "R":
+                name = f"{reference}{counts[symbol]}"
+            else:
+                name = f"{unit}{symbol}{chr(ord('A') + counts[symbol] - 1)}"
+            NETS.setdefault(name, f"{drain[1] if symbol == 'R' else drain[2 + int(symbol)]} "
+                                  f"{gate[0] if symbol == 'R' else gate[1 + int(symbol)]} {well[1]} {well[1]}")
+            items.append(name)
+        items += [dummy, "tap"]
+        if line is None:
+            rows.append(Row([(well, items)], upright=True))
+        else:
+            rows.append(Row([(well, items)], order=drain[:1], gate_order=gate + drain[1:], both_sides=gate,
+                            upright=True))
+    return rows
+
+
+def floorplan():
+    switches_n = ["tap"] + [f"X{kind}N{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
+    switches_p = ["tap"] + [f"X{kind}P{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
+    return (
+        [Row([(("sub", "VSS"), switches_n)]),
+         Row([(("sub", "VSS"), ["tap"] + [f"XCN{bit}" for bit in range(5)] + ["tap"])])]
+        + array_rows("n")
+        + [Row([(("sub", "VSS"), ["tap", "XHP", "XCN", "XFN", "XFK1", "XFK2", "XBPS", "XBN", "XVC1",
+                                  "XZ7", "XZ8", "XZ9", "tap"])], name="loop_n"),
+           Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "XAC", "tap"]),
+                (("iso", "A"), ["tap", "XMN1"]),
+                (("nwell", "VDD"), ["tap", "XZ2"]),
+                (("nwell", "KP"), ["tap", "XKP"]),
+                (("nwell", "X"), ["tap", "XMP2"]),
+                (("iso", "X"), ["tap", "XMN2"]),
+                (("nwell", "B"), ["tap", "XMP1"]),
+                (("nwell", "VDD"), ["tap", "XMS"]),
+                (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])],
+               order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
+               gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
+           Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
+                                    "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
+                (("nwell", "GP"), ["tap", "XFP"])], name="loop_p")]
+        + array_rows("p")
+        + [Row([(("nwell", "VDD"), ["tap"] + [f"XCP{bit}" for bit in range(5)] + ["tap"])]),
+           Row([(("nwell", "VDD"), switches_p)])]
+    )
+
+
+def stack(chip, x, y, level):
+    """Vias from a Metal2 track up to the given metal at one point."""
+    for step in range(2, level):
+        chip.via(step, x, y)
+    for step in range(3, min(level, 5)):
+        chip.box(METAL[step], x - PAD // 2, y - 300, x + PAD // 2, y + 300)
+
+
+def capacitor(chip, name, row, tracks, x):
+    """A loop capacitor beside its row; both plates come down to the row's source-drain tracks."""
+    width, length = SIZE[name]
+    plate, rail = NETS[name].split()
+    top = next(track for track in tracks if track["row"] == row and track["net"] == plate and track["side"] == "down")
+    low = next(track for track in tracks if track["row"] == row and track["net"] == rail and track["side"] == "down")
+    left, bottom = x + 2000, min(top["y"], low["y"]) - 3000
+    chip.place(chip.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}), left, bottom)
+
+    # top plate: a TopMetal1 strip from the plate to a stack beside the bottom plate
+    stack(chip, x, top["y"], 5)
+    chip.box(TOPVIA1, x - 210, top["y"] - 210, x + 210, top["y"] + 210)
+    chip.box(METAL[5], x - 310, top["y"] - 310, x + 310, top["y"] + 310)
+    chip.box(TOPMETAL1, x - 820, top["y"] - 820, left + 3000, top["y"] + 820)
+
+    # bottom plate: a stack straight under it
+    stack(chip, left + 4000, low["y"], 5)
+    for track, at in ((top, x), (low, left + 4000)):
+        track["low"], track["high"] = min(track["low"], at), max(track["high"], at)
+    return [(x, top["y"] - 300, top["y"] + 300), (left + 4000, low["y"] - 300, low["y"] + 300)], left + um(width) + 600
+
+
+def free(occupied, x, low, high):
+    return all(abs(x - other) >= TRUNK or high + TRUNK <= bottom or low - TRUNK >= top
+               for other, bottom, top in occupied)
+
+
+def build(path):
+    chip = Chip()
+    rows = floorplan()
+
+    # stack the rows with their channels
+    y = 0
+    previous_top = None
+    for row in rows:
+        below, above = row.extent()
+        sd_span, gate_span = row.span()
+        if previous_top is not None:
+            y = max(previous_top[0] + ROW_CLEAR + below, previous_top[1] + 400 + sd_span)
+        row.build(chip, 0, y)
+        previous_top = (y + above, y + gate_span)
+
+    # route each row's channels
+    tracks = []
+    for index, row in enumerate(rows):
+        for (side, net), (track, low, high) in row.route(chip).items():
+            tracks.append({"net": net, "row": index, "side": side, "y": track, "low": low, "high": high,
+                           "both": net in row.both_sides})
+
+    # loop capacitors beside their rows, clear of one another
+    occupied = []
+    x = max(row.right for row in rows if row.name in ("loop_n", "loop_p")) + 3000
+    for name, row_name in (("XCHN", "loop_n"), ("XCHP", "loop_p")):
+        row = next(index for index, row in enumerate(rows) if row.name == row_name)
+        columns, right = capacitor(chip, name, row, tracks, x)
+        occupied += columns
+        x = right + 2000
+
+    # Metal3 trunks joining the tracks of each net, placed where the tracks overlap and clear of others
+    # The code lines run from the top switch row to the bottom one, so they go left of everything to stay off
+    # the follower.
+    left_nets = sorted({track["net"] for track in tracks if track["both"]})
+    edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
+    code_edge = edge - 1000 - 10 * TRUNK
+    nets = sorted({track["net"] for track in tracks},
+                  key=lambda net: (net not in NEAR_TRUNKS, NEAR_TRUNKS.index(net) if net in NEAR_TRUNKS else 0, net))
+    trunks = {}
+    for net in nets:
+        own = [track for track in tracks if track["net"] == net]
+        if len(own) < 2:
+            continue
+        ys = [track["y"] for track in own]
+        x = min(max(track["low"] for track in own), min(track["high"] for track in own))
+        if any(track["both"] for track in own):
+            x = max(track["high"] for track in own if track["both"]) + TRUNK
+        if net.startswith("ON"):
+            x = code_edge
+        while not free(occupied, x, min(ys) - 300, max(ys) + 300):
+            x += TRUNK
+        occupied.append((x, min(ys) - 300, max(ys) + 300))
+        trunks[net] = (x, max(ys))
+        for track in own:
+            track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
+            chip.via(2, x, track["y"])
+        chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
+
+    # second feed of the array gate lines from the left, so that each line is driven from both ends alike
+    for index, net in enumerate(left_nets):
+        x = edge + index * TRUNK
+        own = [track for track in tracks if track["net"] == net and track["both"]]
+        for track in own:
+            track["low"] = min(track["low"], x)
+            chip.via(2, x, track["y"])
+        ys = [track["y"] for track in own]
+        chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
+
+    # port labels on the trunk, or on the track of a net with one track
+    for net in PORTS:
+        if net in trunks:
+            chip.label(3, net, *trunks[net])
+        else:
+            track = next(track for track in tracks if track["net"] == net)
+            chip.label(2, net, track["high"], track["y"])
+
+    # the tracks themselves
+    for track in tracks:
+        high = max(track["high"], track["low"] + 300)
+        chip.box(METAL[2], track["low"] - PAD // 2, track["y"] - PAD // 2, high + PAD // 2, track["y"] + PAD // 2)
+
+    # thick gate oxide over every device
+    devices = db.Region()
+    for layer in (ACTIV,):
+        devices += db.Region(chip.top.begin_shapes_rec(chip.layer(layer)))
+    box = devices.bbox().enlarged(1000, 1000)
+    chip.box(TGO, box.left, box.bottom, box.right, box.top)
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    chip.layout.write(path)
+    print(f"zn_core: {len(rows)} rows, {len(trunks)} trunks, {chip.top.bbox().width() / 1000:.1f} by "
+          f"{chip.top.bbox().height() / 1000:.1f} um, written to {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/zn_core.gds")
