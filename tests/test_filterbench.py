@@ -98,3 +98,29 @@ def test_logic_source_drives_the_inverter_input_with_real_edges():
     assert levels[0] == 0 and levels[-1] == 3.3
     assert times[-1] - times[-2] == pytest.approx(filterbench.EDGE)
     assert times == sorted(times)
+
+
+def test_aim_takes_the_falling_branch_of_rx():
+    print("aiming on an Rx that rises again past its least value")
+    blocks = square_law_blocks()
+    rising = blocks.rx.copy()
+    turn = 300
+    rising[turn:] = rising[turn] * (blocks.rx_currents[turn:] / blocks.rx_currents[turn]) ** 0.5
+    folded = Characterisation(blocks.capacitance, blocks.gm_currents, blocks.gm, blocks.rx_currents, rising)
+    target = blocks.aim(1e6, 2.0)
+    assert folded.aim(1e6, 2.0).ibrx == pytest.approx(target.ibrx, rel=1e-6)
+    with pytest.raises(BenchError):
+        folded.aim(1e6, 0.3 * rising[turn] * 2 * math.pi * 1e6 * blocks.capacitance)
+
+
+def test_aim_stops_at_the_first_rise_of_rx():
+    print("aiming on an Rx with a hump before a lower minimum")
+    blocks = square_law_blocks()
+    humped = blocks.rx.copy()
+    humped[100:140] *= np.linspace(1.0, 2.5, 40)
+    humped[140:] *= 0.5
+    folded = Characterisation(blocks.capacitance, blocks.gm_currents, blocks.gm, blocks.rx_currents, humped)
+    assert folded.falling_rx() == 101
+    target = blocks.aim(1e6, 2.0)
+    assert target.ibrx < blocks.rx_currents[100]
+    assert folded.aim(1e6, 2.0).ibrx == pytest.approx(target.ibrx, rel=1e-6)

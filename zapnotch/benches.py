@@ -76,10 +76,18 @@ def tune(corner):
     say("fp_high_mhz", reached[-1].fp / 1e6)
     say("q_min", min(setting.q for setting in reached))
     say("q_max", max(setting.q for setting in reached))
+    least = blocks.falling_rx() - 1
+    say("rx_least_kohm", blocks.rx[least] / 1e3)
+    say("rx_least_ibrx_ua", blocks.rx_currents[least] * 1e6)
+    if least == len(blocks.rx) - 1:
+        print("Rx falls up to the top of the characterised IBRX sweep, so the sweep limits it", flush=True)
+    else:
+        print("Rx stops falling inside the characterised IBRX sweep, so the conveyor limits it", flush=True)
     for label, target in zip(("low", "high"), Q1_TARGETS):
         # Stretch: a target that the bias can't reach leaves its figure unprinted, and the binding ones stand.
+        # Wherever Q ends within tolerance, the f_p reached is printed, even off the target.
         try:
-            reached = set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}", blocks=blocks)
+            reached = set_bias(corner, target, 1.0, name=f"q1_{target / 1e6:.2f}", blocks=blocks, reach=None)
         except (BenchError, measure.MeasureError, spice.SimulationError) as error:
             (corner.folder / f"q1_{label}.why").write_text(f"{error}\n")
             print(f"stretch target {target / 1e6:g} MHz at Q = 1 not reached, see q1_{label}.why", flush=True)

@@ -32,6 +32,7 @@ CORRECTION_PASSES = 2
 SWEEP_POINTS_PER_DECADE = 200
 FP_TOLERANCE = 1e-3
 FP_REACHED = 1e-2
+RX_RISE = 5e-3
 
 
 class BenchError(RuntimeError):
@@ -266,8 +267,19 @@ class Characterisation:
     def aim(self, fp, q):
         """Pin currents for f_p and Q from f_p = sqrt(gm/(C^2 Rx))/(2 pi) and Q = sqrt(gm Rx)."""
         omega = 2 * math.pi * fp
+        falling = self.falling_rx()
         return Setting(_interpolate(omega * self.capacitance * q, self.gm_currents, self.gm),
-                       _interpolate(q / (omega * self.capacitance), self.rx_currents, self.rx))
+                       _interpolate(q / (omega * self.capacitance), self.rx_currents[:falling], self.rx[:falling]))
+
+    def falling_rx(self):
+        """Number of points of the Rx characteristic up to its first rise.
+
+        Rx rises again where a device of the conveyor leaves saturation (first near 6 uA of IBRX at
+        slow_cold), so only the branch before that is aimed on. A step up of less than RX_RISE is
+        taken as noise of the numerical slope.
+        """
+        rises = np.flatnonzero(np.diff(self.rx) > RX_RISE * self.rx[:-1])
+        return int(rises[0]) + 1 if rises.size else len(self.rx)
 
     def frequency_exponent(self, setting):
         """d ln f_p / d ln k when both pin currents are scaled by k."""
@@ -323,16 +335,26 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
     return data["scale"], data["vx"], data["k"]
 
 
-def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
+def set_bias(corner, fp, q, code=8, name="tune", blocks=None, reach=FP_REACHED):
     """Aim from block characterisation, then correct f_p by scaling both currents together.
 
     blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass.
+    A last f_p further than reach (relative) from fp raises BenchError; reach None takes whatever was reached.
     """
     blocks = blocks or Characterisation.run(corner)
     setting = blocks.aim(fp, q)
     setting.nodeset = operating_point(corner, setting, code, f"{name}_op")
     for step in range(CORRECTION_PASSES + 1):
-        freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
+        # A corrected bias can leave the first nodeset too far off for a DC solution, so the filter
+        # is woken again at the new bias once
+        try:
+            freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
+        except spice.SimulationError as error:
+            if step == 0 or "Timestep too small" not in str(error):
+                raise
+            print(f"{name} pass {step}: no DC solution from the first nodeset, woken again at this bias", flush=True)
+            setting.nodeset = operating_point(corner, setting, code, f"{name}_op{step}")
+            freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
         setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
         setting.history.append((setting.ibgm, setting.ibrx, setting.fp, setting.q))
         print(f"{name} pass {step}: IBGM {setting.ibgm * 1e6:.4g} uA, IBRX {setting.ibrx * 1e6:.4g} uA, "
@@ -341,7 +363,7 @@ def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
             break
         scale = (fp / setting.fp) ** (1 / blocks.frequency_exponent(setting))
         setting = Setting(setting.ibgm * scale, setting.ibrx * scale, history=setting.history, nodeset=setting.nodeset)
-    if abs(setting.fp / fp - 1) > FP_REACHED:
+    if reach is not None and abs(setting.fp / fp - 1) > reach:
         raise BenchError(f"f_p ended at {setting.fp / 1e6:.4g} MHz against {fp / 1e6:.4g} MHz after "
                          f"{CORRECTION_PASSES} corrections")
     return setting
