@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/zapnotch.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff main cells clean
+.PHONY: all check test signoff main cells crossings clean
 
 all: check
 
@@ -25,10 +25,31 @@ main:
 	$(PYTHON) -m zapnotch.plots run build/signoff/zapnotch.sim.run/spec/run/$(CORNER) doc/plots/run_$(CORNER).png
 
 # cell benches of the review's terms, at one corner
-CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio core_pd input_ac output_ac bias_wake
+CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio core_pd input_ac output_ac bias_wake margin
 cells:
 	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim benches/cells/cells.toml barray_sigma --corner $(CORNER) --samples 30
 
+# shortest bench of each block and the whole-filter notch and settle at the crossings of the ranges, once
+CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v0,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
+crossings:
+	signoff sim benches/crossings.toml bias_wake input_ac ota_ratio conv_rx barray_ratio output_ac margin notch settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+
 clean:
 	rm -rf build
+
+# drawn core: GDS, its picture and the project's own layout rules
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+export KLAYOUT_PATH
+
+.PHONY: layout layout-picture layout-rules
+
+layout:
+	$(PYTHON_EXE) layout/zn_core.py build/layout/zn_core.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/zn_core.gds doc/plots/zn_core_layout.png
+
+layout-rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/zn_core.gds

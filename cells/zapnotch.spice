@@ -7,7 +7,7 @@ XBIAS VDD VSS IBGM IBRX PD NGM NRX NFIX VREF PDI PDB Z X S zn_bias
 * signal path
 XIN VDD VSS IN Z NFIX PDI PDB zn_input
 XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
-XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN zn_core
+XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A zn_core
 XDEC VDD VSS B4 B3 B2 B1 B0 PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 zn_decode
 XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 
@@ -15,13 +15,23 @@ XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 XC1 X VSS cap_cmim w=115.4u l=115.4u $ 13317 um2 at 1.5 fF/um2 is 20.0 pF
 XC2 Z S cap_cmim w=115.4u l=115.4u $ equal to C1
 
-* estimated wire loads, to be replaced by extraction
+* estimated wire loads between the blocks, to be replaced by extraction of the top level
 CWIN IN VSS 100f
 CWZ Z VSS 50f
 CWX X VSS 30f
 CWS S VSS 50f
 CBS S VSS 100f $ bottom plate of C2 to the substrate, about 0.1 pF for its 20 pF of Metal5 (estimate), until C2 is extracted
 CWOUT OUT VSS 100f
-CWGP GP VDD 50f
-CWGN GN VSS 50f
+
+* well junctions of the drawn zn_core, which its extraction leaves out
+* Each value is the kit's isolbox junction at the net's working voltage: the p-well to its
+* n-well ring (cj 0.967 fF/um2, cjsw 0.436 fF/um on the perimeter less 3 um), and the n-well to
+* the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner term 5.6 fF).
+* X island (XMN2): 13.14 um2, 14.7 um, 17.8 fF at 0 V, 11.9 fF at 1.65 V below VDD
+* X n-well (XMP2): 20.86 um2, 18.4 um, 15.8 fF at 0 V, 10.4 fF at 1.65 V
+* GP n-well (XFP): 22.85 um2, 19.2 um, 16.3 fF at 0 V, 9.9 fF at 2.3 V
+* The A island of XMN1 (8.69 um2, 12.5 um, 7.6 fF at 2.5 V) is not carried: A is no port of zn_core.
+CJXI X VDD 11.9f
+CJXW X VSS 10.4f
+CJGP GP VSS 9.9f
 .ends zapnotch

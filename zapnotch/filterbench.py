@@ -20,6 +20,11 @@ DC_INPUT = 2e-6
 EDGE = 5e-9
 WAKE = 1e-6
 SETTLED = 11e-6
+WAKE_STEPS = (5e-9, 2e-9, 1e-9)
+
+# Kit sections that make a mismatch sample: .lib FILE SECTION_mismatch (or _stat)
+MISMATCH_SECTION = re.compile(r"(?im)^\.lib\s+(\S+)\s+(\S+)_mismatch(?=\s*$)")
+STATISTICAL_SECTION = re.compile(r"(?im)^\.lib\s+\S+\s+\S+_(?:mismatch|stat)\s*$")
 
 # Bias search: DC sweep of a pin current (start, stop, step)
 CHARACTERISED_CURRENTS = [0.1e-6, 40e-6, 0.1e-6]
@@ -27,6 +32,7 @@ CORRECTION_PASSES = 2
 SWEEP_POINTS_PER_DECADE = 200
 FP_TOLERANCE = 1e-3
 FP_REACHED = 1e-2
+RX_RISE = 5e-3
 
 
 class BenchError(RuntimeError):
@@ -55,6 +61,32 @@ class Corner:
                 raise BenchError(f"{path}: no such file")
         return cls(header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                    os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+    @property
+    def is_sample(self):
+        """True when the header loads a statistical section of the kit (a mismatch sample)."""
+        return bool(STATISTICAL_SECTION.search(self.header.read_text()))
+
+    def nominal(self):
+        """The same corner with the plain kit sections in place of the _mismatch ones, or None.
+
+        None means that the header loads a statistical section with no plain counterpart in its
+        library file, so that no nominal deck can be written.
+        """
+        text = self.header.read_text()
+        for library, section in MISMATCH_SECTION.findall(text):
+            library = Path(library)
+            if not library.is_file() or not re.search(rf"(?im)^\.lib\s+{re.escape(section)}\s*$",
+                                                      library.read_text(errors="replace")):
+                return None
+        plain = MISMATCH_SECTION.sub(lambda match: match.group(0)[:-len("_mismatch")], text)
+        if STATISTICAL_SECTION.search(plain):
+            return None
+        folder = self.folder / "nominal"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(plain)
+        return Corner(header, self.netlist, folder, self.vdd, f"{self.name} nominal")
 
 
 @dataclass
@@ -196,7 +228,7 @@ def conveyor_rx(corner):
     return currents, slope
 
 
-CORE_INSTANCE = "xc vdd 0 y x nrx o pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn zn_core"
+CORE_INSTANCE = "xc vdd 0 y x nrx o pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core"
 DECODE_INSTANCE = "xd vdd 0 b0 b3 b0 b0 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode"
 
 
@@ -235,8 +267,19 @@ class Characterisation:
     def aim(self, fp, q):
         """Pin currents for f_p and Q from f_p = sqrt(gm/(C^2 Rx))/(2 pi) and Q = sqrt(gm Rx)."""
         omega = 2 * math.pi * fp
+        falling = self.falling_rx()
         return Setting(_interpolate(omega * self.capacitance * q, self.gm_currents, self.gm),
-                       _interpolate(q / (omega * self.capacitance), self.rx_currents, self.rx))
+                       _interpolate(q / (omega * self.capacitance), self.rx_currents[:falling], self.rx[:falling]))
+
+    def falling_rx(self):
+        """Number of points of the Rx characteristic up to its first rise.
+
+        Rx rises again where a device of the conveyor leaves saturation (first near 6 uA of IBRX at
+        slow_cold), so only the branch before that is aimed on. A step up of less than RX_RISE is
+        taken as noise of the numerical slope.
+        """
+        rises = np.flatnonzero(np.diff(self.rx) > RX_RISE * self.rx[:-1])
+        return int(rises[0]) + 1 if rises.size else len(self.rx)
 
     def frequency_exponent(self, setting):
         """d ln f_p / d ln k when both pin currents are scaled by k."""
@@ -251,11 +294,24 @@ class Characterisation:
 # Whole-filter AC
 
 def operating_point(corner, setting, code, name):
-    """Wake the filter in a transient and keep its node voltages as a nodeset for the AC decks."""
-    deck = preamble(corner, f"zapnotch wake-up for the DC solution, code {code}") + filter_circuit(
-        corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (WAKE, 0)]) + (
-        f".control\ntran 5n {WAKE + SETTLED:.6g}\nwrnodev {name}.ic\n.endc\n.end\n")
-    spice.run(deck, name, corner.folder)
+    """Wake the filter in a transient and keep its node voltages as a nodeset for the AC decks.
+
+    ngspice stops some wake-ups (mismatch samples) with "timestep too small" just after PD falls,
+    and the same deck passes with a finer print step, so a failed wake-up is run again at the
+    steps of WAKE_STEPS in turn.
+    """
+    for attempt, step in enumerate(WAKE_STEPS):
+        deck = preamble(corner, f"zapnotch wake-up for the DC solution, code {code}") + filter_circuit(
+            corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g}", [(0.0, 1), (WAKE, 0)]) + (
+            f".control\ntran {step:.6g} {WAKE + SETTLED:.6g}\nwrnodev {name}.ic\n.endc\n.end\n")
+        try:
+            spice.run(deck, name, corner.folder)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(WAKE_STEPS) - 1:
+                raise
+            print(f"{name}: wake-up stopped at a {step * 1e9:g} ns step, run again at "
+                  f"{WAKE_STEPS[attempt + 1] * 1e9:g} ns", flush=True)
     written = (corner.folder / f"{name}.ic").read_text().splitlines()
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in written if line.startswith(".ic ")]
     if len(lines) < 20:
@@ -279,16 +335,26 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
     return data["scale"], data["vx"], data["k"]
 
 
-def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
+def set_bias(corner, fp, q, code=8, name="tune", blocks=None, reach=FP_REACHED):
     """Aim from block characterisation, then correct f_p by scaling both currents together.
 
     blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass.
+    A last f_p further than reach (relative) from fp raises BenchError; reach None takes whatever was reached.
     """
     blocks = blocks or Characterisation.run(corner)
     setting = blocks.aim(fp, q)
     setting.nodeset = operating_point(corner, setting, code, f"{name}_op")
     for step in range(CORRECTION_PASSES + 1):
-        freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
+        # A corrected bias can leave the first nodeset too far off for a DC solution, so the filter
+        # is woken again at the new bias once
+        try:
+            freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
+        except spice.SimulationError as error:
+            if step == 0 or "Timestep too small" not in str(error):
+                raise
+            print(f"{name} pass {step}: no DC solution from the first nodeset, woken again at this bias", flush=True)
+            setting.nodeset = operating_point(corner, setting, code, f"{name}_op{step}")
+            freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_{step}")
         setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
         setting.history.append((setting.ibgm, setting.ibrx, setting.fp, setting.q))
         print(f"{name} pass {step}: IBGM {setting.ibgm * 1e6:.4g} uA, IBRX {setting.ibrx * 1e6:.4g} uA, "
@@ -297,7 +363,35 @@ def set_bias(corner, fp, q, code=8, name="tune", blocks=None):
             break
         scale = (fp / setting.fp) ** (1 / blocks.frequency_exponent(setting))
         setting = Setting(setting.ibgm * scale, setting.ibrx * scale, history=setting.history, nodeset=setting.nodeset)
-    if abs(setting.fp / fp - 1) > FP_REACHED:
+    if reach is not None and abs(setting.fp / fp - 1) > reach:
         raise BenchError(f"f_p ended at {setting.fp / 1e6:.4g} MHz against {fp / 1e6:.4g} MHz after "
                          f"{CORRECTION_PASSES} corrections")
+    return setting
+
+
+def sample_bias(corner, fp, q, code=8, name="tune"):
+    """The bias for a bench run: its own setting, or for a mismatch sample that of the nominal run.
+
+    A sample takes the pin currents that the nominal run at its corner reaches (characterisation
+    and AC correction on the nominal deck), because a die is not trimmed before the binding rows.
+    A sample whose header has no nominal counterpart aims from its own block characterisation
+    with no AC correction. Either way the sample's own f_p and Q at that bias are measured and
+    returned.
+    """
+    if not corner.is_sample:
+        return set_bias(corner, fp, q, code, name)
+    nominal = corner.nominal()
+    if nominal is not None:
+        reached = set_bias(nominal, fp, q, code, name)
+        print(f"{name}: sample takes the nominal bias, IBGM {reached.ibgm * 1e6:.4g} uA, "
+              f"IBRX {reached.ibrx * 1e6:.4g} uA", flush=True)
+        setting = Setting(reached.ibgm, reached.ibrx)
+    else:
+        setting = Characterisation.run(corner).aim(fp, q)
+        print(f"{name}: no nominal deck for this sample, aimed from its block characterisation alone, "
+              f"IBGM {setting.ibgm * 1e6:.4g} uA, IBRX {setting.ibrx * 1e6:.4g} uA", flush=True)
+    setting.nodeset = operating_point(corner, setting, code, f"{name}_sample_op")
+    freq, vx, _ = ac_response(corner, setting, code, fp / 8, fp * 8, f"{name}_sample")
+    setting.fp, setting.q = measure.pole_frequency_and_q(freq, vx)
+    print(f"{name}: sample f_p {setting.fp / 1e6:.5g} MHz, Q {setting.q:.4g}", flush=True)
     return setting
