@@ -7,7 +7,7 @@ XBIAS VDD VSS IBGM IBRX PD NGM NRX NFIX VREF PDI PDB Z X S zn_bias
 * signal path
 XIN VDD VSS IN Z NFIX PDI PDB zn_input
 XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
-XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A zn_core
+XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A B KP zn_core
 XDEC VDD VSS B4 B3 B2 B1 B0 PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 zn_decode
 XOUT VDD VSS S OUT NFIX PDI PDB zn_output
 
@@ -23,14 +23,20 @@ CWS S VSS 50f
 CWOUT OUT VSS 100f
 
 * well junctions of the drawn zn_core, which its extraction leaves out
-* Each value is the kit's isolbox junction at the net's working voltage: the p-well to its
-* n-well ring (cj 0.967 fF/um2, cjsw 0.436 fF/um on the perimeter less 3 um), and the n-well to
-* the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner term 5.6 fF).
+* Each value is the kit's isolbox junction at the net's working voltage, from the drawn areas that
+* the layout script prints: the p-well to its n-well ring (cj 0.967 fF/um2, cjsw 0.436 fF/um on the
+* perimeter less 3 um), and the n-well to the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner
+* term 5.6 fF); both fall as (1 + V/0.7 V)^-0.35 with reverse bias. Working voltages are those of the
+* typical operating point with Y at 1.65 V.
+* A island (XMN1): 8.69 um2, 12.5 um, 7.6 fF at 2.5 V below VDD
 * X island (XMN2): 13.14 um2, 14.7 um, 17.8 fF at 0 V, 11.9 fF at 1.65 V below VDD
 * X n-well (XMP2): 20.86 um2, 18.4 um, 15.8 fF at 0 V, 10.4 fF at 1.65 V
-* GP n-well (XFP): 22.85 um2, 19.2 um, 16.3 fF at 0 V, 9.9 fF at 2.3 V
-* The A island of XMN1 (8.69 um2, 12.5 um, 7.6 fF at 2.5 V) is not carried: A is no port of zn_core.
+* B n-well (XMP1): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 8.1 fF at 2.55 V
+* KP n-well (XKP): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 9.1 fF at 1.65 V
+* XFP's bulk is on VDD, so GP has no well of its own.
+CJAI A VDD 7.6f
 CJXI X VDD 11.9f
 CJXW X VSS 10.4f
-CJGP GP VSS 9.9f
+CJBW B VSS 8.1f
+CJKW KP VSS 9.1f
 .ends zapnotch

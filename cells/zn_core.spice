@@ -1,5 +1,5 @@
 * zn_core conveyor with its current array
-.subckt zn_core VDD VSS Y X NRX OUT PD PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A
+.subckt zn_core VDD VSS Y X NRX OUT PD PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A B KP
 
 * input followers
 * MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost

@@ -15,7 +15,7 @@ xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
 vy y 0 1.5 ac 1
 vsx x xc 0
 c1 xc 0 20p
-xc vdd 0 y x nrx out pd pdb on on3 on on on onb onb3 onb onb onb gp gn zn_core
+xc vdd 0 y x nrx out pd pdb on on3 on on on onb onb3 onb onb onb gp gn a b kp zn_core
 vout out 0 1.0
 
 .option reltol=1e-4

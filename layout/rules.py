@@ -95,7 +95,7 @@ def wide_spacing(shapes, layer, width, space, run):
     metal = shapes.region(layer, needed=layer not in MAY_BE_ABSENT)
     if metal.is_empty():
         if layer in MAY_BE_ABSENT:
-            return [], "not drawn in this cell, no line to measure"
+            return None, "no shapes on this layer in the cell, so no line to measure"
         raise RuleError(f"layer {layer[0]}/{layer[1]} has no shapes")
     half = shapes.units(width) // 2
     wide = metal.sized(-half).sized(half) & metal
@@ -145,14 +145,18 @@ def main(arguments):
     except RuleError as error:
         print(f"FAIL  {error}")
         return 1
-    failed = 0
+    failed = empty = 0
     for rule, boxes, detail in results:
-        if boxes:
+        if boxes is None:
+            empty += 1
+            print(f"empty {rule} ({detail})")
+        elif boxes:
             failed += 1
             print(f"FAIL  {rule}: {len(boxes)} at {shapes.where(boxes)} ({detail})")
         else:
             print(f"pass  {rule} ({detail})")
-    print(f"rules: {len(results) - failed} of {len(results)} passed")
+    measured = len(results) - empty
+    print(f"rules: {measured - failed} of {measured} measured rules passed; {empty} not measured on an empty layer")
     return 1 if failed else 0
 
 

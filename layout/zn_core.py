@@ -1,60 +1,87 @@
 # zn_core layout
+import math
 import os
 import sys
 
 import klayout.db as db
 
-# device sizes in um: width, length, fingers drawn
-# Devices of 8 um are drawn as two fingers of 4 um where the schematic has one; LVS merges them.
+# drawn devices in um: width, length, fingers
+# Copies that share every terminal are drawn as the fingers of one device (XHP for XHP1 to XHP4, XFS, XHN,
+# XFK), and no finger is wider than 8 um; LVS merges parallel devices.
 SIZE = {
     "XMN1": (0.5, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (4, 2, 1), "XMA2": (4, 2, 1),
     "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
     "XMN2": (1.8, 1.5, 1), "XMP2": (4, 1, 1),
-    "XCP": (4, 0.5, 1), "XHP": (4, 2, 1), "XFP": (8, 0.5, 2), "XFS": (8, 2, 2),
-    "XCN": (4, 0.5, 1), "XHN": (4, 2, 1), "XFN": (8, 0.5, 2), "XFK1": (4, 2, 1), "XFK2": (4, 2, 1),
-    "XBP": (1, 4, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 4, 1), "XBNS": (4, 2, 1),
-    "XVC1": (4, 2, 1), "XVC2": (4, 2, 1),
-    "clamp": (0.5, 0.5, 1), "switch": (0.5, 0.5, 1),
-    "unit_p": (1, 4, 1), "unit_n": (1.5, 6, 1),
-    "XCP0": (2.5, 0.5, 1), "XCP1": (5, 0.5, 2), "XCP2": (10, 0.5, 4), "XCP3": (20, 0.5, 8), "XCP4": (40, 0.5, 16),
+    "XCP": (21, 0.5, 3), "XHP": (16, 2, 2), "XHPC": (4, 1, 1), "XFP": (32, 0.5, 4), "XFS": (32, 2, 4),
+    "XCN": (11, 0.5, 2), "XHN": (16, 2, 2), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
+    "XBP": (1, 5, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 4, 1), "XBNS": (4, 2, 1),
+    "XBA": (0.5, 5.5, 1), "XBAS": (4, 2, 1), "XVC1": (4, 2, 1), "XVC2": (4, 2, 1),
+    "unit_p": (0.8, 3.2, 1), "unit_n": (0.9, 5.4, 1),
+    "XSP0": (0.5, 0.5, 1), "XSP1": (0.5, 0.5, 1), "XSP2": (1, 0.5, 1), "XSP3": (2, 0.5, 1), "XSP4": (4, 0.5, 1),
+    "XSN0": (0.5, 0.5, 1), "XSN1": (0.5, 0.5, 1), "XSN2": (1, 0.5, 1), "XSN3": (2, 0.5, 1), "XSN4": (4, 0.5, 1),
+    "XCP0": (5, 0.5, 1), "XCP1": (10, 0.5, 2), "XCP2": (20, 0.5, 4), "XCP3": (40, 0.5, 8), "XCP4": (80, 0.5, 16),
     "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
-    "XCHP": (18, 18), "XCHN": (18, 18),
+    "XCHP": (5.5, 5.5), "XCHN": (5.5, 5.5),
 }
+for bit in range(5):
+    SIZE[f"XTP{bit}"] = SIZE[f"XTN{bit}"] = (0.5, 0.5, 1)
+for clamp in range(1, 12):
+    SIZE[f"XZ{clamp}"] = (0.5, 0.5, 1)
 
-# terminals: drain gate source bulk
+# bit resistors, rhigh 0.5 um wide: length in um
+RESISTOR = {
+    "XRG0": 101.84, "XRG1": 64.49, "XRG2": 36.14, "XRG3": 18.72, "XRG4": 9.45,
+    "XRH0": 79.64, "XRH1": 46.2, "XRH2": 24.4, "XRH3": 12.39, "XRH4": 6.22,
+}
+SEGMENT_MAX = 19.0   # longest straight segment
+LEFT_RESISTORS = (1, 3)   # drawn mirrored, left of the clamps; the others stand right of them
+SEGMENT_PITCH = "1.5u"
+
+# terminals: drain gate source bulk, or a resistor's foot and head
 NETS = {
     "XMN1": "KN Y A A", "XKN": "PIN B KN VSS", "XAC": "A VCN AS VSS",
     "XMA1": "AS NRX VSS VSS", "XMA2": "AS NRX VSS VSS",
     "XMD": "PIN PIN VDD VDD", "XMS": "B PVC VDD VDD", "XMP1": "KP Y B B", "XKP": "VSS A KP KP",
     "XMN2": "FP B X X", "XMP2": "FN A X X",
-    "XCP": "HP VCP FP VDD", "XHP": "HP NRX VSS VSS", "XFP": "VSS HP GP GP", "XFS": "GP PIN VDD VDD",
-    "XCN": "HN VCN FN VSS", "XHN": "HN PIN VDD VDD", "XFN": "VDD HN GN VSS",
-    "XFK1": "GN NRX VSS VSS", "XFK2": "GN NRX VSS VSS",
+    "XCP": "HP VCP FP VDD", "XHP": "HPS NRX VSS VSS", "XHPC": "HP VCN HPS VSS", "XFP": "VSS HP GP VDD",
+    "XFS": "GP PIN VDD VDD",
+    "XCN": "HN VCA FN VSS", "XHN": "HN PIN VDD VDD", "XFN": "VDD HN GN VSS", "XFK": "GN NRX VSS VSS",
     "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN PVC VDD VDD",
-    "XVC1": "PVC NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
+    "XBA": "VCA VCA VSS VSS", "XBAS": "VCA PVC VDD VDD", "XVC1": "PVC NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
     "XZ1": "PIN PDB VDD VDD", "XZ10": "PVC PDB VDD VDD", "XZ2": "A PDB VDD VDD", "XZ3": "HP PDB VDD VDD",
     "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
     "XZ6": "B PD VSS VSS", "XZ7": "HN PD VSS VSS", "XZ8": "GN PD VSS VSS", "XZ9": "VCN PD VSS VSS",
+    "XZ11": "VCA PD VSS VSS",
     "dummy_p": "VDD VDD VDD VDD", "dummy_n": "VSS VSS VSS VSS",
     "XCHP": "HP VDD", "XCHN": "HN VSS",
 }
 for bit in range(5):
-    NETS[f"XSP{bit}"] = f"GP{bit} ONB{bit} GP VDD"
+    NETS[f"XSP{bit}"] = f"SP{bit} ONB{bit} GP VDD"
     NETS[f"XTP{bit}"] = f"GP{bit} ON{bit} VDD VDD"
-    NETS[f"XSN{bit}"] = f"GN{bit} ON{bit} GN VSS"
+    NETS[f"XRG{bit}"] = f"GP{bit} SP{bit}"
+    NETS[f"XSN{bit}"] = f"SN{bit} ON{bit} GN VSS"
     NETS[f"XTN{bit}"] = f"GN{bit} ONB{bit} VSS VSS"
+    NETS[f"XRH{bit}"] = f"GN{bit} SN{bit}"
     NETS[f"XCP{bit}"] = f"OUT VCP UP{bit} VDD"
-    NETS[f"XCN{bit}"] = f"OUT VCN UN{bit} VSS"
+    NETS[f"XCN{bit}"] = f"OUT VCA UN{bit} VSS"
+
+BIT_LINES = {f"{line}{bit}" for line in ("GP", "GN") for bit in range(5)}
+
+PMOS = {"XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XBP", "XBNS", "XBAS", "XVC2",
+        "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
 
 PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2", "ON1", "ON0",
-         "ONB4", "ONB3", "ONB2", "ONB1", "ONB0", "GP", "GN"]
+         "ONB4", "ONB3", "ONB2", "ONB1", "ONB0", "GP", "GN", "A", "B", "KP"]
 
 # common-centroid plan of each array: R the reference, 0 to 4 the bit; the last row is the first reversed
-CENTROID = ["43R4243424R34", "3R41R404R14R3"]
+# The reference and bits 0 to 3 share the middle columns, so that the gate lines behind the bit resistors
+# stay short; bit 4, which only the all-pass codes use, takes the outer columns.
+CENTROID = ["4443R32R3R444", "44R3210123R44"]
 TAPS_BEFORE = (4, 9)
 
 # trunks nearest the rows, to keep the array path's lines short
-NEAR_TRUNKS = ["GN", "GP", "FN", "FP"] + [f"{line}{bit}" for bit in (3, 4, 2, 1, 0) for line in ("GN", "GP")] + ["X"]
+NEAR_TRUNKS = (["GN", "GP", "FN", "FP"] + [f"{line}{bit}" for bit in (3, 2, 1, 0, 4) for line in ("GN", "GP")]
+               + ["X", "A", "B", "HP", "HN"])
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0), (44, 0)
@@ -73,6 +100,7 @@ SEGMENT_GAP = {
     ("iso", "iso"): 3200,     # nBuLay of another net 3.2 (NBL.c)
 }
 TRACK = 800          # routing track pitch, wide to keep coupling between lines down
+QUIET_TRACK = 1600   # track pitch beside a bit gate line, whose every femtofarad adds delay behind its resistor
 PAD = 290            # via landing: 0.19 um via with 0.05 um all round
 TRUNK = 1000         # Metal3 trunk pitch
 ROW_CLEAR = 2600     # least space between the wells and diffusions of two rows
@@ -87,10 +115,6 @@ def um(value):
 
 
 def size_of(name):
-    if name.startswith("XZ"):
-        return SIZE["clamp"]
-    if name[:3] in ("XSP", "XTP", "XSN", "XTN"):
-        return SIZE["switch"]
     if name in SIZE:
         return SIZE[name]
     if name.startswith(("XRP", "XP", "dummy_p")):
@@ -99,9 +123,29 @@ def size_of(name):
 
 
 def is_pmos(name):
-    return name == "dummy_p" or name.startswith(("XRP", "XP", "XSP", "XTP", "XCP")) or name in {
-        "XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XBP", "XBNS", "XVC2",
-        "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
+    return name in PMOS or name.startswith(("XRP", "XP", "XSP", "XTP", "XCP", "dummy_p"))
+
+
+def quiet(first, second):
+    """A bit gate line beside anything but its own reference gate line, which carries the same signal."""
+    pair = {first, second}
+    return bool(pair & BIT_LINES) and not pair & {"GP", "GN"}
+
+
+def offsets(nets):
+    """Distance of each track of a channel from its first, and the channel's depth."""
+    place, at = [], 0
+    for index, net in enumerate(nets):
+        if index:
+            at += QUIET_TRACK if quiet(net, nets[index - 1]) else TRACK
+        place.append(at)
+    return place, at + TRACK if nets else 0
+
+
+def segments(name):
+    """Odd count of equal straight segments, so that the resistor has one end at its foot and one at its head."""
+    count = 2 * math.ceil((RESISTOR[name] / SEGMENT_MAX - 1) / 2) + 1
+    return count, round(RESISTOR[name] / count, 2)
 
 
 class Chip:
@@ -115,12 +159,21 @@ class Chip:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("zn_core")
         self.cells = {}
+        self.mirror = None   # twice the y of the axis a flipped row is drawn about
+
+    def flip(self):
+        return db.Trans(db.Trans.M0, 0, self.mirror)
 
     def layer(self, spec, purpose=0):
         return self.layout.layer(spec[0], spec[1] + purpose)
 
+    def shape(self, spec, shape):
+        if self.mirror is not None:
+            shape = shape.transformed(self.flip())
+        self.top.shapes(self.layer(spec)).insert(shape)
+
     def box(self, spec, left, bottom, right, top):
-        self.top.shapes(self.layer(spec)).insert(db.Box(left, bottom, right, top))
+        self.shape(spec, db.Box(left, bottom, right, top))
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -129,7 +182,10 @@ class Chip:
         return self.cells[key]
 
     def place(self, cell, x, y, rotation=db.Trans.R0):
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, x, y)))
+        trans = db.Trans(rotation, x, y)
+        if self.mirror is not None:
+            trans = self.flip() * trans
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
     def via(self, level, x, y):
         half, pad = 95, PAD // 2
@@ -191,6 +247,28 @@ class Chip:
                 ("up", right + 380, tab - 100, gate)]
         return right + 600, pins
 
+    def resistor(self, name, x, y):
+        """A kit rhigh PCell of straight segments in series on the row base: its first segment's foot below,
+        its last segment's head above, and the foot at the right where the resistor is drawn mirrored."""
+        count, length = segments(name)
+        cell = self.pcell("rhigh", {"w": "0.5u", "l": f"{length:g}u", "b": "0", "NumberOfSegments": str(count),
+                                    "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_PITCH})
+        outline = cell.bbox()
+        metal = [shape.bbox() for shape in cell.shapes(self.layer(METAL[1])).each() if shape.bbox().width() < 600]
+        low, high = min(box.bottom for box in metal), max(box.top for box in metal)
+        foot = min((box for box in metal if box.bottom == low), key=lambda box: box.left)
+        head = max((box for box in metal if box.top == high), key=lambda box: box.right)
+        if int(name[-1]) in LEFT_RESISTORS:
+            origin_x, rotation, side = x + outline.right, db.Trans.M90, -1
+        else:
+            origin_x, rotation, side = x - outline.left, db.Trans.R0, 1
+        origin_y = y - low
+        self.place(cell, origin_x, origin_y, rotation)
+        first, second = NETS[name].split()
+        pins = [("down", origin_x + side * foot.center().x, y, first),
+                ("up", origin_x + side * head.center().x, origin_y + high, second)]
+        return x + outline.width(), pins
+
     def tap(self, substrate, x, y, height, net):
         """A column of contacts on N+ (well tie) or P+ in pSD (substrate tie)."""
         width = 360
@@ -207,30 +285,42 @@ class Chip:
 
 
 class Row:
-    """Segments of devices side by side, a source-drain channel below and a gate channel above."""
+    """Segments of devices side by side, a source-drain channel below and a gate channel above; a flipped row
+    is drawn mirrored about its middle, with the source-drain channel above."""
 
-    def __init__(self, segments, order=None, gate_order=None, both_sides=(), upright=False, name=""):
-        self.segments, self.upright, self.name = segments, upright, name
+    def __init__(self, segments, order=None, gate_order=None, upright=False, flip=False, name=""):
+        self.segments, self.upright, self.flip, self.name = segments, upright, flip, name
         self.order, self.gate_order = order or [], gate_order or []
-        self.both_sides = set(both_sides)
+        self.wells = []
 
     def item_height(self, item):
         if item == "tap":
             return 800
+        if item in RESISTOR:
+            return um(segments(item)[1]) + 1020
         width, length, fingers = size_of(item)
         return um(length) + 680 if self.upright else um(width / fingers)
 
     def height(self):
         return max(self.item_height(item) for _, items in self.segments for item in items)
 
-    def extent(self):
-        """How far wells and diffusions reach below the row base and above it."""
+    def reach(self):
+        """Wells below the row base and above it, then channels below and above."""
         isolated = any(well == "iso" for well, _ in self.segments)
         margin = RING + RING_CLEAR if isolated else 620
-        return margin, self.height() + max(margin, 800)
+        height = self.height()
+        below, above = self.channels()
+        wells = (margin, height + max(margin, 800))
+        channels = (1000 + offsets(below)[1], height + 900 + offsets(above)[1])
+        if self.flip:
+            wells = (wells[1] - height, wells[0] + height)
+            channels = (channels[1] - height, channels[0] + height)
+        return wells + channels
 
     def build(self, chip, x, y):
         self.y = y
+        self.axis = 2 * y + self.height()
+        chip.mirror = self.axis if self.flip else None
         self.pins = []
         previous = None
         for (well, net), items in self.segments:
@@ -246,6 +336,8 @@ class Row:
                     x += ISLAND_GAP if well == "iso" else GAP
                 if item == "tap":
                     x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
+                elif item in RESISTOR:
+                    x, pins = chip.resistor(item, x, y)
                 elif self.upright:
                     x, pins = chip.unit(item, x, y)
                 else:
@@ -253,20 +345,26 @@ class Row:
                 self.pins += pins
             if well == "nwell":
                 chip.box(NWELL, start - 620, y - 620, x + 620, y + segment_height + 620)
+                if net != "VDD":
+                    self.wells.append(("n-well", net, db.Box(start - 620, y - 620, x + 620, y + segment_height + 620)))
             if well == "iso":
-                x = self.ring(chip, start, x + RING_CLEAR, y, segment_height)
+                x = self.ring(chip, start, x + RING_CLEAR, y, segment_height, net)
+        chip.mirror = None
         self.right = x
         return x
 
-    def ring(self, chip, left, inner_right, y, height):
+    def ring(self, chip, left, inner_right, y, height, net):
         """n-well ring with its N+ tie around an isolated p-well, over nBuLay."""
         bottom, top = y - RING_CLEAR - RING, y + height + RING_CLEAR + RING
         outer = db.Box(left, bottom, inner_right + RING, top)
         inner = outer.enlarged(-RING, -RING)
+        self.wells.append(("island", net, inner))
         chip.box(NBULAY, outer.left, outer.bottom, outer.right, outer.top)
-        chip.top.shapes(chip.layer(NWELL)).insert(db.Region(outer) - db.Region(inner))
+        for polygon in (db.Region(outer) - db.Region(inner)).each():
+            chip.shape(NWELL, polygon)
         tie = outer.enlarged(-620, -620)
-        chip.top.shapes(chip.layer(ACTIV)).insert(db.Region(tie) - db.Region(tie.enlarged(-400, -400)))
+        for polygon in (db.Region(tie) - db.Region(tie.enlarged(-400, -400))).each():
+            chip.shape(ACTIV, polygon)
         count = (tie.height() - 400 + 180) // 340
         for side in (tie.left, tie.right - 400):
             for index in range(count):
@@ -278,12 +376,16 @@ class Row:
 
     def channels(self):
         """Nets of the source-drain channel and of the gate channel, in track order."""
-        below, above = list(self.order), list(self.gate_order)
+        below, above = [], []
         for (well, net), items in self.segments:
             found = []
             for item in items:
                 if item == "tap":
                     found.append(("down", net))
+                    continue
+                if item in RESISTOR:
+                    foot, head = NETS[item].split()
+                    found += [("down", foot), ("up", head)]
                     continue
                 drain, gate, source, _ = NETS[item].split()
                 found += [("up", gate), ("down", source), ("up" if self.upright else "down", drain)]
@@ -293,25 +395,24 @@ class Row:
                 tracks = below if side == "down" else above
                 if name not in tracks:
                     tracks.append(name)
+        below = [net for net in self.order if net in below] + [net for net in below if net not in self.order]
+        above = [net for net in self.gate_order if net in above] + [net for net in above if net not in self.gate_order]
         return below, above
 
     def track_y(self):
         below, above = self.channels()
         tracks = {}
-        for index, net in enumerate(below):
-            tracks[("down", net)] = self.y - 1145 - index * TRACK
+        for net, offset in zip(below, offsets(below)[0]):
+            tracks[("down", net)] = self.y - 1145 - offset
         base = self.y + self.height() + 1045
-        for index, net in enumerate(above):
-            tracks[("up", net)] = base + index * TRACK
+        for net, offset in zip(above, offsets(above)[0]):
+            tracks[("up", net)] = base + offset
         return tracks
 
-    def span(self):
-        below, above = self.channels()
-        return 1000 + len(below) * TRACK, self.height() + 900 + len(above) * TRACK
-
     def route(self, chip):
-        """Stubs from every pin to its track, and the tracks' extent in x."""
+        """Stubs from every pin to its track, and the tracks' place: y on the chip and extent in x."""
         tracks = self.track_y()
+        chip.mirror = self.axis if self.flip else None
         extent = {}
         for side, x, y, net in self.pins:
             track = tracks[(side, net)]
@@ -320,17 +421,22 @@ class Row:
             chip.via(1, x, track)
             low, high = extent.get((side, net), (x, x))
             extent[(side, net)] = (min(low, x), max(high, x))
-        return {key: (tracks[key], low, high) for key, (low, high) in extent.items()}
+        chip.mirror = None
+        place = {key: self.axis - track if self.flip else track for key, track in tracks.items()}
+        return {key: (place[key], low, high) for key, (low, high) in extent.items()}
 
 
 def array_rows(kind):
-    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns."""
+    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns; the NMOS
+    rows are flipped, so that both arrays turn their gate channels towards their bit rows."""
     reference, unit, dummy = ("XRP", "XP", "dummy_p") if kind == "p" else ("XRN", "XN", "dummy_n")
     well = ("nwell", "VDD") if kind == "p" else ("sub", "VSS")
     plan = [CENTROID[0], CENTROID[1], CENTROID[0][::-1]]
     counts = {}
     rows = []
     gate = ["GP", "GP0", "GP1", "GP2", "GP3", "GP4"] if kind == "p" else ["GN", "GN0", "GN1", "GN2", "GN3", "GN4"]
+    common = gate[0]
+    quiet = [f"{common}3", common, f"{common}2", f"{common}1", f"{common}0", f"{common}4"]
     drain = (["VDD", "FP"] + [f"UP{bit}" for bit in range(5)]) if kind == "p" else (
         ["VSS", "FN"] + [f"UN{bit}" for bit in range(5)])
     for line in [None] + plan + [None]:
@@ -352,22 +458,45 @@ def array_rows(kind):
             items.append(name)
         items += [dummy, "tap"]
         if line is None:
-            rows.append(Row([(well, items)], upright=True))
+            rows.append(Row([(well, items)], upright=True, flip=kind == "n"))
         else:
-            rows.append(Row([(well, items)], order=drain[:1], gate_order=gate + drain[1:], both_sides=gate,
-                            upright=True))
+            rows.append(Row([(well, items)], order=drain[:1], gate_order=quiet + drain[1:], upright=True,
+                            flip=kind == "n"))
     return rows
 
 
+def bit_row(kind):
+    """Bit resistors on both sides of their clamps, each with its gate-line end towards them, and the gate
+    lines in the channel that faces the array."""
+    resistor, clamp, line = ("XRG", "XTP", "GP") if kind == "p" else ("XRH", "XTN", "GN")
+    left = ["tap", f"{resistor}1", f"{resistor}3"]
+    middle = ["tap"] + [f"{clamp}{bit}" for bit in (3, 1, 4, 0, 2)]
+    right = [f"{resistor}2", f"{resistor}0", f"{resistor}4", "tap"]
+    order = [f"{line}3", f"{line}2", f"{line}1", f"{line}0", f"{line}4"]
+    if kind == "p":
+        return Row([(("sub", "VSS"), left), (("nwell", "VDD"), middle + ["tap"]), (("sub", "VSS"), ["tap"] + right)],
+                   order=order)
+    return Row([(("sub", "VSS"), left + middle + right)], order=order, flip=True)
+
+
+def cascode_row(kind):
+    """Array cascodes with the bit switches between them."""
+    cascode, switch = ("XCP", "XSP") if kind == "p" else ("XCN", "XSN")
+    items = (["tap"] + [f"{cascode}{bit}" for bit in range(3)] + [f"{switch}{bit}" for bit in (3, 1, 4)] + ["tap"]
+             + [f"{switch}{bit}" for bit in (0, 2)] + [f"{cascode}{bit}" for bit in (3, 4)] + ["tap"])
+    if kind == "p":
+        return Row([(("nwell", "VDD"), items)])
+    return Row([(("sub", "VSS"), items)], flip=True)
+
+
 def floorplan():
-    switches_n = ["tap"] + [f"X{kind}N{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
-    switches_p = ["tap"] + [f"X{kind}P{bit}" for bit in range(5) for kind in "ST"] + ["tap"]
     return (
-        [Row([(("sub", "VSS"), switches_n)]),
-         Row([(("sub", "VSS"), ["tap"] + [f"XCN{bit}" for bit in range(5)] + ["tap"])])]
+        [cascode_row("n"), bit_row("n")]
         + array_rows("n")
-        + [Row([(("sub", "VSS"), ["tap", "XHP", "XCN", "XFN", "XFK1", "XFK2", "XBPS", "XBN", "XVC1",
-                                  "XZ7", "XZ8", "XZ9", "tap"])], name="loop_n"),
+        + [Row([(("sub", "VSS"), ["tap", "XBA", "XBN", "XBPS", "XVC1", "XZ9", "XZ11", "XZ8", "XFK", "XFN", "XZ7",
+                                  "XCN", "tap"]),
+                (("nwell", "VDD"), ["tap", "XHN"])],
+               order=["GN", "FN"], name="loop_n"),
            Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "XAC", "tap"]),
                 (("iso", "A"), ["tap", "XMN1"]),
                 (("nwell", "VDD"), ["tap", "XZ2"]),
@@ -379,12 +508,12 @@ def floorplan():
                 (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])],
                order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
                gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
-           Row([(("nwell", "VDD"), ["tap", "XMD", "XFS", "XHN", "XBP", "XBNS", "XVC2", "XCP",
-                                    "XZ1", "XZ10", "XZ3", "XZ4", "XZ5", "tap"]),
-                (("nwell", "GP"), ["tap", "XFP"])], name="loop_p")]
+           Row([(("nwell", "VDD"), ["tap", "XZ10", "XVC2", "XBAS", "XBNS", "XBP", "XZ5", "XMD", "XZ1", "tap", "XFS",
+                                    "XZ4", "XFP", "XZ3", "XCP", "tap"]),
+                (("sub", "VSS"), ["tap", "XHP", "XHPC"])],
+               order=["GP", "FP"], flip=True, name="loop_p")]
         + array_rows("p")
-        + [Row([(("nwell", "VDD"), ["tap"] + [f"XCP{bit}" for bit in range(5)] + ["tap"])]),
-           Row([(("nwell", "VDD"), switches_p)])]
+        + [bit_row("p"), cascode_row("p")]
     )
 
 
@@ -397,30 +526,48 @@ def stack(chip, x, y, level):
 
 
 def capacitor(chip, name, row, tracks, x):
-    """A loop capacitor beside its row; both plates come down to the row's source-drain tracks."""
+    """A loop capacitor beside its row, centred on the track of its top plate; the bottom plate comes to the
+    rail's track on Metal5."""
     width, length = SIZE[name]
     plate, rail = NETS[name].split()
     top = next(track for track in tracks if track["row"] == row and track["net"] == plate and track["side"] == "down")
     low = next(track for track in tracks if track["row"] == row and track["net"] == rail and track["side"] == "down")
-    left, bottom = x + 2000, min(top["y"], low["y"]) - 3000
+    left, bottom = x + 2000, top["y"] - um(length) // 2
     chip.place(chip.pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}), left, bottom)
+    middle = left + um(width) // 2
 
-    # top plate: a TopMetal1 strip from the plate to a stack beside the bottom plate
+    # top plate: a TopMetal1 strip from the stack on the plate's track
     stack(chip, x, top["y"], 5)
     chip.box(TOPVIA1, x - 210, top["y"] - 210, x + 210, top["y"] + 210)
     chip.box(METAL[5], x - 310, top["y"] - 310, x + 310, top["y"] + 310)
-    chip.box(TOPMETAL1, x - 820, top["y"] - 820, left + 3000, top["y"] + 820)
+    chip.box(TOPMETAL1, x - 820, top["y"] - 820, middle, top["y"] + 820)
 
-    # bottom plate: a stack straight under it
-    stack(chip, left + 4000, low["y"], 5)
-    for track, at in ((top, x), (low, left + 4000)):
+    # bottom plate: a Metal5 strap beyond the plate's far side down to a stack on the rail's track
+    strap = left + um(width) + 300
+    chip.box(METAL[5], strap - 300, min(low["y"], top["y"]) - 300, strap + 300, max(low["y"], top["y"]) + 300)
+    chip.box(METAL[5], middle, top["y"] - 300, strap + 300, top["y"] + 300)
+    stack(chip, strap, low["y"], 5)
+    for track, at in ((top, x), (low, strap)):
         track["low"], track["high"] = min(track["low"], at), max(track["high"], at)
-    return [(x, top["y"] - 300, top["y"] + 300), (left + 4000, low["y"] - 300, low["y"] + 300)], left + um(width) + 600
+    return [(plate, x, top["y"] - 300, top["y"] + 300), (rail, strap, low["y"] - 300, low["y"] + 300)], strap + 600
 
 
-def free(occupied, x, low, high):
-    return all(abs(x - other) >= TRUNK or high + TRUNK <= bottom or low - TRUNK >= top
-               for other, bottom, top in occupied)
+def free(occupied, net, x, low, high):
+    return all(abs(x - other) >= (2 * TRUNK if quiet(net, other_net) else TRUNK)
+               or high + TRUNK <= bottom or low - TRUNK >= top
+               for other_net, other, bottom, top in occupied)
+
+
+def report_wells(rows, dbu=0.001):
+    """Area and perimeter of every well whose junction the extraction leaves out."""
+    for row in rows:
+        for kind, net, box in row.wells:
+            if row.flip:
+                box = box.transformed(db.Trans(db.Trans.M0, 0, row.axis))
+            area = box.width() * box.height() * dbu * dbu
+            perimeter = 2 * (box.width() + box.height()) * dbu
+            print(f"zn_core: {net} {kind} {box.width() * dbu:.2f} by {box.height() * dbu:.2f} um, "
+                  f"{area:.2f} um2, {perimeter:.1f} um")
 
 
 def build(path):
@@ -429,37 +576,31 @@ def build(path):
 
     # stack the rows with their channels
     y = 0
-    previous_top = None
+    wells_top = channels_top = None
     for row in rows:
-        below, above = row.extent()
-        sd_span, gate_span = row.span()
-        if previous_top is not None:
-            y = max(previous_top[0] + ROW_CLEAR + below, previous_top[1] + 400 + sd_span)
+        well_below, well_above, channel_below, channel_above = row.reach()
+        if wells_top is not None:
+            y = max(wells_top + ROW_CLEAR + well_below, channels_top + 400 + channel_below)
         row.build(chip, 0, y)
-        previous_top = (y + above, y + gate_span)
+        wells_top, channels_top = y + well_above, y + channel_above
 
     # route each row's channels
     tracks = []
     for index, row in enumerate(rows):
         for (side, net), (track, low, high) in row.route(chip).items():
-            tracks.append({"net": net, "row": index, "side": side, "y": track, "low": low, "high": high,
-                           "both": net in row.both_sides})
+            tracks.append({"net": net, "row": index, "side": side, "y": track, "low": low, "high": high})
 
     # loop capacitors beside their rows, clear of one another
     occupied = []
-    x = max(row.right for row in rows if row.name in ("loop_n", "loop_p")) + 3000
     for name, row_name in (("XCHN", "loop_n"), ("XCHP", "loop_p")):
         row = next(index for index, row in enumerate(rows) if row.name == row_name)
-        columns, right = capacitor(chip, name, row, tracks, x)
+        columns, _ = capacitor(chip, name, row, tracks, rows[row].right + 3000)
         occupied += columns
-        x = right + 2000
 
     # Metal3 trunks joining the tracks of each net, placed where the tracks overlap and clear of others
-    # The code lines run from the top switch row to the bottom one, so they go left of everything to stay off
+    # The code lines run from the top bit row to the bottom one, so they go left of everything to stay off
     # the follower.
-    left_nets = sorted({track["net"] for track in tracks if track["both"]})
-    edge = min(track["low"] for track in tracks) - 2000 - len(left_nets) * TRUNK
-    code_edge = edge - 1000 - 10 * TRUNK
+    code_edge = min(track["low"] for track in tracks) - 2000 - 10 * TRUNK
     nets = sorted({track["net"] for track in tracks},
                   key=lambda net: (net not in NEAR_TRUNKS, NEAR_TRUNKS.index(net) if net in NEAR_TRUNKS else 0, net))
     trunks = {}
@@ -469,27 +610,15 @@ def build(path):
             continue
         ys = [track["y"] for track in own]
         x = min(max(track["low"] for track in own), min(track["high"] for track in own))
-        if any(track["both"] for track in own):
-            x = max(track["high"] for track in own if track["both"]) + TRUNK
         if net.startswith("ON"):
             x = code_edge
-        while not free(occupied, x, min(ys) - 300, max(ys) + 300):
+        while not free(occupied, net, x, min(ys) - 300, max(ys) + 300):
             x += TRUNK
-        occupied.append((x, min(ys) - 300, max(ys) + 300))
+        occupied.append((net, x, min(ys) - 300, max(ys) + 300))
         trunks[net] = (x, max(ys))
         for track in own:
             track["low"], track["high"] = min(track["low"], x), max(track["high"], x)
             chip.via(2, x, track["y"])
-        chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
-
-    # second feed of the array gate lines from the left, so that each line is driven from both ends alike
-    for index, net in enumerate(left_nets):
-        x = edge + index * TRUNK
-        own = [track for track in tracks if track["net"] == net and track["both"]]
-        for track in own:
-            track["low"] = min(track["low"], x)
-            chip.via(2, x, track["y"])
-        ys = [track["y"] for track in own]
         chip.box(METAL[3], x - PAD // 2, min(ys) - 300, x + PAD // 2, max(ys) + 300)
 
     # port labels on the trunk, or on the track of a net with one track
@@ -506,9 +635,7 @@ def build(path):
         chip.box(METAL[2], track["low"] - PAD // 2, track["y"] - PAD // 2, high + PAD // 2, track["y"] + PAD // 2)
 
     # thick gate oxide over every device
-    devices = db.Region()
-    for layer in (ACTIV,):
-        devices += db.Region(chip.top.begin_shapes_rec(chip.layer(layer)))
+    devices = db.Region(chip.top.begin_shapes_rec(chip.layer(ACTIV)))
     box = devices.bbox().enlarged(1000, 1000)
     chip.box(TGO, box.left, box.bottom, box.right, box.top)
 
@@ -516,6 +643,7 @@ def build(path):
     chip.layout.write(path)
     print(f"zn_core: {len(rows)} rows, {len(trunks)} trunks, {chip.top.bbox().width() / 1000:.1f} by "
           f"{chip.top.bbox().height() / 1000:.1f} um, written to {path}")
+    report_wells(rows)
 
 
 if __name__ == "__main__":

@@ -87,6 +87,12 @@ def test_topmetal2_wide_lines_need_5(tmp_path):
     assert spacing(tmp_path, rules.TOPMETAL2, 4.0, 4.0, 4.0, 60.0, TOPMETAL2_WIDE) == 0
 
 
+def test_empty_topmetal2_is_reported_not_passed(tmp_path):
+    path = write(tmp_path, {rules.METAL1: [(0, 0, 1, 1)]})
+    boxes, detail = rules.wide_spacing(rules.Shapes(path), *TOPMETAL2_WIDE)
+    assert boxes is None and "no shapes" in detail
+
+
 def test_missing_metal_layer_fails(tmp_path):
     path = write(tmp_path, {rules.METAL1: [(0, 0, 1, 1)]})
     with pytest.raises(rules.RuleError):
