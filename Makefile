@@ -11,13 +11,15 @@ all: check
 test:
 	$(PYTHON) -m pytest -q
 
-# full sign-off run at every corner, with the pending list printed
-signoff:
+# full sign-off run of every configuration in signoff/, with the pending list printed; the drawn core is
+# built first, since the whole filter runs on its extraction
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: layout
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test layout-rules signoff
 
 # main job: the whole-circuit transient at one corner, with a plot of its output
 main:
@@ -25,14 +27,14 @@ main:
 	$(PYTHON) -m zapnotch.plots run build/signoff/zapnotch.sim.run/spec/run/$(CORNER) doc/plots/run_$(CORNER).png
 
 # cell benches of the review's terms, at one corner
-CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio core_pd input_ac output_ac bias_wake margin
+CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio barray_delay core_pd input_ac output_ac bias_wake margin
 cells:
 	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim benches/cells/cells.toml barray_sigma --corner $(CORNER) --samples 30
 
 # shortest bench of each block and the whole-filter notch and settle at the crossings of the ranges, once
 CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v0,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml bias_wake input_ac ota_ratio conv_rx barray_ratio output_ac margin notch settle --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:

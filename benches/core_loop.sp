@@ -37,7 +37,7 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 xd vdd 0 b4 b3 b2 b1 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
-xc vdd 0 y x nrx out pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core
+xc vdd 0 y x nrx out pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa fb fkp zn_core
 
 .control
 set wr_singlescale

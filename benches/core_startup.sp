@@ -31,7 +31,7 @@ xload out out 0 0 sg13_hv_nmos w=10u l=2u
 
 xbias vdd 0 ibgm ibrx pd ngm nrx nfix vref pdi pdb y x sh zn_bias
 xd vdd 0 b0 b3 b0 b0 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
-xc vddc 0 y x nrx out pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core
+xc vddc 0 y x nrx out pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa fb fkp zn_core
 
 .control
 set wr_singlescale

@@ -102,20 +102,22 @@ XZ9 VCN PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC curr
 XZ11 VCA PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 
 * connect each bit's gates to the line, through its delay resistor, or to the rail
-* Each bit's switch and rhigh resistor give its gates 4.3 ns of RC delay at typical, whatever its
-* weight, so that every code has the same array path delay. The rhigh share makes that delay
-* track the output mirror path, which is slowest where the kit resistors are high. The lengths
-* allow for the resistor's own capacitance and the switch resistance.
+* Each bit's switch and rhigh resistor delay its gates so that every bit has the same array path
+* delay at 1 MHz on the drawn core: 11.4 to 11.6 ns at typical for codes 1 to 16 (barray_delay on
+* the extraction, signoff/zn_core.toml). The rhigh share makes that delay track the output mirror
+* path, which is slowest where the kit resistors are high. The drawn gate lines add wire capacitance
+* behind each resistor that does not scale with the bit's weight, so the low bits' resistors are
+* shorter than a scaling of the weight would give.
 XSP0 SP0 ONB0 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
 XSP1 SP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
 XSP2 SP2 ONB2 GP VDD sg13_hv_pmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSP3 SP3 ONB3 GP VDD sg13_hv_pmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSP4 SP4 ONB4 GP VDD sg13_hv_pmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRG0 SP0 GP0 VSS rhigh w=0.5u l=101.84u $ bit 0 delay
-XRG1 SP1 GP1 VSS rhigh w=0.5u l=64.49u $ bit 1 delay
-XRG2 SP2 GP2 VSS rhigh w=0.5u l=36.14u $ bit 2 delay
-XRG3 SP3 GP3 VSS rhigh w=0.5u l=18.72u $ bit 3 delay
-XRG4 SP4 GP4 VSS rhigh w=0.5u l=9.45u $ bit 4 delay
+XRG0 SP0 GP0 VSS rhigh w=0.5u l=89.62u $ bit 0 delay
+XRG1 SP1 GP1 VSS rhigh w=0.5u l=64.43u $ bit 1 delay
+XRG2 SP2 GP2 VSS rhigh w=0.5u l=41.24u $ bit 2 delay
+XRG3 SP3 GP3 VSS rhigh w=0.5u l=22.86u $ bit 3 delay
+XRG4 SP4 GP4 VSS rhigh w=0.5u l=11.21u $ bit 4 delay
 XTP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
@@ -126,11 +128,11 @@ XSN1 SN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size
 XSN2 SN2 ON2 GN VSS sg13_hv_nmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSN3 SN3 ON3 GN VSS sg13_hv_nmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSN4 SN4 ON4 GN VSS sg13_hv_nmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRH0 SN0 GN0 VSS rhigh w=0.5u l=79.64u $ bit 0 delay
-XRH1 SN1 GN1 VSS rhigh w=0.5u l=46.2u $ bit 1 delay
-XRH2 SN2 GN2 VSS rhigh w=0.5u l=24.4u $ bit 2 delay
-XRH3 SN3 GN3 VSS rhigh w=0.5u l=12.39u $ bit 3 delay
-XRH4 SN4 GN4 VSS rhigh w=0.5u l=6.22u $ bit 4 delay
+XRH0 SN0 GN0 VSS rhigh w=0.5u l=70.08u $ bit 0 delay
+XRH1 SN1 GN1 VSS rhigh w=0.5u l=46.15u $ bit 1 delay
+XRH2 SN2 GN2 VSS rhigh w=0.5u l=27.84u $ bit 2 delay
+XRH3 SN3 GN3 VSS rhigh w=0.5u l=15.13u $ bit 3 delay
+XRH4 SN4 GN4 VSS rhigh w=0.5u l=7.37u $ bit 4 delay
 XTN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current

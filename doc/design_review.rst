@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - A configuration of kind analog for the drawn core that reruns the notch and all-pass benches on its extracted netlist at every corner, against the same limits.
      - not built yet; on the pending list as core_extracted
+   * - RV-1
+     - The run bench put its tone on the measured notch, 1.2 to 1.7 % below the f_p that the bias set. At a tone on f_p the rejection was 24.1, 26.5 and 22.6 dB (typical, slow_cold, fast_hot). The array path's pole (15 MHz) lowered the zero by f_p/(2 Q f_B), which the output mirror path did not share.
+     - high
+     - The run bench puts its tone on 1 MHz. The array path delay is matched to the output mirror path: faster gate-line loops with cascoded sinks, and a switch with an rhigh resistor on each bit that gives every bit the same RC delay, so that the delay tracks the output mirror across the resistor corners. The zero sits within 0.16 % of f_p at codes 7, 8 and 9 at every corner on the schematic.
+     - function_typical, function (tone on 1 MHz); notch.offset_pct at every corner
+   * - RV-2
+     - At PD release OUT peaked at 36.6 to 63.8 uA on standing currents of 13.6 to 42.1 uA and fell to -0.01 uA at slow_cold, which turned the next stage off. VBF was held at VSS, the follower's sink came up before its gate line, and S was held at VDD/3 rather than its working level.
+     - high
+     - @RV2FIX@
+     - settle.wake_peak_ua and settle.wake_min_ua at every corner (project rows wake_peak and wake_min)
+   * - RV-3
+     - The OTA's PMOS diode cascodes ran in triode at fast_hot and the NMOS ones kept 25 to 45 mV, which was the excess-delay miss there.
+     - medium
+     - XMbpd widened to W/L 1/2 and XMbnd made a cascode replica on a triode reference (XMbnt). zn_ota keeps 106 to 124 mV at the 1 MHz setting at every corner, and its excess delay at fast_hot is 0.74 ns (z) and 0.79 ns (zc). At the tuning ends 20 mV (fast_hot, 1.64 MHz) and 41 mV (slow_cold, 0.39 MHz) remain.
+     - margin cell bench (least saturation margin of each block), ota_ratio
+   * - RV-4
+     - The OTA's z and zc copies (1 by 0.45 um and 2 by 0.4 um units) have a ratio sigma of 4.7 %, which moves the zero from the poles by half that.
+     - high
+     - Not mended yet. The copies at four times the area are listed as open in the pending list.
+     - ota_ratio over 30 samples and the notch bench's offset per sample, once mended
+   * - RV-5
+     - The output mirror ran near weak inversion (sigma 0.7 to 1.1 % against 0.3 %), and the array halves added 0.5 and 0.86 %. The mismatch statistic was 21.1 dB.
+     - high
+     - @RV5FIX@
+     - notch_depth_mismatch; cell benches barray_sigma and @OUTSIGMA@
+   * - RV-6
+     - Each mismatch sample re-aimed its own bias, which is a trim per die. Before the correction f_p spread from 0.944 to 1.089 MHz.
+     - medium
+     - Every mismatch sample runs the nominal characterisation and AC correction on the plain models of its corner and then its own filter at that bias. It prints its f_p, Q, notch frequency and offset.
+     - notch_depth_mismatch
+   * - RV-7
+     - The gate-line loops of the conveyor had no stability row, and the array path peaked by up to 3.1 dB at code 31 at fast_hot. The output step came from an ideal source with a 5 ns edge, and C2's bottom plate was missing at S.
+     - medium
+     - @RV7FIX@
+     - gate_loop_p and gate_loop_n (step overshoot at codes 8, 16 and 31), core_startup, output_stability
+   * - RV-8
+     - Isolating every NMOS whose source is off VSS would need 11 isolated p-wells, whose junctions load X and which the extraction leaves out.
+     - medium
+     - Only the follower devices XMN1 and XMN2 sit in isolated p-wells. Every other NMOS of zn_core has its bulk on VSS. Each island's junction capacitance is carried as an estimated load at the top cell.
+     - LVS of the drawn core (signoff/zn_core.toml), notch_depth and allpass_flatness on the extracted core
+   * - RV-9
+     - The crossings left out fast and hot at low supply, and the reference resistor that sets every standing current was not crossed against the transistors.
+     - medium
+     - Each block's shortest bench, the margin bench and the whole-filter notch and settle benches were run once at six crossings (make crossings).
+     - the crossings record (doc/crossings.md)

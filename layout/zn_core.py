@@ -30,8 +30,8 @@ for clamp in range(1, 12):
 
 # bit resistors, rhigh 0.5 um wide: length in um
 RESISTOR = {
-    "XRG0": 101.84, "XRG1": 64.49, "XRG2": 36.14, "XRG3": 18.72, "XRG4": 9.45,
-    "XRH0": 79.64, "XRH1": 46.2, "XRH2": 24.4, "XRH3": 12.39, "XRH4": 6.22,
+    "XRG0": 89.62, "XRG1": 64.43, "XRG2": 41.24, "XRG3": 22.86, "XRG4": 11.21,
+    "XRH0": 70.08, "XRH1": 46.15, "XRH2": 27.84, "XRH3": 15.13, "XRH4": 7.37,
 }
 SEGMENT_MAX = 19.0   # longest straight segment
 LEFT_RESISTORS = (1, 3)   # drawn mirrored, left of the clamps; the others stand right of them

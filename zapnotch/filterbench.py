@@ -228,7 +228,7 @@ def conveyor_rx(corner):
     return currents, slope
 
 
-CORE_INSTANCE = "xc vdd 0 y x nrx o pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core"
+CORE_INSTANCE = "xc vdd 0 y x nrx o pdi pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa fb fkp zn_core"
 DECODE_INSTANCE = "xd vdd 0 b0 b3 b0 b0 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode"
 
 

@@ -19,7 +19,7 @@ c1 xc 0 20p
 cw xc 0 0.2p
 cwp gp 0 0.2p
 cwn gn 0 0.2p
-xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core
+xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa fb fkp zn_core
 xdec vdd 0 b4 b3 0 0 0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
 vout out 0 1.0
 

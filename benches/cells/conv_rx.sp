@@ -17,7 +17,7 @@ xbda nrxa nrxa 0 0 sg13_hv_nmos w=4u l=2u
 vy y 0 1.5 ac 1
 c1a xa 0 20p
 cwa xa 0 0.2p
-xca vdda 0 y xa nrxa outa pd pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0a gpa gna faa zn_core
+xca vdda 0 y xa nrxa outa pd pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0a gpa gna faa fba fkpa zn_core
 xda vddr 0 b4 b3 0 0 0 pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0a zn_decode
 vouta outa 0 1.0
 
@@ -28,7 +28,7 @@ vyb yb 0 1.5
 c1b xb 0 20p
 cwb xb 0 0.2p
 iinj 0 xb dc 0 ac 1
-xcb vddb 0 yb xb nrxb outb pd pdb on4b on3b on2b on1b on0b onb4b onb3b onb2b onb1b onb0b gpb gnb fab zn_core
+xcb vddb 0 yb xb nrxb outb pd pdb on4b on3b on2b on1b on0b onb4b onb3b onb2b onb1b onb0b gpb gnb fab fbb fkpb zn_core
 xdb vddr 0 b4 b3 0 0 0 pdb on4b on3b on2b on1b on0b onb4b onb3b onb2b onb1b onb0b zn_decode
 voutb outb 0 1.0
 

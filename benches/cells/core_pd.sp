@@ -22,7 +22,7 @@ vy y 0 1.5
 vhold hold 0 1.5
 rhold hold x 10meg
 c1 x 0 20p
-xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa zn_core
+xc vdd 0 y x nrx out pd pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 gp gn fa fb fkp zn_core
 xdec vdd 0 b4 b3 b2 b1 b0 pdb on4 on3 on2 on1 on0 onb4 onb3 onb2 onb1 onb0 zn_decode
 vout out 0 1.0
 

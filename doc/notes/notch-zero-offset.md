@@ -34,3 +34,25 @@ The notch bench now prints the notch offset and fits a biquad zero pair to K(f) 
 | fast_hot | -0.10 % | -0.04, -0.10, -0.16 % | 38.5 dB | 37.8 dB |
 
 The row notch_zero_offset holds the largest of the three zero offsets within 0.3 %. Note that the balance holds only for the output mirror it was matched to. A change of the output mirror path moves the zero by about 0.14 % per ns of its delay at f_p, and must be met by a change of XCHP and XCHN or of the bit resistors.
+
+## On the drawn core, with the slower output mirror
+
+Two changes then moved the balance. The output mirror went to 24 um by 6 um devices at 20 uA for matching, which slows the output mirror path, and the drawn gate lines add wire capacitance behind each bit resistor that does not scale with the bit's weight. On the extracted core with the new output stage, before any change of the resistors, the notch bench gave:
+
+| Corner | notch offset | zero at 7, 8, 9 | depth |
+|---|---|---|---|
+| typical | +0.12 % | +0.06, +0.13, +0.05 % | 40.3 dB |
+| slow_cold | +0.33 % | +0.21, +0.34, +0.27 % | 38.1 dB |
+| fast_hot | +0.04 % | +0.02, +0.04, -0.04 % | 34.9 dB |
+
+and the array path delay at 1 MHz (the barray_delay bench on the extracted core, typical) was 12.6, 11.5, 10.7, 10.3 and 10.5 ns for bits 0 to 4: 2.4 ns between bit 0 and bit 3, from the wiring of the low bits' gate lines behind their long resistors.
+
+The fix sets each bit's resistor for the same delay on the extracted core, about 1.3 ns longer than before at typical, in two passes of the barray_delay bench: a first change from an estimate, then a secant step per bit. The lengths went from 101.8, 64.5, 36.1, 18.7 and 9.5 um (XRG0 to XRG4) to 89.6, 64.4, 41.2, 22.9 and 11.2 um, and the XRH lengths by the same factors. The delay is now 11.5 to 11.6 ns at typical, 14.1 to 14.2 ns at slow_cold and 9.4 to 9.5 ns at fast_hot for bits 0 to 4, and 11.4, 14.0 and 9.3 ns at code 7. The notch bench (extracted core, `--samples 0`) gives:
+
+| Corner | notch offset | zero at 7, 8, 9 | depth |
+|---|---|---|---|
+| typical | -0.07 % | +0.02, -0.07, -0.13 % | 40.8 dB |
+| slow_cold | +0.06 % | +0.15, +0.07, +0.03 % | 37.6 dB |
+| fast_hot | -0.09 % | -0.01, -0.09, -0.16 % | 35.0 dB |
+
+Note that the schematic of zn_core has no wire loads on the bit lines, so on the schematic the low bits are now a little faster than bit 3; the sign-off runs the extracted core.
