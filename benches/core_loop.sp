@@ -25,9 +25,7 @@ ix 0 x pwl(0 0 200n 0 200.5n 0.5u)
 rx x 0 10meg
 cx x 0 80f
 
-* gate-line wire estimates and OUT held at 1 V, the run's level
-cwp gp vdd 50f
-cwn gn 0 50f
+* OUT held at 1 V, the run's level; the gate lines carry their wiring from the extracted core
 vout out 0 1.0
 
 * code bits, code 8 first

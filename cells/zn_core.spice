@@ -41,7 +41,7 @@ XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
 XHPC HP VCN HPS VSS sg13_hv_nmos w=4u l=1u $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low
 XFP VSS HP GP VDD sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on VDD, so no well of its own sits on GP
-XCHP HP VDD cap_cmim w=5.5u l=5.5u $ 45 fF; with the gate of XFP it sets the crossover
+XCHP HP VDD cap_cmim w=6.5u l=6.5u $ 63 fF; with the gate of XFP it sets the crossover, 45 fF rang 16 % with the drawn gate line
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
 XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
 XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4
@@ -64,7 +64,7 @@ XHN2 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
 XHN3 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
 XHN4 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
 XFN VDD HN GN VSS sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA
-XCHN HN VSS cap_cmim w=5.5u l=5.5u $ 45 fF; with the gate of XFN it sets the crossover
+XCHN HN VSS cap_cmim w=6.5u l=6.5u $ 63 fF; with the gate of XFN it sets the crossover, 45 fF rang 17 % with the drawn gate line
 XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
 XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 2 of 12
 XFK3 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 3 of 12
@@ -113,11 +113,11 @@ XSP1 SP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
 XSP2 SP2 ONB2 GP VDD sg13_hv_pmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSP3 SP3 ONB3 GP VDD sg13_hv_pmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSP4 SP4 ONB4 GP VDD sg13_hv_pmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRG0 SP0 GP0 VSS rhigh w=0.5u l=89.62u $ bit 0 delay
-XRG1 SP1 GP1 VSS rhigh w=0.5u l=64.43u $ bit 1 delay
-XRG2 SP2 GP2 VSS rhigh w=0.5u l=41.24u $ bit 2 delay
-XRG3 SP3 GP3 VSS rhigh w=0.5u l=22.86u $ bit 3 delay
-XRG4 SP4 GP4 VSS rhigh w=0.5u l=11.21u $ bit 4 delay
+XRG0 SP0 GP0 VSS rhigh w=0.5u l=82.9u $ bit 0 delay
+XRG1 SP1 GP1 VSS rhigh w=0.5u l=58.89u $ bit 1 delay
+XRG2 SP2 GP2 VSS rhigh w=0.5u l=37.73u $ bit 2 delay
+XRG3 SP3 GP3 VSS rhigh w=0.5u l=20.94u $ bit 3 delay
+XRG4 SP4 GP4 VSS rhigh w=0.5u l=10.23u $ bit 4 delay
 XTP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
@@ -128,11 +128,11 @@ XSN1 SN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size
 XSN2 SN2 ON2 GN VSS sg13_hv_nmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSN3 SN3 ON3 GN VSS sg13_hv_nmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSN4 SN4 ON4 GN VSS sg13_hv_nmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRH0 SN0 GN0 VSS rhigh w=0.5u l=70.08u $ bit 0 delay
-XRH1 SN1 GN1 VSS rhigh w=0.5u l=46.15u $ bit 1 delay
-XRH2 SN2 GN2 VSS rhigh w=0.5u l=27.84u $ bit 2 delay
-XRH3 SN3 GN3 VSS rhigh w=0.5u l=15.13u $ bit 3 delay
-XRH4 SN4 GN4 VSS rhigh w=0.5u l=7.37u $ bit 4 delay
+XRH0 SN0 GN0 VSS rhigh w=0.5u l=64.82u $ bit 0 delay
+XRH1 SN1 GN1 VSS rhigh w=0.5u l=42.18u $ bit 1 delay
+XRH2 SN2 GN2 VSS rhigh w=0.5u l=25.47u $ bit 2 delay
+XRH3 SN3 GN3 VSS rhigh w=0.5u l=13.86u $ bit 3 delay
+XRH4 SN4 GN4 VSS rhigh w=0.5u l=6.73u $ bit 4 delay
 XTN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current

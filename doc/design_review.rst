@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. The figures in the fixes of RV-2, RV-5 and RV-7 come from signoff sim runs of the named benches with the drawn zn_core extracted: settle, output_step and output_sigma on commit bf38f7e, the mismatch run and core_loop on the commit after it, which enlarged the gate-line loop capacitors and shortened the bit resistors. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +66,16 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - No planned run puts the extracted conveyor core into the notch and all-pass benches, so 0.4 pF of routing at X (25.5 dB) would pass on the schematic.
      - high
      - A configuration of kind analog for the drawn core that reruns the notch and all-pass benches on its extracted netlist at every corner, against the same limits.
-     - not built yet; on the pending list as core_extracted
+     - signoff/zn_core.toml runs DRC, LVS and capacitance extraction of the drawn core, and signoff/zapnotch.toml runs every locked row on its extracted netlist at every corner
    * - RV-1
      - The run bench put its tone on the measured notch, 1.2 to 1.7 % below the f_p that the bias set. At a tone on f_p the rejection was 24.1, 26.5 and 22.6 dB (typical, slow_cold, fast_hot). The array path's pole (15 MHz) lowered the zero by f_p/(2 Q f_B), which the output mirror path did not share.
      - high
-     - The run bench puts its tone on 1 MHz. The array path delay is matched to the output mirror path: faster gate-line loops with cascoded sinks, and a switch with an rhigh resistor on each bit that gives every bit the same RC delay, so that the delay tracks the output mirror across the resistor corners. The zero sits within 0.16 % of f_p at codes 7, 8 and 9 at every corner on the schematic.
+     - The run bench puts its tone on 1 MHz. The array path delay is matched to the output mirror path: faster gate-line loops with cascoded sinks, and a switch with an rhigh resistor on each bit that gives every bit the same RC delay, so that the delay tracks the output mirror across the resistor corners. On the extracted core the resistors are balanced for equal bit delay with the drawn gate lines, and the zero sits within 0.21 % of f_p at codes 7, 8 and 9 at every corner; a tone on 1 MHz is rejected by 39.6, 38.1 and 34.4 dB (run bench, typical, slow_cold, fast_hot).
      - function_typical, function (tone on 1 MHz); notch.offset_pct at every corner
    * - RV-2
      - At PD release OUT peaked at 36.6 to 63.8 uA on standing currents of 13.6 to 42.1 uA and fell to -0.01 uA at slow_cold, which turned the next stage off. VBF was held at VSS, the follower's sink came up before its gate line, and S was held at VDD/3 rather than its working level.
      - high
-     - @RV2FIX@
+     - S works at VDD/2, the level at which zn_bias holds it in power-down, set by a replica of the follower and a servo on VBF. The follower's switch, sink and the standing source into S start together from a timer (EN) once VBF has settled, and a second ramp hands the standing current at OUT over from a dump device about 1 us later, with OUT held at VSS until then. With the drawn core extracted the settle bench gives wake_peak 0.78, 0.13 and 0.88 uA and wake_min 12.2, 7.1 and 21.9 uA at typical, slow_cold and fast_hot.
      - settle.wake_peak_ua and settle.wake_min_ua at every corner (project rows wake_peak and wake_min)
    * - RV-3
      - The OTA's PMOS diode cascodes ran in triode at fast_hot and the NMOS ones kept 25 to 45 mV, which was the excess-delay miss there.
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-5
      - The output mirror ran near weak inversion (sigma 0.7 to 1.1 % against 0.3 %), and the array halves added 0.5 and 0.86 %. The mismatch statistic was 21.1 dB.
      - high
-     - @RV5FIX@
-     - notch_depth_mismatch; cell benches barray_sigma and @OUTSIGMA@
+     - The output mirror devices keep 144 um2 as 24 um by 6 um at 20 uA (gm/Id near 6), which gives a gain sigma of 0.32 % (typical) and 0.35 % (slow_cold) over 30 samples against the 0.3 % of the block budget, listed as open. VBC comes from a 0.8 um by 8 um diode and leaves the mirror drains 71 to 78 mV above saturation. The array halves add 0.29 % at code 8. Every sample takes the nominal bias of its corner. On the extracted core the 30 samples at typical give 35.1 to 69.0 dB and a mean less three sigma of 21.3 dB (notch bench, after the gate-line capacitors were enlarged for the drawn core).
+     - notch_depth_mismatch; cell benches barray_sigma and output_sigma
    * - RV-6
      - Each mismatch sample re-aimed its own bias, which is a trim per die. Before the correction f_p spread from 0.944 to 1.089 MHz.
      - medium
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-7
      - The gate-line loops of the conveyor had no stability row, and the array path peaked by up to 3.1 dB at code 31 at fast_hot. The output step came from an ideal source with a 5 ns edge, and C2's bottom plate was missing at S.
      - medium
-     - @RV7FIX@
+     - Project rows gate_loop_p and gate_loop_n hold the step overshoot of each gate-line loop at codes 8, 16 and 31 within 15 % at every corner (core_loop deck; 13.8 % worst, GN at code 31 at fast_hot), and core_startup shows the translinear loop's current reaching its value on a 100 us supply ramp with PD low. output_step steps the photodiode current with a 0.5 ns edge inside the whole filter, with the OTA's zc output, the hold switch, C2 and an estimated 0.1 pF bottom plate at S: 0.40, 0.36 and 0.43 % overshoot on the extracted core.
      - gate_loop_p and gate_loop_n (step overshoot at codes 8, 16 and 31), core_startup, output_stability
    * - RV-8
      - Isolating every NMOS whose source is off VSS would need 11 isolated p-wells, whose junctions load X and which the extraction leaves out.
@@ -111,4 +111,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The crossings left out fast and hot at low supply, and the reference resistor that sets every standing current was not crossed against the transistors.
      - medium
      - Each block's shortest bench, the margin bench and the whole-filter notch and settle benches were run once at six crossings (make crossings).
-     - the crossings record (doc/crossings.md)
+     - the crossings record of the project (Crossings of the ranges)

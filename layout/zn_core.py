@@ -21,7 +21,7 @@ SIZE = {
     "XSN0": (0.5, 0.5, 1), "XSN1": (0.5, 0.5, 1), "XSN2": (1, 0.5, 1), "XSN3": (2, 0.5, 1), "XSN4": (4, 0.5, 1),
     "XCP0": (5, 0.5, 1), "XCP1": (10, 0.5, 2), "XCP2": (20, 0.5, 4), "XCP3": (40, 0.5, 8), "XCP4": (80, 0.5, 16),
     "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
-    "XCHP": (5.5, 5.5), "XCHN": (5.5, 5.5),
+    "XCHP": (6.5, 6.5), "XCHN": (6.5, 6.5),
 }
 for bit in range(5):
     SIZE[f"XTP{bit}"] = SIZE[f"XTN{bit}"] = (0.5, 0.5, 1)
@@ -30,8 +30,8 @@ for clamp in range(1, 12):
 
 # bit resistors, rhigh 0.5 um wide: length in um
 RESISTOR = {
-    "XRG0": 89.62, "XRG1": 64.43, "XRG2": 41.24, "XRG3": 22.86, "XRG4": 11.21,
-    "XRH0": 70.08, "XRH1": 46.15, "XRH2": 27.84, "XRH3": 15.13, "XRH4": 7.37,
+    "XRG0": 82.9, "XRG1": 58.89, "XRG2": 37.73, "XRG3": 20.94, "XRG4": 10.23,
+    "XRH0": 64.82, "XRH1": 42.18, "XRH2": 25.47, "XRH3": 13.86, "XRH4": 6.73,
 }
 SEGMENT_MAX = 19.0   # longest straight segment
 LEFT_RESISTORS = (1, 3)   # drawn mirrored, left of the clamps; the others stand right of them

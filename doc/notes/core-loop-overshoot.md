@@ -11,3 +11,7 @@ HP is a high-impedance node on both sides of that break (the integrating capacit
 ## Fix
 
 The step response is now the design check. XCHP and XCHN are 45 fF, the NMOS units are 0.9/5.4 um (the same Vdsat, half the gate area), the followers run at 7 and 12 uA and the cascodes XCP and XCN at four bias copies. The worst overshoot is 11.6 % (GP) and 13.7 % (GN), both at code 31 at fast_hot. The bit delay had to grow from 3 to 4.3 ns to keep the array path delay, because slower loops alone would have lost the corner tracking. With the larger NMOS units, capacitors of 65 and 96 fF still gave 12.7 to 15.0 % on GN at typical and a 12.1 ns array path delay, enough to put the zero about 0.3 % below f_p. These figures come from exploration runs of the core_loop deck and the array delay deck on zn_core variants, schematic.
+
+## On the extracted core
+
+With the drawn core extracted and the bit resistors first balanced for it, the core_loop bench gave 17.5 to 18.6 % at fast_hot and up to 14.5 % at typical (`signoff sim signoff/zapnotch.toml core_loop`, commit bf38f7e), over the 15 % of the gate_loop rows. The deck still carried its estimated 50 fF on each gate line on top of the extracted wiring; without them it gave 15.7 % (GP) and 16.6 % (GN) at code 31 at fast_hot, still over. XCHP and XCHN went from 5.5 to 6.5 um square (45 to 63 fF), which gave 11.3 and 13.1 % at fast_hot on the same resistors, and added 0.6 ns to the array path delay at typical. The bit resistors were shortened by about 8.5 % to take that back (barray_delay on the extraction: 11.56 to 11.59 ns at typical for codes 1 to 16).

@@ -35,4 +35,8 @@ The figures below come from the notch and allpass benches at each corner (`--sam
 
 Under mismatch the extracted core keeps less margin. Over the 30 samples at typical (`signoff sim signoff/zapnotch.toml notch --corner typical -j 2`), mean less three sigma is 21.0 dB on the extracted core against 26.6 dB on the schematic, whose run still had the earlier 13.3 fF island load at X. Two earlier states of the layout, before the follower tracks were reordered and before the islands were shrunk, gave 17.5 dB and 19.0 dB.
 
-Note that the isolated p-well of XMN1 sits on A, which is no port of zn_core, so its junction (7.6 fF) is not carried at the top cell. Added by hand to the extracted netlist, it lowers the typical depth from 38.2 dB to 35.9 dB.
+Note that at the time the isolated p-well of XMN1 sat on A, which was no port of zn_core, so its junction (7.6 fF) was not carried at the top cell. Added by hand to the extracted netlist, it lowered the typical depth from 38.2 dB to 35.9 dB.
+
+## Redrawn for the delay-matched netlist
+
+The core was redrawn for the netlist with rhigh bit resistors, cascoded loop sinks and the new loop devices. A, B and KP are now ports of zn_core, so the A island (7.6 fF) and the n-wells of MP1 on B (8.1 fF) and of XKP on KP (9.1 fF) are carried at the top cell with the X island and n-well; XFP has its bulk on VDD, so GP carries no well. The drawn core is 86.0 um by 332.4 um (28585 um2) with 1151 fF of wiring (pex figure of `signoff run signoff/zn_core.toml`, commit bf38f7e). The figures of the whole filter on this drawing are in the notes on the notch zero offset and on the notch depth under mismatch.

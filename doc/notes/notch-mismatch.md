@@ -24,3 +24,9 @@ The 30-sample run at typical (`signoff sim signoff/zapnotch.toml notch --corner 
 | 0.5 pF loops (commit 68026f4) | 41.0 dB | 5.3 dB | 25.1 dB | 33.1 to 51.4 dB | 0.932 to 1.065 MHz | 2.5 % |
 
 The row needs 20 dB and is missed with the delay-matched core. The shallowest samples are alike in both (32 to 33 dB), but the delay-matched core has a smaller systematic in-phase error (43 dB at the nominal minimum against 41 dB), so more samples cancel to 50 to 63 dB, and that spread in dB is what the statistic takes off. The random part is dominated by the output mirror. The array adds a ratio sigma of 0.29 % at code 8 (barray_sigma, 30 samples, typical), against 0.27 % before. The notch offset from the sample's own f_p (sigma 2.6 %) is the OTA's z and zc copy mismatch, and it moves the notch, not the depth.
+
+## On the drawn core with the new output mirror
+
+With the output mirror at 24 um by 6 um and 20 uA (see the note on the output mirror's matching), the drawn zn_core extracted and its bit resistors balanced for equal delay, the same run (`signoff sim signoff/zapnotch.toml notch --corner typical -j 4`, commit bf38f7e, zn_core extracted, the other blocks schematic) gives 34.7 to 63.7 dB over the 30 samples, sigma 7.4 dB and a mean less three sigma of 22.0 dB, which meets the 20 dB of the row. f_p spreads from 0.899 to 1.088 MHz (sigma 3.9 %) and Q from 1.87 to 2.23, since each sample keeps the nominal bias; the notch offset from each sample's own f_p has a sigma of 2.1 %. The output mirror's gain sigma is now 0.32 % (output_sigma, 30 samples, typical), against 0.53 % for the old devices.
+
+After the gate-line loop capacitors were enlarged for the drawn core and the bit resistors shortened to match (see the note on the gate-line loops), the same run on the commit that made that change gives 35.1 to 69.0 dB, sigma 7.4 dB and a mean less three sigma of 21.3 dB; f_p spreads from 0.916 to 1.082 MHz. The row holds with 1.3 dB to spare, short of the 24 dB aimed at on the schematic; the output mirror (0.32 %) and the array halves (0.29 %) remain the largest terms.

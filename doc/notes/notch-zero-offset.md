@@ -56,3 +56,13 @@ The fix sets each bit's resistor for the same delay on the extracted core, about
 | fast_hot | -0.09 % | -0.01, -0.09, -0.16 % | 35.0 dB |
 
 Note that the schematic of zn_core has no wire loads on the bit lines, so on the schematic the low bits are now a little faster than bit 3; the sign-off runs the extracted core.
+
+The gate-line loops then needed larger capacitors on the extracted core (see the note on the gate-line loops), which added 0.6 ns, and the bit resistors were shortened by about 8.5 % to take it back: XRG0 to XRG4 are now 82.9, 58.9, 37.7, 20.9 and 10.2 um, XRH0 to XRH4 64.8, 42.2, 25.5, 13.9 and 6.7 um. barray_delay on the extraction gives 11.56 to 11.59 ns at typical, 14.00 to 14.06 ns at slow_cold and 9.57 to 9.67 ns at fast_hot for bits 0 to 4 and code 8. The notch bench (extracted core, `--samples 0`, the commit that made this change) gives:
+
+| Corner | notch offset | zero at 7, 8, 9 | depth |
+|---|---|---|---|
+| typical | -0.08 % | +0.01, -0.08, -0.14 % | 40.6 dB |
+| slow_cold | +0.09 % | +0.17, +0.09, +0.06 % | 37.9 dB |
+| fast_hot | -0.13 % | -0.05, -0.13, -0.21 % | 35.0 dB |
+
+At the crossings of the ranges, run on the earlier resistors, the zero leaves the window at slow_cold_3v6 (-0.37 % at code 9) and slow_hot_3v0 (+0.39 % at code 7), where the transistors and the resistors sit at different corners; both are listed as open.

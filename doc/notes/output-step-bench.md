@@ -12,7 +12,7 @@ The bench left out the OTA's zc output, the hold switch and C2's bottom plate, w
 
 The bench now steps the photodiode current by 0.5 uA with a 0.5 ns edge inside the whole filter at code 0, where OUT carries the output mirror's current alone, with the OTA, the hold switches, C2 and the next-stage diode in place. The bias currents are the typical 1 MHz setting at every corner, since the output stage does not depend on f_p. The top cell carries C2's bottom plate as an estimated 0.1 pF at S (CBS) until the capacitor is extracted.
 
-The output_step bench (`signoff sim signoff/zapnotch.toml output_step --samples 0`, drawn zn_core extracted, other blocks schematic) gives:
+The output_step bench (`signoff sim signoff/zapnotch.toml output_step --samples 0`, commit bf38f7e, drawn zn_core extracted, other blocks schematic) gives:
 
 | corner | overshoot |
 |---|---|

@@ -17,11 +17,11 @@ In the settle bench (2 uA DC input, code 8, OUT on the next-stage diode), OUT ro
 - The follower is engaged by EN, which a timer on NFIX raises 0.24 to 0.64 us after PD falls, once VBF has settled. Until then the standing source into S and the follower's sink run into dump devices (XMSD, XMFD), XMFSW is open and G is held at VSS, so all three currents start together.
 - From EN, a second ramp (TN) hands the standing current at OUT over from its dump device XMOD about 1 us later, and OUT is held at VSS until that ramp is down, so the start of the loop does not reach the next stage.
 
-The settle bench then gave (`signoff sim signoff/zapnotch.toml settle --samples 0` at each corner, with the drawn zn_core extracted and the other blocks from their schematics, on the netlists of the merge of this stage with the drawn core; typical ran before the last change of the bit resistors, the other two after it):
+The settle bench then gave (`signoff sim signoff/zapnotch.toml settle --samples 0` at each corner, with the drawn zn_core extracted and the other blocks from their schematics, commit bf38f7e):
 
 | corner | wake_peak | wake_min | settle | final |
 |---|---|---|---|---|
-| typical | 0.79 uA | 12.2 uA | 4.25 us | 24.3 uA |
+| typical | 0.78 uA | 12.2 uA | 4.26 us | 24.3 uA |
 | slow_cold | 0.13 uA | 7.1 uA | 4.22 us | 14.2 uA |
 | fast_hot | 0.88 uA | 21.9 uA | 3.93 us | 43.7 uA |
 
