@@ -12,14 +12,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import measure  # noqa: E402
 
 
-def run_output(folder, target):
+def run_output(folder, target, source):
     """Output current of the whole-filter transient: wake, then codes 0, 8 and 16."""
     data = measure.read_wrdata(Path(folder) / "run.txt", ["iout", "vout"])
     figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
     axes.plot(data["scale"] * 1e6, data["iout"] * 1e6, linewidth=0.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("I(OUT) (uA)")
-    axes.set_title(f"zapnotch, 1 uApk tone on 2 uA, codes 0, 8, 16 ({Path(folder).name}, schematic)")
+    axes.set_title(f"zapnotch, 1 uApk tone on 2 uA, codes 0, 8, 16 ({Path(folder).name}, {source})")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
@@ -32,9 +32,11 @@ def main(argv=None):
     parser.add_argument("plot", choices=["run"])
     parser.add_argument("folder", help="run folder of the bench")
     parser.add_argument("target", help="PNG to write")
+    parser.add_argument("--source", default="zn_core extracted",
+                        help="what the run simulated, for the title (default: zn_core extracted)")
     args = parser.parse_args(argv)
     try:
-        run_output(args.folder, args.target)
+        run_output(args.folder, args.target, args.source)
     except measure.MeasureError as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

@@ -1,15 +1,16 @@
 # zapnotch
 
-zapnotch is a current-mode biquad for the monitor-photodiode channel of a laser-driver controller. It removes the 1 MHz supervisory pilot tone (notch), passes it (all-pass) or passes the photocurrent straight through (direct, inverting), and the 5-bit gain code alone selects the mode. The circuit is one single-Z-copy controlled-gain voltage differencing current conveyor (ZC-CG-VDCC) around two 20 pF MIM capacitors, drawn in IHP SG13G2 sg13_hv devices on a 3.0 to 3.6 V rail.
+zapnotch is a current-mode biquad for the monitor-photodiode channel of a laser-driver controller. It removes the 1 MHz supervisory pilot tone (notch), passes it (all-pass) or passes the photocurrent straight through (direct, inverting), and the 5-bit gain code alone selects the mode. The circuit is one single-Z-copy controlled-gain voltage differencing current conveyor (ZC-CG-VDCC) around two 20 pF MIM capacitors, in IHP SG13G2 sg13_hv devices on a 3.0 to 3.6 V rail. The conveyor core with its current array is drawn and extracted; the other blocks are schematics.
 
 ```
  photodiode                    +------ C2 (20 pF) ------+
  (5 pF)                        |                        |
  IN --[zn_input]--> Z ---------+---[zn_ota]--- zc ----->S --[zn_output, -1]--+
                     |               z  n  p=VREF                             |
-                  Y [zn_conveyor] X                                          +--> OUT
+                  Y [zn_core: conveyor] X                                    +--> OUT
                                   |---- C1 (20 pF) -- VSS                    |
-                                  +-- reference lines --[zn_barray, B]-------+
+                                  +-- gate lines --[zn_core: array, B]-------+
+                                                        ^ [zn_decode] B4..B0
 ```
 
 The OTA drives gm (VREF - V_X) into Z and its inverted copy into S, so S receives exactly the input current. The conveyor follows Z at X with a series resistance Rx set by its bias current, and the array returns B = code/8 times the conveyor's X current at OUT. With C1 = C2 = C the transfer is
@@ -20,47 +21,67 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi), Q = sqrt(gm Rx), and the gain at f_p is 1
 
 ## Results
 
-Every locked row of the specification, with the worst corner.
+Every locked row of the specification, with the worst corner. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz, the f_p that the bias setting reached.
 
 | Row | Limit | Figure | Worst at | From |
 |---|---|---|---|---|
-| notch_depth | at least 26 dB | 34.6 dB (38.7 dB at typical, 49.1 dB at slow_cold) | fast_hot | schematic |
-| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 21.1 dB (30 samples, 32.4 to 58.5 dB) | typical | schematic |
-| tune_fp_low | at most 0.4 MHz | 0.390 MHz | slow_cold | schematic |
-| tune_fp_high | at least 1.6 MHz | 1.639 MHz | typical | schematic |
-| tune_q_min | at least 1.7 | 1.999 | fast_hot | schematic |
-| tune_q_max | at most 2.3 | 2.098 | typical | schematic |
-| allpass_flatness | at most 2 dB | 1.04 dB | fast_hot | schematic |
-| settle | at most 5 us | 4.80 us (4.16 us at typical) | slow_cold | schematic |
-| active_power | at most 1.0 mW | 0.835 mW (1.206 mW at the 1.6 MHz setting, not a row) | typical | schematic |
-| pd_current | at most 1 uA | 0.407 uA | fast_hot | schematic |
-| function_typical | at least 26 dB | 38.6 dB | typical | schematic |
-| function | at least 26 dB | 34.5 dB | fast_hot | schematic |
-| input_stability | at most 15 % | 0.003 % | fast_hot | schematic |
-| output_stability | at most 15 % | 8.3 % | slow_cold | schematic |
+| notch_depth | at least 26 dB | 35.0 dB (40.6 dB at typical, 37.9 dB at slow_cold) | fast_hot | extracted core |
+| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 21.3 dB (30 untrimmed samples at the nominal bias, 35.1 to 69.0 dB, sigma 7.4 dB) | typical | extracted core |
+| tune_fp_low | at most 0.4 MHz | 0.3904 MHz | slow_cold | extracted core |
+| tune_fp_high | at least 1.6 MHz | 1.6392 MHz | typical | extracted core |
+| tune_q_min | at least 1.7 | 2.015 | fast_hot | extracted core |
+| tune_q_max | at most 2.3 | 2.119 | typical | extracted core |
+| allpass_flatness | at most 2 dB | 0.47 dB (0.23 dB at typical and at fast_hot) | slow_cold | extracted core |
+| settle | at most 5 us | 4.26 us (4.22 us at slow_cold, 3.93 us at fast_hot) | typical | extracted core |
+| active_power | at most 1.0 mW | 0.995 mW (1.50 mW at the 1.64 MHz setting, not a row) | typical | extracted core |
+| pd_current | at most 1 uA | 0.411 uA | fast_hot | extracted core |
+| function_typical | at least 26 dB | 39.6 dB (tone on 1 MHz) | typical | extracted core |
+| function | at least 26 dB | 34.4 dB (39.6 dB at typical, 38.1 dB at slow_cold) | fast_hot | extracted core |
+| input_stability | at most 15 % | 0.003 % | fast_hot | extracted core |
+| output_stability | at most 15 % | 0.43 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
 | model_fp | at most 3 % | not measured: the model is not built yet | | pending |
-| thd_allpass (stretch) | at most -36 dB | -34.5 dB, missed (-37.1 dB at its best corner) | slow_cold | schematic |
-| tune_q1_fp_low (stretch) | at most 0.3 MHz | not printed: the two f_p corrections ended 3 to 7 % off the 0.3 MHz target (0.279 to 0.291 MHz), outside the bench's 1 % | every corner | schematic |
-| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the lowest that IBRX up to 40 uA gives (3.9 to 4.2 kOhm) | every corner | schematic |
+| thd_allpass (stretch) | at most -36 dB | -30.6 dB, missed (-33.9 dB at fast_hot, -33.2 dB at typical) | slow_cold | extracted core |
+| tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.290 MHz at Q = 0.90, met (0.285 MHz at Q = 0.88 at typical, 0.278 MHz at Q = 0.87 at slow_cold); the bench takes Q within 15 % of 1, as the locked tuning rows take Q within 15 % of 2 | fast_hot | extracted core |
+| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the least that the conveyor gives | every corner | extracted core |
 
-Rows of the project's own: the OUT voltage stays between 0.81 V (slow_cold) and 0.97 V (fast_hot) in the whole-circuit transient (0.5 to 1.5 V required), and OUT still sources 4.7 uA (slow_cold) into the next-stage diode with 11 uA peak at IN (at least 1 uA required).
+The least Rx is the circuit's, not the bench's: the tune bench finds 6.81 kOhm at 5.4 uA of IBRX (slow_cold) and 3.98 kOhm at 19.2 uA (fast_hot), past which Rx rises again. At typical it reads 4.01 kOhm at 40 uA, the top of its sweep, but a scratch deck of zn_core alone (schematic, not committed) shows the typical Rx at its least, 3.83 kOhm, near 30 uA into NRX and rising beyond (4.05 kOhm at 50 uA, 5.04 kOhm at 100 uA).
 
-All figures come from `.ci/run` on a clean clone of commit 30c10b6 (`signoff run signoff/zapnotch.toml`, SIGNOFF OPEN with model_fp the only open row), and a second run on commit 1f83efd, which changed only comments and an import, gave the same table, on the schematic netlists with estimated wire loads. Nothing is extracted yet. The output of the whole-circuit transient at typical from that run:
+Rows of the project's own, all met:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | -0.21 % at code 9 (-0.14 % at typical, +0.17 % at slow_cold) | fast_hot |
+| wake_peak | at most 5 uA above final after PD falls | 0.88 uA (0.78 at typical, 0.13 at slow_cold) | fast_hot |
+| wake_min | at least 1 uA after first reaching half | 7.1 uA (12.2 at typical, 21.9 at fast_hot) | slow_cold |
+| gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 12.0 % (GP) and 13.8 % (GN) at code 31 (6.9 and 8.6 % at typical, 3.5 and 5.1 % at slow_cold) | fast_hot |
+| core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0000 to 1.0005 | slow_cold |
+| out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.786 V (slow_cold) to 0.971 V (fast_hot) in the run transient | |
+| out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 5.47 uA (15.4 at typical, 34.7 at fast_hot) | slow_cold |
+
+OUT's compliance, measured: the compliance bench sweeps the OUT voltage with 2 uA at IN, at code 8 and at code 16, and finds where I(OUT) stays within 1 % of its value on the next-stage diode. I(OUT) holds within 1 % from 0.384 to 2.705 V at typical, 0.344 to 2.454 V at slow_cold and 0.467 to 3.047 V at fast_hot, so 0.47 to 2.45 V over the three corners; the diode itself sits at 0.91 to 0.96 V.
+
+Where the figures come from: every row above is `signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0` (and the 30-sample mismatch run with `-j 4`), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads. notch, the mismatch run, allpass, run and core_loop ran on commit 674b6bf; the other benches on commit bf38f7e, whose netlists differ from it only in XCHP, XCHN and the bit resistors of zn_core. CI runs the full sign-off of both configurations on every commit. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 
+## Layout
+
+zn_core, the conveyor with both halves of its current array, is drawn by one klayout.db script with the kit's PCells (`make layout`, into build/layout/). The reference and array units of each half are interleaved common-centroid with dummy rows and columns; the follower devices XMN1 and XMN2 sit in isolated p-wells over nBuLay, and every other NMOS keeps its bulk on VSS. The core is 87.0 by 329.7 um. signoff/zn_core.toml runs the kit's KLayout DRC (clean), signoff's LVS (match), capacitance extraction and the block's own row array_ratio. The project's own rule script (`make layout-rules`) measures LU.b and the wide-metal spacing rules of the specification with klayout.db on the built GDS; the core has no TopMetal2, and the script says so rather than counting it as passed. The junctions of the isolated p-wells and of the n-wells on signal nets, which the extraction leaves out, are carried as estimated loads on A, B, KP and X in the top cell.
+
+![zn_core layout](doc/plots/zn_core_layout.png)
+
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs the benches at the typical, slow_cold and fast_hot corners, the 30-sample mismatch run, and the planted faults, and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
+The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs every configuration in signoff/: signoff/zapnotch.toml runs the whole filter at the typical, slow_cold and fast_hot corners on the extracted core, the 30-sample mismatch run and the planted circuit fault, and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`; signoff/zn_core.toml runs DRC, LVS and extraction of the drawn core, its row array_ratio and the planted layout fault. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends in SIGNOFF OPEN.
 
 ## Getting started
 
-On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT` and `signoff`, these two commands set up the Python packages and run the tests and the whole sign-off, and then the main job (the whole-circuit transient at typical, with a plot of its output in doc/plots/):
+On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` and `signoff`, this command makes a virtual environment under build/ with the Python packages, then runs the tests, builds the core's layout, runs the rule script and the whole sign-off of both configurations; `make main` then runs the whole-circuit transient at typical with a plot of its output in doc/plots/:
 
-    python3 -m pip install numpy scipy control matplotlib pytest && make check
+    python3 -m venv build/venv && export PATH=$PWD/build/venv/bin:$PATH && python -m pip install numpy scipy control matplotlib pytest && make check
     make main
 
-`make test` runs the unit tests alone, and `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner. While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
+`make test` runs the unit tests alone, `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner, and `make crossings` runs the shortest bench of each block and the whole-filter notch and settle benches once at the crossings of the ranges (see the crossings record, Crossings of the ranges). While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
 
 ## Ports
 
@@ -68,9 +89,9 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT` and `signoff`
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IN | analog in | photodiode anode, current flows in, 0 to 12 uA |
-| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output is 13.6, 23.4 and 42.1 uA at slow_cold, typical and fast_hot (settle bench), because it follows the fixed reference. Compliance 0.5 to 1.5 V |
-| IBGM | bias in | sinks the bias current that sets gm (1.27 uA for 251 uS at typical) |
-| IBRX | bias in | sinks the bias current that sets Rx (0.98 uA for 15.9 kOhm at typical) |
+| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output is 14.2, 24.3 and 43.7 uA at slow_cold, typical and fast_hot (settle bench), because it follows the fixed reference. I(OUT) stays within 1 % from 0.47 to 2.45 V over the three corners (compliance bench) |
+| IBGM | bias in | sinks the bias current that sets gm (1.24 uA for 251 uS at typical) |
+| IBRX | bias in | sinks the bias current that sets Rx (1.07 uA for 15.9 kOhm at typical) |
 | PD | digital in | 3.3 V CMOS, high is power-down |
 | B4 to B0 | digital in | 3.3 V CMOS, B = code/8; codes above 16 peak at f_p and are not covered by the specification |
 
@@ -78,32 +99,33 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT` and `signoff`
 
 | Cell | Function |
 |---|---|
-| zn_bias | IBGM and IBRX input diodes with release switches, a 5 uA kit-resistor reference, VREF at VDD/2, the Rx wake-up boost, power-down buffers and the holds of Z, X and S |
+| zn_bias | IBGM and IBRX input diodes with release switches, a 5 uA kit-resistor reference, VREF at VDD/2, the Rx wake-up boost, power-down buffers and the holds of Z, X and S at VDD/2 |
 | zn_input | common-gate input stage, 30 uA, that keeps the photodiode capacitance off Z |
 | zn_ota | PMOS differential pair with wide-swing cascoded mirror outputs z and zc |
-| zn_conveyor | translinear class-AB follower from Z to X, with the reference devices and buffered gate lines of the array |
-| zn_barray | binary-weighted units 1 to 16 in each half, unit one eighth of the reference, switched by B4 to B0 |
-| zn_output | 1:1 inverting mirror whose input S is held by a flipped follower, and the standing source at OUT |
+| zn_core | drawn leaf: translinear class-AB follower from Z (Y) to X with its reference units, the two gate-line loops, and the binary-weighted array (units 1 to 16 in each half, the unit one eighth of the reference), each bit behind its switch and an rhigh resistor that gives every bit the same delay |
+| zn_decode | the code decode and its power-down gating, undrawn |
+| zn_output | 1:1 inverting mirror (24 by 6 um devices at 20 uA) whose input S is held at VDD/2 by a flipped follower with a replica servo, the standing source at OUT, and the sequenced wake-up that hands OUT over after the loop has started |
 
-The top cell `zapnotch` (cells/zapnotch.spice) holds the six blocks, C1 and C2 (cap_cmim, 115.4 um square) and the estimated wire loads. Each block is one hand-written SPICE subcircuit in cells/.
+The top cell `zapnotch` (cells/zapnotch.spice) holds the six blocks, C1 and C2 (cap_cmim, 115.4 um square), the estimated wire loads between blocks, C2's estimated bottom-plate capacitance at S and the well junctions of the drawn core. Each block is one hand-written SPICE subcircuit in cells/.
 
-Every NMOS of zn_conveyor whose source is not at VSS is simulated as sg13_hv_nmos with its bulk on its own source, which stands for the kit's isolated HV NMOS in the layout. Every deck that the filter benches write sets `rshunt=1e12`, `gmin=1e-11` and `abstol=1e-12`, and the AC decks start their DC solution from the node voltages of a wake-up transient, without which ngspice finds no DC solution at some settings (see the design note on the whole-filter DC solution in doc/notes/).
+Every deck that the filter benches write sets `rshunt=1e12`, `gmin=1e-11` and `abstol=1e-12`, and the AC decks start their DC solution from the node voltages of a wake-up transient, without which ngspice finds no DC solution at some settings (see the design note on the whole-filter DC solution).
 
 ## Benches
 
-The filter benches (notch, allpass, tune, run, settle, power, thd) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_conveyor with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current and the step responses of the input and output stages. The cell benches of the blocks are in benches/cells/.
+The filter benches (notch, allpass, tune, run, settle, power, thd) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps, the core's start-up on a slow supply ramp and OUT's compliance. The cell benches of the blocks are in benches/cells/.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part that is not built yet, with its reason, and the block budgets of the plan that the cell benches still miss. CI prints it before the sign-off run. Not built yet: the Python model and its comparison with the transistors, the drawn and extracted core with its own configuration and rule script, the layout and model faults, the runs at the crossings of the ranges, and the datasheet.
+`signoff/pending` lists every row that is not met yet and every part that is not built yet, with its reason, the failing cases at the crossings, and the block budgets of the plan that the cell benches still miss. CI prints it before the sign-off run. Not built yet: the Python model and its comparison with the transistors, the model fault, the OTA copies at four times the area, and the datasheet. Not met: the block's own array_ratio row (0.9941 to 0.9950 against 0.995 on the extracted core). At the crossings the zero offset leaves its window at two of six, the 1.64 MHz setting fails at slow, 85 C and 3.0 V, and the settle time there is 5.28 us.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/ | the six blocks and the top cell |
-| benches/ | plain sign-off decks; benches/cells/ the cell benches and their configuration |
+| layout/ | the layout script of zn_core, its rule script, picture script and the array ratio deck |
+| benches/ | plain sign-off decks; benches/cells/ the cell benches and their configuration; the crossings configuration |
 | zapnotch/ | filter benches, measurements, plots |
-| signoff/ | the configuration, the locked limits copied from the project's lock, the pending list |
+| signoff/ | the two configurations, the locked limits copied from the project's lock, the pending list |
 | tests/ | unit tests; tests/faults/ the planted faults |
-| doc/ | design review, design notes (doc/notes/), plots |
+| doc/ | design review, crossings record, design notes (doc/notes/), plots |
