@@ -67,7 +67,7 @@ XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
 
 * standing source at OUT, 50 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units, 50 uA
+XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, about 47 uA at typical, so OUT stands near 27 uA over the mirror
 XMO2 OUT PC DP VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 

@@ -40,7 +40,7 @@ Every locked row of the specification, with the worst corner. The bias is set fo
 | input_stability | at most 15 % | 0.003 % | fast_hot | extracted core |
 | output_stability | at most 15 % | 0.43 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
 | model_fp | at most 3 % | not measured: the model is not built yet | | pending |
-| thd_allpass (stretch) | at most -36 dB | -30.6 dB, missed (-33.9 dB at fast_hot, -33.2 dB at typical) | slow_cold | extracted core |
+| thd_allpass (stretch) | at most -36 dB | -30.7 dB, missed (-34.1 dB at fast_hot, -33.3 dB at typical) | slow_cold | extracted core |
 | tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.290 MHz at Q = 0.90, met (0.285 MHz at Q = 0.88 at typical, 0.278 MHz at Q = 0.87 at slow_cold); the bench takes Q within 15 % of 1, as the locked tuning rows take Q within 15 % of 2 | fast_hot | extracted core |
 | tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the least that the conveyor gives | every corner | extracted core |
 
@@ -51,7 +51,7 @@ Rows of the project's own, all met:
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
 | notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | -0.21 % at code 9 (-0.14 % at typical, +0.17 % at slow_cold) | fast_hot |
-| wake_peak | at most 5 uA above final after PD falls | 0.88 uA (0.78 at typical, 0.13 at slow_cold) | fast_hot |
+| wake_peak | at most 5 uA above final after PD falls | 0.88 uA (0.80 at typical, 0.12 at slow_cold) | fast_hot |
 | wake_min | at least 1 uA after first reaching half | 7.1 uA (12.2 at typical, 21.9 at fast_hot) | slow_cold |
 | gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 12.0 % (GP) and 13.8 % (GN) at code 31 (6.9 and 8.6 % at typical, 3.5 and 5.1 % at slow_cold) | fast_hot |
 | core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0000 to 1.0005 | slow_cold |
@@ -60,7 +60,7 @@ Rows of the project's own, all met:
 
 OUT's compliance, measured: the compliance bench sweeps the OUT voltage with 2 uA at IN, at code 8 and at code 16, and finds where I(OUT) stays within 1 % of its value on the next-stage diode. I(OUT) holds within 1 % from 0.384 to 2.705 V at typical, 0.344 to 2.454 V at slow_cold and 0.467 to 3.047 V at fast_hot, so 0.47 to 2.45 V over the three corners; the diode itself sits at 0.91 to 0.96 V.
 
-Where the figures come from: every row above is `signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0` (and the 30-sample mismatch run with `-j 4`), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads. notch, the mismatch run, allpass, run and core_loop ran on commit 674b6bf; the other benches on commit bf38f7e, whose netlists differ from it only in XCHP, XCHN and the bit resistors of zn_core. CI runs the full sign-off of both configurations on every commit. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
+Where the figures come from: every figure in the two tables above is from `.ci/run` on a clean clone of commit 1058bd4 (`signoff run` of signoff/zapnotch.toml and signoff/zn_core.toml, SIGNOFF OPEN for each, with only the pending rows open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The same figures came first from single-bench runs (`signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0`, and the 30-sample mismatch run with `-j 4`) on the netlists of commit 674b6bf; the compliance bench is not part of the sign-off and ran alone on commit bf38f7e, whose zn_output is the same. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 
