@@ -19,9 +19,9 @@ XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
 * mid-supply reference, a copy of the strong VREF divider of zn_bias
 XMHT H3 PD VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch
 XMH1 H2 H2 H3 H3 sg13_hv_pmos w=6u l=2u $ four equal diodes put VH at VDD/2
-XMH2 VH VH H2 H2 sg13_hv_pmos w=6u l=2u
-XMH3 H1 H1 VH VH sg13_hv_pmos w=6u l=2u
-XMH4 H0 H0 H1 H1 sg13_hv_pmos w=6u l=2u
+XMH2 VH VH H2 H2 sg13_hv_pmos w=6u l=2u $ equal to XMH1
+XMH3 H1 H1 VH VH sg13_hv_pmos w=6u l=2u $ equal to XMH1
+XMH4 H0 H0 H1 H1 sg13_hv_pmos w=6u l=2u $ equal to XMH1
 XMHB H0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch
 
 * follower replica: one finger of XMF at a twelfth of its current
@@ -32,9 +32,9 @@ XMGR GR GR VSS VSS sg13_hv_nmos w=2u l=8u ng=1 $ puts the replica's drain near G
 * servo that sets VBF so that the replica source, and with it S, sits at VH
 XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
 XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
-XMA2 DB VH TA TA sg13_hv_pmos w=8u l=2u ng=2
+XMA2 DB VH TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
 XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
-XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copy of XMA3
 XCBF VBF VSS cap_cmim w=12u l=12u $ 0.2 pF, dominant pole of the servo and an AC ground for XMF
 XMBFOFF VBF PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBF down in power-down
 
@@ -42,13 +42,13 @@ XMBFOFF VBF PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBF down in power-down
 XMTES TE NFIX VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ half unit, 2.5 uA, discharges TE once NFIX is up
 XMTER TE PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ sets TE in power-down
 XCTE TE VSS cap_cmim w=18u l=18u $ 0.5 pF
-XMEP EN TE VDD VDD sg13_hv_pmos w=2u l=0.45u
-XMEN EN TE VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u
-XMBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMEP EN TE VDD VDD sg13_hv_pmos w=2u l=0.45u $ inverter from TE to EN, near minimum, PMOS twice as wide for a balanced threshold
+XMEN EN TE VSS VSS sg13_hv_nmos w=1u l=0.45u $ NMOS of the same inverter
+XMBP ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u $ inverter from EN to ENB, sized as the one before
+XMBN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u $ NMOS of the same inverter
 
 * standing current into S
-XMS1 DS PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units, 50 uA
+XMS1 DS PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, 50 uA nominal: the follower's 30 uA and the mirror's 20 uA
 XMS2 S PC DS VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode
 XMSD DS EN VSS VDD sg13_hv_pmos w=2u l=0.45u $ takes the source current to VSS until EN
 
@@ -67,15 +67,15 @@ XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
 
 * standing source at OUT, 50 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, about 47 uA at typical, so OUT stands near 27 uA over the mirror
+XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, 50 uA nominal; OUT keeps what the mirror's 20 uA leaves (27.4 uA, output_ac cell bench, typical)
 XMO2 OUT PC DP VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 
 * TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
-XMTNR TN EN VDD VDD sg13_hv_pmos w=1u l=0.45u
+XMTNR TN EN VDD VDD sg13_hv_pmos w=1u l=0.45u $ near minimum, holds TN at VDD until EN and carries no current after
 XMTNS TN NFIX VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ quarter unit, 1.25 uA
 XCTN TN VSS cap_cmim w=18u l=18u $ 0.5 pF, about 2.5 V/us
 
 * OUT held at VSS until TN is down, so that the wake-up of the loop does not reach the next stage
-XMCL OUT TN VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMCL OUT TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ holds OUT at VSS until TN is down; small, since its off capacitance sits at OUT
 .ends zn_output
