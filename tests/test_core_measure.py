@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from zapnotch import corepost, filterbench, measure
+from zapnotch import corepost, deck, filterbench, measure
 from zapnotch.measure import MeasureError
 
 F0 = 1e6
@@ -220,7 +220,7 @@ def corner_with(tmp_path, header_lines):
     library.write_text(LIBRARY)
     header = tmp_path / "header.spice"
     header.write_text("\n".join(line.format(library=library) for line in header_lines) + "\n")
-    return filterbench.Corner(header, tmp_path / "cells.spice", tmp_path / "run", 3.3, "typical")
+    return deck.Corner(header, tmp_path / "cells.spice", tmp_path / "run", 3.3, "typical")
 
 
 def test_plain_header_is_not_a_sample(tmp_path):
@@ -260,7 +260,7 @@ def test_wake_up_runs_again_at_a_finer_step_only_on_timestep_errors(tmp_path, mo
         (folder / f"{name}.ic").write_text("".join(f".ic v(n{index}) = 1.0\n" for index in range(25)))
 
     monkeypatch.setattr(filterbench.spice, "run", fake_run)
-    path = filterbench.operating_point(corner, filterbench.Setting(1e-6, 1e-6), 8, "wake")
+    path = filterbench.operating_point(corner, deck.Setting(1e-6, 1e-6), 8, "wake")
     assert steps == ["5e-09", "2e-09"]
     assert path.read_text().startswith(".nodeset v(n0)")
 
@@ -269,4 +269,4 @@ def test_wake_up_runs_again_at_a_finer_step_only_on_timestep_errors(tmp_path, mo
 
     monkeypatch.setattr(filterbench.spice, "run", broken_run)
     with pytest.raises(filterbench.spice.SimulationError, match="Unable"):
-        filterbench.operating_point(corner, filterbench.Setting(1e-6, 1e-6), 8, "wake")
+        filterbench.operating_point(corner, deck.Setting(1e-6, 1e-6), 8, "wake")

@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from zapnotch import filterbench
-from zapnotch.filterbench import BenchError, Characterisation
+from zapnotch import blocks, deck
+from zapnotch.blocks import Characterisation
+from zapnotch.deck import BenchError
 
 
 def square_law_blocks(capacitance=20e-12):
@@ -20,14 +21,14 @@ def test_interpolate_recovers_a_power_law():
     currents = np.linspace(1e-6, 10e-6, 50)
     values = 3e-3 * currents**0.7
     target = 3e-3 * (4e-6) ** 0.7
-    assert filterbench._interpolate(target, currents, values) == pytest.approx(4e-6, rel=1e-3)
+    assert blocks._interpolate(target, currents, values) == pytest.approx(4e-6, rel=1e-3)
 
 
 def test_interpolate_takes_a_falling_characteristic_in_either_order():
     currents = np.linspace(1e-6, 10e-6, 50)
     values = 1.0 / currents
-    forward = filterbench._interpolate(1 / 5e-6, currents, values)
-    backward = filterbench._interpolate(1 / 5e-6, currents[::-1], values[::-1])
+    forward = blocks._interpolate(1 / 5e-6, currents, values)
+    backward = blocks._interpolate(1 / 5e-6, currents[::-1], values[::-1])
     assert forward == pytest.approx(5e-6, rel=1e-3)
     assert backward == pytest.approx(forward, rel=1e-9)
 
@@ -35,9 +36,9 @@ def test_interpolate_takes_a_falling_characteristic_in_either_order():
 def test_interpolate_refuses_a_target_outside_the_table():
     currents = np.linspace(1e-6, 10e-6, 10)
     with pytest.raises(BenchError):
-        filterbench._interpolate(100.0, currents, currents)
+        blocks._interpolate(100.0, currents, currents)
     with pytest.raises(BenchError):
-        filterbench._interpolate(1e-9, currents, currents)
+        blocks._interpolate(1e-9, currents, currents)
 
 
 def test_interpolate_refuses_bad_points():
@@ -45,9 +46,9 @@ def test_interpolate_refuses_bad_points():
     values = currents.copy()
     values[3] = np.nan
     with pytest.raises(BenchError):
-        filterbench._interpolate(5e-6, currents, values)
+        blocks._interpolate(5e-6, currents, values)
     with pytest.raises(BenchError):
-        filterbench._interpolate(5e-6, currents, -currents)
+        blocks._interpolate(5e-6, currents, -currents)
 
 
 def test_aim_solves_gm_and_rx_for_the_pole():
@@ -78,25 +79,25 @@ def test_frequency_exponent_refuses_flat_blocks():
     currents = np.linspace(0.1e-6, 40e-6, 100)
     flat = Characterisation(20e-12, currents, np.full(100, 2.5e-4), currents, np.full(100, 1.6e4))
     with pytest.raises(BenchError):
-        flat.frequency_exponent(filterbench.Setting(1e-6, 1e-6))
+        flat.frequency_exponent(deck.Setting(1e-6, 1e-6))
 
 
 def test_code_bits_are_lsb_first():
-    assert filterbench.code_bits(8) == [0, 0, 0, 1, 0]
-    assert filterbench.code_bits(16) == [0, 0, 0, 0, 1]
-    assert filterbench.code_bits(1) == [1, 0, 0, 0, 0]
+    assert deck.code_bits(8) == [0, 0, 0, 1, 0]
+    assert deck.code_bits(16) == [0, 0, 0, 0, 1]
+    assert deck.code_bits(1) == [1, 0, 0, 0, 0]
     with pytest.raises(BenchError):
-        filterbench.code_bits(32)
+        deck.code_bits(32)
 
 
 def test_logic_source_drives_the_inverter_input_with_real_edges():
-    constant_high = filterbench.logic_source("pd", 1, 3.3)
+    constant_high = deck.logic_source("pd", 1, 3.3)
     assert constant_high.split()[-1] == "0"
-    steps = filterbench.logic_source("pd", [(0.0, 1), (1e-6, 0)], 3.3)
+    steps = deck.logic_source("pd", [(0.0, 1), (1e-6, 0)], 3.3)
     values = steps[steps.index("(") + 1:steps.index(")")].split()
     times, levels = [float(word) for word in values[0::2]], [float(word) for word in values[1::2]]
     assert levels[0] == 0 and levels[-1] == 3.3
-    assert times[-1] - times[-2] == pytest.approx(filterbench.EDGE)
+    assert times[-1] - times[-2] == pytest.approx(deck.EDGE)
     assert times == sorted(times)
 
 

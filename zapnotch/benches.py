@@ -1,13 +1,14 @@
-"""Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd."""
+"""Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd, model."""
 
 import argparse
 import sys
 
 import numpy as np
 
-from . import measure, spice
-from .filterbench import (DC_INPUT, BenchError, Characterisation, Corner, Setting, ac_response, filter_circuit,
-                          operating_point, preamble, sample_bias, set_bias)
+from . import measure, model as behavioural, spice
+from .blocks import Characterisation, Levels, model_terms
+from .deck import DC_INPUT, BenchError, Corner, Setting, filter_circuit, preamble
+from .filterbench import ac_response, operating_point, sample_bias, set_bias
 
 F_TARGET = 1e6
 Q_TARGET = 2.0
@@ -184,7 +185,63 @@ def thd(corner):
     say("iout_min_ua", float(np.min(data["iout"][window])) * 1e6)
 
 
-BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd)}
+def k_at(corner, setting, code, frequency, name):
+    """K of the whole filter at one frequency, from a three-point sweep around it."""
+    freq, _, k = ac_response(corner, setting, code, frequency * 0.999, frequency * 1.001, name, linear=3)
+    return k[1]
+
+
+def model(corner):
+    """The model from block benches at this bias, against the whole filter at the same bias."""
+    blocks = Characterisation.run(corner)
+    setting = set_bias(corner, F_TARGET, Q_TARGET, name="bias", blocks=blocks)
+    terms = model_terms(corner, setting, Levels.from_nodeset(setting.nodeset), F_TARGET, blocks.capacitance)
+    predicted = behavioural.predict(terms, F_TARGET)
+
+    # Block terms
+    say("gm_us", terms.gm * 1e6)
+    say("tau_gm_ns", terms.tau_gm * 1e9)
+    say("zc_ratio_error_pct", (terms.zc_ratio - 1) * 100)
+    say("tau_zc_ns", terms.tau_zc * 1e9)
+    say("rx_kohm", terms.rx / 1e3)
+    say("follower_error_pct", (terms.a - 1) * 100)
+    say("tau_a_ns", terms.tau_a * 1e9)
+    say("array_error_pct", (terms.b_ratio[8] - 1) * 100)
+    say("tau_b_ns", terms.tau_b[8] * 1e9)
+    say("mirror_error_pct", (terms.m - 1) * 100)
+    say("tau_m_ns", terms.tau_m * 1e9)
+    say("zs_ohm", abs(behavioural.s_impedance(2j * np.pi * F_TARGET, terms)))
+    say("cz_ff", terms.c_z * 1e15)
+    say("cx_ff", terms.c_x * 1e15)
+    say("cs_ff", terms.c_s * 1e15)
+    say("c1_pf", terms.c1 * 1e12)
+
+    # Transistors at the same bias
+    freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "model_notch_coarse")
+    freq, k = fine_notch(corner, setting, freq, k, "model_notch_fine")
+    notch_frequency = measure.notch_frequency(freq, k)
+    freq16, _, k16 = ac_response(corner, setting, 16, 10e3, 10e6, "model_allpass")
+    direct = k_at(corner, setting, 0, F_TARGET, "model_direct")
+    notched = k_at(corner, setting, 8, F_TARGET, "model_tone")
+
+    # Model beside the transistors
+    say("fp_mhz", setting.fp / 1e6)
+    say("model_fp_mhz", predicted["fp"] / 1e6)
+    say("model_fp_lumped_mhz", predicted["fp_lumped"] / 1e6)
+    say("q", setting.q)
+    say("model_q", predicted["q"])
+    say("offset_pct", measure.offset_pct(notch_frequency, setting.fp))
+    say("model_offset_pct", predicted["offset_pct"])
+    say("depth_db", measure.notch_depth_db(freq, k))
+    say("model_depth_db", predicted["depth_db"])
+    say("rejection_db", measure.rejection_db(abs(direct), abs(notched)))
+    say("model_rejection_db", predicted["rejection_db"])
+    say("allpass_dev_db", measure.allpass_deviation_db(freq16, k16))
+    say("model_allpass_dev_db", predicted["allpass_dev_db"])
+    say("fp_error_pct", abs(predicted["fp"] / setting.fp - 1) * 100)
+
+
+BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd, model)}
 
 
 def main(argv=None):
@@ -195,7 +252,7 @@ def main(argv=None):
         corner = Corner.from_environment()
         print(f"bench {bench} at {corner.name}", flush=True)
         BENCHES[bench](corner)
-    except (BenchError, measure.MeasureError, spice.SimulationError) as error:
+    except (BenchError, measure.MeasureError, spice.SimulationError, behavioural.ModelError) as error:
         print(f"bench {bench} failed: {error}", file=sys.stderr)
         return 1
     return 0

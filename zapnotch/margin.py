@@ -5,7 +5,9 @@ import re
 import sys
 
 from . import measure, spice
-from .filterbench import DC_INPUT, BenchError, Characterisation, Corner, filter_circuit, preamble, set_bias
+from .blocks import Characterisation
+from .deck import DC_INPUT, BenchError, Corner, filter_circuit, preamble
+from .filterbench import set_bias
 
 BLOCKS = {"xbias": "zn_bias", "xin": "zn_input", "xota": "zn_ota", "xcore": "zn_core", "xout": "zn_output"}
 SWITCH_OVERDRIVE = 1.0
