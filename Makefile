@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/zapnotch.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff main cells crossings clean
+.PHONY: all check test signoff main cells crossings mismatch-map tuning-map datasheet-plots clean
 
 all: check
 
@@ -37,6 +37,25 @@ JOBS ?= 4
 CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v0,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
 crossings: layout
 	signoff sim benches/crossings.toml bias_wake input_ac ota_ratio conv_rx barray_ratio output_ac margin notch settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# long runs through the model, recorded in doc/ with the commit that made them
+MAPS := build/maps
+OLD_ZC_SIGMA ?= 4.7
+mismatch-map: layout
+	signoff sim benches/maps.toml terms --corner typical --samples 0 --out $(MAPS)/nominal
+	signoff sim benches/maps.toml terms --corner typical --samples 30 -j $(JOBS) --out $(MAPS)/samples
+	$(PYTHON) -m zapnotch.maps mismatch $(MAPS)/nominal/spec/terms/typical/terms.json $(MAPS)/samples/spec/terms \
+		doc/mismatch-map.md doc/plots/mismatch_map.png --old-zc-sigma $(OLD_ZC_SIGMA)
+
+tuning-map: layout
+	signoff sim benches/maps.toml tuning --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(MAPS)/tuning
+	$(PYTHON) -m zapnotch.maps tuning-map $(MAPS)/tuning/spec/tuning doc/tuning-map.md doc/plots/tuning_map.png
+
+# datasheet curves from the model bench and the settle bench at typical, on the extracted core
+datasheet-plots: layout
+	signoff sim $(CONFIG) model settle --corner typical --samples 0 -j 2 --out build/datasheet
+	$(PYTHON) -m zapnotch.plots responses build/datasheet/spec/model/typical doc/plots/responses.png
+	$(PYTHON) -m zapnotch.plots wake build/datasheet/spec/settle/typical doc/plots/wake.png
 
 clean:
 	rm -rf build

@@ -221,8 +221,14 @@ def model(corner):
     freq, k = fine_notch(corner, setting, freq, k, "model_notch_fine")
     notch_frequency = measure.notch_frequency(freq, k)
     freq16, _, k16 = ac_response(corner, setting, 16, 10e3, 10e6, "model_allpass")
+    ac_response(corner, setting, 0, 10e3, 10e6, "model_direct_sweep")
     direct = k_at(corner, setting, 0, F_TARGET, "model_direct")
     notched = k_at(corner, setting, 8, F_TARGET, "model_tone")
+
+    # Write the model's responses beside the transistors' sweeps
+    sweep = np.geomspace(10e3, 10e6, 601)
+    columns = [sweep] + [np.abs(behavioural.respond(sweep, terms, code)[1]) for code in (0, 8, 16)]
+    np.savetxt(corner.folder / "model_response.txt", np.column_stack(columns), header="frequency k0 k8 k16")
 
     # Model beside the transistors
     say("fp_mhz", setting.fp / 1e6)

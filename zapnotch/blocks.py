@@ -292,10 +292,11 @@ def input_terms(corner, setting, levels, frequency):
     }
 
 
-def _fit_x_impedance(data, frequency):
-    """Rx, L_X and C_X of Z_X = (Rx + s L_X) / (1 + s Rx C_X), least squares over FIT_BAND around frequency.
+def _fit_x_impedance(data, frequency, capacitance):
+    """Rx and L_X of Z_X = (Rx + s L_X) / (1 + s Rx C_X), least squares over FIT_BAND around frequency.
 
-    Z (1 + s K) = Rx + s L with K = Rx C_X is linear in Rx, L and K, so the fit is one real solve.
+    C_X is the core's own capacitance at X, given, because a fit of all three trades it against L_X.
+    Z = Rx (1 - s C_X Z) + s L_X is linear in Rx and L_X, so the fit is one real solve.
     """
     freq = data["scale"]
     band = (freq >= frequency * FIT_BAND[0]) & (freq <= frequency * FIT_BAND[1])
@@ -303,11 +304,11 @@ def _fit_x_impedance(data, frequency):
         raise BenchError("too few points for the fit of the X impedance")
     s = 2j * math.pi * freq[band]
     impedance = data["zx"][band]
-    columns = np.stack([np.ones_like(s), s, -s * impedance], axis=1)
+    columns = np.stack([1 - s * capacitance * impedance, s], axis=1)
     system = np.concatenate([columns.real, columns.imag])
     target = np.concatenate([impedance.real, impedance.imag])
-    (rx, inductance, product), *_ = np.linalg.lstsq(system, target, rcond=None)
-    return rx, inductance, product / rx
+    (rx, inductance), *_ = np.linalg.lstsq(system, target, rcond=None)
+    return rx, inductance
 
 
 def core_terms(corner, setting, levels, frequency, codes=(8, 16)):
@@ -329,16 +330,17 @@ def core_terms(corner, setting, levels, frequency, codes=(8, 16)):
         terms[f"b_ratio_{code}"] = _gain(drive_x, "iout", frequency) / (code / 8)
         terms[f"tau_b_{code}"] = _delay(drive_x, "iout", frequency)
         if code == codes[0]:
-            # Y reaches the array past the followers (the core's own capacitance at X and the gate lines),
-            # so the array's output has a part that follows V_Y with X open
+            # With X open the followers carry only the current of the core's own capacitance at X,
+            # and the array mirrors it, so the array's output per volt at Y gives that capacitance
             gain = _gain(drive_x, "iout", frequency)
             follow = _at(drive_y, "iout", frequency) / gain
-            terms["g_array_y"] = follow.real
-            terms["c_array_y"] = follow.imag / (2 * math.pi * frequency)
-        if code == codes[0]:
-            rx, inductance, capacitance = _fit_x_impedance(drive_x, frequency)
+            follower = _gain(drive_y, "vx", frequency)
+            capacitance = follow.imag / (2 * math.pi * frequency) / follower
+            rx, inductance = _fit_x_impedance(drive_x, frequency, capacitance)
             terms.update({
-                "a": _gain(drive_y, "vx", frequency),
+                "g_array_y": follow.real,
+                "c_array_y": follow.imag / (2 * math.pi * frequency),
+                "a": follower,
                 "tau_a": _delay(drive_y, "vx", frequency),
                 "c_core_y": _capacitance(drive_y, "yy", frequency),
                 "rx": rx,

@@ -119,6 +119,17 @@ class Terms:
             raise ModelError(f"terms not in the model: {', '.join(sorted(unknown))}")
         return cls(c1=c1, c2=c2, b_ratio=b_ratio, tau_b=tau_b, **merged)
 
+    def to_dict(self):
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, values):
+        """Terms from to_dict() after a trip through JSON, which turns the per-code keys into text."""
+        values = dict(values)
+        for name in ("b_ratio", "tau_b"):
+            values[name] = {int(code): value for code, value in values[name].items()}
+        return cls(**values)
+
     @property
     def c_z(self):
         """Parasitic capacitance at Z: OTA z output, input stage, conveyor Y and the wire."""

@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
 
@@ -22,22 +23,67 @@ def run_output(folder, target, source):
     axes.set_title(f"zapnotch, 1 uApk tone on 2 uA, codes 0, 8, 16 ({Path(folder).name}, {source})")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
+    _save(figure, target)
+
+
+def responses(folder, target, source):
+    """Direct, notch and all-pass responses of the transistors, with the model's over them."""
+    folder = Path(folder)
+    sweeps = {code: measure.read_wrdata(folder / name, ["vx", "k"]) for code, name in
+              ((0, "model_direct_sweep.txt"), (8, "model_notch_coarse.txt"), (16, "model_allpass.txt"))}
+    table = np.loadtxt(folder / "model_response.txt")
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise measure.MeasureError(f"{folder / 'model_response.txt'}: expected four columns")
+    figure, axes = plt.subplots(figsize=(7, 3.4), dpi=100)
+    for column, (code, label) in enumerate(((0, "direct, code 0"), (8, "notch, code 8"), (16, "all-pass, code 16")),
+                                           start=1):
+        data = sweeps[code]
+        line, = axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["k"])), linewidth=1.0, label=label)
+        axes.semilogx(table[:, 0], 20 * np.log10(table[:, column]), linestyle="--", linewidth=0.8,
+                      color=line.get_color())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|I(OUT) / I(IN)| (dB)")
+    axes.set_ylim(-50, 3)
+    axes.set_title(f"zapnotch at the 1 MHz setting ({folder.name}, {source}; dashed: model)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    _save(figure, target)
+
+
+def wake(folder, target, source):
+    """Output current after PD falls, 2 uA DC input, code 8."""
+    data = measure.read_wrdata(Path(folder) / "settle.txt", ["iout", "vpd"])
+    figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
+    axes.plot(data["scale"] * 1e6, data["iout"] * 1e6, linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("I(OUT) (uA)")
+    axes.set_title(f"wake-up, PD falls at 5 us, 2 uA DC, code 8 ({Path(folder).name}, {source})", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    _save(figure, target)
+
+
+def _save(figure, target):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
     print(f"wrote {target}")
 
 
+PLOTS = {"run": run_output, "responses": responses, "wake": wake}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["run"])
+    parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("folder", help="run folder of the bench")
     parser.add_argument("target", help="PNG to write")
     parser.add_argument("--source", default="zn_core extracted",
                         help="what the run simulated, for the title (default: zn_core extracted)")
     args = parser.parse_args(argv)
     try:
-        run_output(args.folder, args.target, args.source)
-    except measure.MeasureError as error:
+        PLOTS[args.plot](args.folder, args.target, args.source)
+    except (measure.MeasureError, OSError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     return 0
