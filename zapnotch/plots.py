@@ -38,13 +38,13 @@ def responses(folder, target, source):
     for column, (code, label) in enumerate(((0, "direct, code 0"), (8, "notch, code 8"), (16, "all-pass, code 16")),
                                            start=1):
         data = sweeps[code]
-        line, = axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["k"])), linewidth=1.0, label=label)
-        axes.semilogx(table[:, 0], 20 * np.log10(table[:, column]), linestyle="--", linewidth=0.8,
-                      color=line.get_color())
+        axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["k"])), linewidth=1.2, label=label)
+        axes.semilogx(table[:, 0], 20 * np.log10(table[:, column]), linestyle="--", linewidth=0.7, color="k",
+                      label="model" if code == 16 else None)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|I(OUT) / I(IN)| (dB)")
     axes.set_ylim(-50, 3)
-    axes.set_title(f"zapnotch at the 1 MHz setting ({folder.name}, {source}; dashed: model)", fontsize=9)
+    axes.set_title(f"zapnotch at the 1 MHz setting ({folder.name}, {source})", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
@@ -52,14 +52,24 @@ def responses(folder, target, source):
 
 
 def wake(folder, target, source):
-    """Output current after PD falls, 2 uA DC input, code 8."""
+    """Output current after PD falls, 2 uA DC input, code 8, whole and near its final value."""
     data = measure.read_wrdata(Path(folder) / "settle.txt", ["iout", "vpd"])
-    figure, axes = plt.subplots(figsize=(7, 3), dpi=100)
-    axes.plot(data["scale"] * 1e6, data["iout"] * 1e6, linewidth=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("I(OUT) (uA)")
-    axes.set_title(f"wake-up, PD falls at 5 us, 2 uA DC, code 8 ({Path(folder).name}, {source})", fontsize=9)
-    axes.grid(True, linewidth=0.3)
+    time, current = data["scale"] * 1e6, data["iout"] * 1e6
+    final = float(np.interp(40.0, time, current))
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    for axes in (whole, near):
+        axes.plot(time, current, linewidth=0.8)
+        axes.set_xlabel("time (us)")
+        axes.grid(True, linewidth=0.3)
+    whole.set_xlim(4, 14)
+    whole.set_ylabel("I(OUT) (uA)")
+    whole.set_title("PD falls at 5 us", fontsize=8)
+    for edge in (-0.02, 0.02):
+        near.axhline(final + edge, color="k", linewidth=0.6, linestyle=":")
+    near.set_xlim(6, 14)
+    near.set_ylim(final - 0.5, final + 0.5)
+    near.set_title("near the final value, dotted: 1 % of the 2 uA input", fontsize=8)
+    figure.suptitle(f"wake-up with 2 uA DC at code 8 ({Path(folder).name}, {source})", fontsize=9)
     figure.tight_layout()
     _save(figure, target)
 
