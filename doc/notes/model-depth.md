@@ -15,4 +15,4 @@ A probe of the whole filter at 1 MHz (Z, X and S voltages, and the currents at S
 
 ## Fix
 
-The OTA bench drives its n input from a plain source at the filter's X level, so that VREF stays the bias block's own. The core bench gives the array's output per volt at Y with X open, and the model adds B (g + s C) V(Z) to what the array mirrors; the same reading gives the core's own capacitance at X, which the fit of Z_X no longer has to trade against its inductive part. Each gain is taken at its size at 1 MHz and each delay from its phase there. With these, the model bench gives depths of 41.5, 37.8 and 35.4 dB against 40.6, 37.9 and 35.0 dB (typical, slow_cold, fast_hot) and f_p within 0.11 %.
+The OTA bench drives its n input from a plain source at the filter's X level, so that VREF stays the bias block's own. The core bench gives the array's output per volt at Y with X open, and the model adds B (g + s C) V(Z) to what the array mirrors; the same reading gives the core's own capacitance at X, which the fit of Z_X no longer has to trade against its inductive part. Each gain is taken at its size at 1 MHz and each delay from its phase there. With these, the model bench gives depths of 41.5, 37.8 and 35.4 dB against 40.6, 37.9 and 35.0 dB (typical, slow_cold, fast_hot) and f_p within 0.11 % (signoff sim of the model bench at the three corners on the netlists of commit dec31de).
