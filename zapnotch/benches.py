@@ -198,7 +198,7 @@ def model(corner):
     terms = model_terms(corner, setting, Levels.from_nodeset(setting.nodeset), F_TARGET, blocks.capacitance)
     predicted = behavioural.predict(terms, F_TARGET)
 
-    # Block terms
+    # Print the block terms
     say("gm_us", terms.gm * 1e6)
     say("tau_gm_ns", terms.tau_gm * 1e9)
     say("zc_ratio_error_pct", (terms.zc_ratio - 1) * 100)
@@ -216,7 +216,7 @@ def model(corner):
     say("cs_ff", terms.c_s * 1e15)
     say("c1_pf", terms.c1 * 1e12)
 
-    # Transistors at the same bias
+    # Run the transistors at the same bias
     freq, _, k = ac_response(corner, setting, 8, 10e3, 10e6, "model_notch_coarse")
     freq, k = fine_notch(corner, setting, freq, k, "model_notch_fine")
     notch_frequency = measure.notch_frequency(freq, k)
@@ -230,7 +230,7 @@ def model(corner):
     columns = [sweep] + [np.abs(behavioural.respond(sweep, terms, code)[1]) for code in (0, 8, 16)]
     np.savetxt(corner.folder / "model_response.txt", np.column_stack(columns), header="frequency k0 k8 k16")
 
-    # Model beside the transistors
+    # Print the model beside the transistors
     say("fp_mhz", setting.fp / 1e6)
     say("model_fp_mhz", predicted["fp"] / 1e6)
     say("model_fp_lumped_mhz", predicted["fp_lumped"] / 1e6)

@@ -165,11 +165,11 @@ def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
     sigmas = sample_sigmas(nominal, samples)
     print(f"{len(samples)} samples read; zc_ratio sigma {sigmas['zc_ratio'] * 100:.3g} %", flush=True)
 
-    # Model at each sample's own terms
+    # Evaluate the model at each sample's own terms
     own = [figures(terms) for terms in samples]
     fp_errors = [abs(model.pole(terms, F_TARGET)[0] / record["fp"] - 1) * 100 for record, terms in records]
 
-    # Draws with the repaired copies and with the old ones
+    # Draw with the repaired copies and with the old ones
     results = {}
     for label, zc_sigma in (("repaired", sigmas["zc_ratio"]), ("unrepaired", old_zc_sigma / 100)):
         generator = np.random.default_rng(SEED)

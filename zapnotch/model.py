@@ -244,7 +244,7 @@ def solve(frequency, terms, code, sources):
     if np.any(zs == 0):
         zs = zs + 1e-6
 
-    # Node equations
+    # Fill the node equations
     matrix = np.zeros(s.shape + (3, 3), dtype=complex)
     matrix[..., 0, 0] = z_admittance(s, terms) + c2
     matrix[..., 0, 1] = transconductance(s, terms)
@@ -255,14 +255,14 @@ def solve(frequency, terms, code, sources):
     matrix[..., 2, 1] = -copy_transconductance(s, terms)
     matrix[..., 2, 2] = c2 + s_admittance(s, terms) + 1 / zs
 
-    # Sources
+    # Place the sources
     vector = np.zeros(s.shape + (3,), dtype=complex)
     vector[..., 0] = (input_gain(s, terms) * sources.get("in", 0) + sources.get("z", 0)
                       - transconductance(s, terms) * sources.get("ota", 0))
     vector[..., 1] = sources.get("x", 0)
     vector[..., 2] = copy_transconductance(s, terms) * sources.get("ota", 0)
 
-    # Output currents
+    # Sum the currents at OUT
     vz, vx, vs = np.moveaxis(np.linalg.solve(matrix, vector[..., None])[..., 0], -1, 0)
     current_s = vs / zs
     current_x = -x_load(s, terms) * vx
