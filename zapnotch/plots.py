@@ -43,5 +43,28 @@ def main(argv=None):
     return 0
 
 
+def noise_density(folders, target, code=16):
+    """Input-referred noise density at one code from the noise bench's tables, one line for each corner."""
+    from .noise import read_table
+
+    if not folders:
+        raise measure.MeasureError("no run folders of the noise bench given")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for folder in folders:
+        frequency, density = read_table(Path(folder) / "noise.csv", f"code{code}_input_referred_a2_per_hz")
+        axes.loglog(frequency, density ** 0.5 * 1e12, linewidth=1.0, label=Path(folder).name)
+    axes.axvspan(10e3, 4e6, color="0.93", zorder=0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (pA/sqrt(Hz))")
+    axes.set_title(f"zapnotch input-referred noise at code {code}, estimate from .noise through the model",
+                   fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 if __name__ == "__main__":
     sys.exit(main())
