@@ -12,7 +12,7 @@ import numpy as np
 from . import measure, model as behavioural, spice
 from .benches import F_TARGET, Q_TARGET, say
 from .blocks import Levels, _bias_lines, mim_capacitance, model_terms, top_capacitance
-from .deck import DC_INPUT, PHOTODIODE_MOHM, PHOTODIODE_PF, BenchError, Corner, code_bits, preamble
+from .deck import DC_INPUT, PHOTODIODE_MOHM, PHOTODIODE_PF, BenchError, Corner, code_bits, filter_circuit, preamble
 from .filterbench import sample_bias
 
 # Noise sweep (start, stop, points per decade) and the band of the integral
@@ -20,14 +20,16 @@ SWEEP = (10e3, 10e6, 20)
 BAND = (10e3, 4e6)
 SPOTS = (100e3, 1e6, 4e6)
 INTEGRATION_POINTS = 400
+
+# Codes of the block runs, and those referred to IN
 CODES = (0, 8, 16)
 REFERRED_CODES = (0, 16)
-OTA_GAIN_TOLERANCE = 0.02
-TABLE = "noise.csv"
-REFERENCE_RESISTOR = "onoise_n.xb.xrf.nr1_body thermal noise"
 
-# Block noise and the model source that carries it to OUT
-CONTRIBUTORS = {"input": "z", "ota": "ota", "conveyor": "x", "array": "out", "output": "out"}
+# Checks and readings of the block runs
+OTA_GAIN_TOLERANCE = 0.02
+REFERENCE_RESISTOR = "onoise_n.xb.xrf.nr1_body thermal noise"
+OUTPUT_READING = 1e3
+TABLE = "noise.csv"
 
 
 class NoiseError(measure.MeasureError):
@@ -124,14 +126,14 @@ class Spectrum:
     generators: list
 
 
-def port_reading(node, level):
-    """Hold node at level and give its short-circuit current as the voltage of read_<node>, 1 V per A.
+def port_reading(node, level, ohms=1.0):
+    """Hold node at level and give its short-circuit current as the voltage of read_<node>, ohms V per A.
 
     A current-controlled source reads the current because it makes no noise of its own, where a
     sense resistor would add its own 4kT/R.
     """
     return (f"vhold_{node} {node} 0 dc {level:.6g} ac 0\n"
-            f"hread_{node} read_{node} 0 vhold_{node} 1\n")
+            f"hread_{node} read_{node} 0 vhold_{node} {ohms:g}\n")
 
 
 def noise_runs(head, body, source, outputs, name, folder, sweep=SWEEP):
@@ -162,7 +164,28 @@ def noise_runs(head, body, source, outputs, name, folder, sweep=SWEEP):
     return spectra
 
 
-# Block decks at the filter's levels
+# Block noise at the filter's levels
+
+@dataclass
+class Source:
+    """A block's noise at one model node, or at two with the real part of their cross density."""
+
+    nodes: tuple
+    densities: tuple
+    cross: np.ndarray = None
+
+    def __post_init__(self):
+        if len(self.nodes) != len(self.densities) or len(self.nodes) not in (1, 2):
+            raise NoiseError(f"{len(self.densities)} densities for the nodes {self.nodes}")
+        if (len(self.nodes) == 2) != (self.cross is not None):
+            raise NoiseError("a cross density belongs to a source at two nodes, and only there")
+        self.densities = tuple(_density(node, values) for node, values in zip(self.nodes, self.densities))
+        if self.cross is not None:
+            self.cross = np.asarray(self.cross, dtype=float)
+            bound = np.sqrt(self.densities[0] * self.densities[1]) * (1 + 1e-6)
+            if self.cross.shape != self.densities[0].shape or not np.all(np.abs(self.cross) <= bound):
+                raise NoiseError("the cross density is larger than the two densities allow, or not finite")
+
 
 def input_noise(corner, setting, levels):
     """Noise current into Z of the input stage, Z held, the photodiode and the IN wire load at IN.
@@ -175,29 +198,33 @@ def input_noise(corner, setting, levels):
         f"rpd in 0 {PHOTODIODE_MOHM}meg noisy=0\ncwin in 0 {wire:.6g}\n"
         + port_reading("z", levels.z)
         + "xi vdd 0 in z nfix pdi pdb zn_input\n")
-    spectra = noise_runs(preamble(corner, "zn_input noise", top=False), body, "iph", {"z": "read_z"},
-                         "noise_input", corner.folder)
-    return spectra["z"].frequency, spectra["z"].output
+    spectrum = noise_runs(preamble(corner, "zn_input noise", top=False), body, "iph", {"z": "read_z"},
+                          "noise_input", corner.folder)["z"]
+    return spectrum.frequency, Source(("z",), (spectrum.output,))
 
 
 def ota_noise(corner, setting, levels, gm):
-    """Noise voltage of zn_ota referred to its n input, from its z output held at the Z level.
+    """Noise currents of zn_ota into Z and into S, both outputs held, with their cross density.
 
-    gm is the transconductance of the model's terms, against which the gain of the noise run is
-    checked at 1 MHz.
+    The cross density is taken from the noise of the difference of the two currents, so only its
+    real part is known; the imaginary part, which comes from the few ns between the outputs, is left
+    out. The z output's noise is also referred to the n input, and the gain of that run is checked
+    against gm of the model's terms at 1 MHz.
     """
     body = _bias_lines(corner, setting, holds="z inn zc") + (
         f"vn inn 0 dc {levels.x:.6g} ac 0\n"
         + port_reading("z", levels.z)
-        + f"vzc zc 0 dc {levels.s:.6g} ac 0\n"
-        "xo vdd 0 vref inn z zc ngm pdi pdb zn_ota\n")
-    spectrum = noise_runs(preamble(corner, "zn_ota noise", top=False), body, "vn", {"z": "read_z"},
-                          "noise_ota", corner.folder)["z"]
-    gain = math.sqrt(density_at(spectrum.frequency, spectrum.output / spectrum.referred, F_TARGET))
+        + port_reading("zc", levels.s)
+        + "xo vdd 0 vref inn z zc ngm pdi pdb zn_ota\n")
+    spectra = noise_runs(preamble(corner, "zn_ota noise", top=False), body, "vn",
+                         {"z": "read_z", "zc": "read_zc", "difference": "read_z,read_zc"}, "noise_ota", corner.folder)
+    z, zc, difference = spectra["z"], spectra["zc"], spectra["difference"]
+    gain = math.sqrt(density_at(z.frequency, z.output / z.referred, F_TARGET))
     if abs(gain / abs(gm) - 1) > OTA_GAIN_TOLERANCE:
         raise NoiseError(f"the OTA noise run has a gain of {gain * 1e6:.4g} uS at 1 MHz against gm "
                          f"{abs(gm) * 1e6:.4g} uS of the AC run")
-    return spectrum.frequency, spectrum.referred
+    cross = (z.output + zc.output - difference.output) / 2
+    return z.frequency, Source(("z", "s"), (z.output, zc.output), cross), z.referred
 
 
 def core_noise(corner, setting, levels, code):
@@ -213,44 +240,59 @@ def core_noise(corner, setting, levels, code):
         + "".join(f"cj{node.lower()} {node.lower()} 0 {value:.6g}\n" for node, value in loads.items()))
     spectra = noise_runs(preamble(corner, f"zn_core noise, code {code}", top=False), body, "vy",
                          {"x": "x", "out": "read_out"}, f"noise_core_{code}", corner.folder)
-    return spectra["x"].frequency, spectra["x"].output, spectra["out"].output
+    return spectra["x"].frequency, Source(("x",), (spectra["x"].output,)), Source(("out",), (spectra["out"].output,))
 
 
 def output_noise(corner, setting, levels):
-    """Noise current at OUT of zn_output, OUT held, S fed from a current source with the DC input."""
+    """Open-circuit noise voltage at S and noise current at OUT of zn_output, with their cross density.
+
+    S is fed from a current source with the DC input, OUT is held. The voltage at S is needed beside
+    the current at OUT because the servo and follower move S, and C2 carries that into Z, where the
+    loop raises it near f_p. OUT is read at OUTPUT_READING V per A, near the size of Z_S, so that
+    the difference run that gives the cross density does not lose it to rounding.
+    """
     body = _bias_lines(corner, setting) + (
         f"is 0 s dc {DC_INPUT:.6g} ac 0\n"
-        + port_reading("out", levels.out)
+        + port_reading("out", levels.out, OUTPUT_READING)
         + "xo vdd 0 s out nfix pdi pdb zn_output\n")
-    spectrum = noise_runs(preamble(corner, "zn_output noise", top=False), body, "is", {"out": "read_out"},
-                          "noise_output", corner.folder)["out"]
+    spectra = noise_runs(preamble(corner, "zn_output noise", top=False), body, "is",
+                         {"s": "s", "out": "read_out", "difference": "s,read_out"}, "noise_output", corner.folder)
+    at_s, at_out, difference = spectra["s"], spectra["out"], spectra["difference"]
 
     # Check that the kit resistor of the fixed reference makes noise, since its line feeds OUT
-    if not np.any(vector(spectrum.generators, REFERENCE_RESISTOR) > 0):
+    if not np.any(vector(at_out.generators, REFERENCE_RESISTOR) > 0):
         raise NoiseError(f"{REFERENCE_RESISTOR} makes no noise at OUT")
-    return spectrum.frequency, spectrum.output
+    cross = (at_s.output + at_out.output - difference.output) / (2 * OUTPUT_READING)
+    return at_s.frequency, Source(("s_series", "out"), (at_s.output, at_out.output / OUTPUT_READING ** 2), cross)
+
+
+def filter_noise(corner, setting, code):
+    """Noise of the whole filter in its bench at one code, referred to IN, from one .noise run."""
+    head = preamble(corner, f"zapnotch noise, code {code}", nodeset=setting.nodeset)
+    body = filter_circuit(corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g} ac 0") + "hread_out read_out 0 vout 1\n"
+    spectrum = noise_runs(head, body, "iph", {"out": "read_out"}, f"noise_filter_{code}", corner.folder)["out"]
+    return spectrum.frequency, spectrum.referred
 
 
 def block_noise(corner, setting, levels, terms):
-    """Frequency and, for each code, each contributor's density at its model source."""
-    frequency, input_density = input_noise(corner, setting, levels)
+    """Frequency and, for each code, each block's Source."""
+    frequency, input_source = input_noise(corner, setting, levels)
     print("zn_input noise done", flush=True)
-    sweeps = [frequency]
-    ota_frequency, ota_density = ota_noise(corner, setting, levels, terms.gm)
-    print("zn_ota noise done", flush=True)
-    output_frequency, output_density = output_noise(corner, setting, levels)
+    ota_frequency, ota_source, ota_referred = ota_noise(corner, setting, levels, terms.gm)
+    say("ota_input_1mhz_nv", math.sqrt(density_at(ota_frequency, ota_referred, F_TARGET)) * 1e9)
+    output_frequency, output_source = output_noise(corner, setting, levels)
     print("zn_output noise done", flush=True)
-    sweeps += [ota_frequency, output_frequency]
-    densities = {}
+    sweeps = [ota_frequency, output_frequency]
+    sources = {}
     for code in CODES:
         core_frequency, conveyor, array = core_noise(corner, setting, levels, code)
         print(f"zn_core noise at code {code} done", flush=True)
         sweeps.append(core_frequency)
-        densities[code] = {"input": input_density, "ota": ota_density, "conveyor": conveyor,
-                           "array": array, "output": output_density}
+        sources[code] = {"input": input_source, "ota": ota_source, "conveyor": conveyor, "array": array,
+                         "output": output_source}
     if any(sweep.shape != frequency.shape or not np.allclose(sweep, frequency, rtol=1e-9) for sweep in sweeps):
         raise NoiseError("the block noise runs do not share one frequency sweep")
-    return frequency, densities
+    return frequency, sources
 
 
 # Combination through the model
@@ -266,18 +308,54 @@ def _density(label, values):
     return values
 
 
-def contributions(densities, transfers):
-    """Each source's density at OUT, |H|^2 S, for densities and transfers with the same labels."""
-    if set(densities) != set(transfers):
-        raise NoiseError(f"densities of {sorted(densities)} against transfers of {sorted(transfers)}")
+def unit_transfer(frequency, terms, code, node):
+    """Current into the next stage for a unit source of the model: z, s, s_series, x or out.
+
+    The model has no source at S, so a current into S (s) is made of its OTA source, which drives
+    both outputs, and a current into Z that cancels the OTA source's part at Z. A voltage in series
+    with the output mirror's input (s_series) is a current v / Z_S into S, which the mirror does not
+    see, so the mirror's M v / Z_S is added back at OUT.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    copy = behavioural.copy_transconductance(s, terms)
+    if node == "s":
+        sources = {"ota": 1 / copy, "z": behavioural.transconductance(s, terms) / copy}
+    elif node == "s_series":
+        impedance = behavioural.s_impedance(s, terms)
+        if np.any(impedance == 0):
+            raise NoiseError("a voltage in series at S needs the output mirror's impedance Z_S")
+        sources = {"ota": 1 / (impedance * copy), "z": behavioural.transconductance(s, terms) / (impedance * copy),
+                   "out": behavioural.mirror_gain(s, terms) / impedance}
+    elif node in ("z", "x", "out"):
+        sources = {node: 1.0}
+    else:
+        raise NoiseError(f"no model node {node!r} for a noise source")
+    return behavioural.solve(frequency, terms, code, sources)[1]
+
+
+def contributions(sources, transfers):
+    """Each source's density at OUT, from the transfers of unit sources at the model's nodes.
+
+    A source at one node gives |H|^2 S. One at two nodes gives |Ha|^2 Sa + |Hb|^2 Sb + 2 C Re(Ha Hb*),
+    with C the real part of their cross density.
+    """
     parts = {}
-    for label, values in densities.items():
-        values = _density(label, values)
-        transfer = np.asarray(transfers[label], dtype=complex)
-        if transfer.shape != values.shape or not np.all(np.isfinite(transfer)):
-            raise NoiseError(f"{label}: transfer of shape {transfer.shape} against density of {values.shape}, "
-                             "or not finite")
-        parts[label] = np.abs(transfer) ** 2 * values
+    for label, source in sources.items():
+        missing = [node for node in source.nodes if node not in transfers]
+        if missing:
+            raise NoiseError(f"{label}: no transfer from {', '.join(missing)}")
+        gains = []
+        for node, values in zip(source.nodes, source.densities):
+            gain = np.asarray(transfers[node], dtype=complex)
+            if gain.shape != values.shape or not np.all(np.isfinite(gain)):
+                raise NoiseError(f"{label}: transfer from {node} of shape {gain.shape} against density of "
+                                 f"{values.shape}, or not finite")
+            gains.append(gain)
+        part = sum(np.abs(gain) ** 2 * values for gain, values in zip(gains, source.densities))
+        if source.cross is not None:
+            part = part + 2 * source.cross * (gains[0] * np.conj(gains[1])).real
+        # A fully correlated pair can leave rounding below zero, which the cross density's bound keeps tiny
+        parts[label] = np.clip(part, 0, None)
     return parts
 
 
@@ -337,17 +415,15 @@ class Estimate:
     total: np.ndarray
     referred_parts: dict = None
     referred_total: np.ndarray = None
+    filter_referred: np.ndarray = None
 
 
-def combine(frequency, terms, densities):
-    """Estimates at each code from block densities, through the model's transfers from unit sources."""
+def combine(frequency, terms, sources):
+    """Estimates at each code from the blocks' sources, through the model's transfers."""
     estimates = {}
-    for code, at_code in densities.items():
-        unknown = set(at_code) - set(CONTRIBUTORS)
-        if unknown:
-            raise NoiseError(f"no model source for {', '.join(sorted(unknown))}")
-        transfers = {label: behavioural.solve(frequency, terms, code, {CONTRIBUTORS[label]: 1.0})[1]
-                     for label in at_code}
+    for code, at_code in sources.items():
+        nodes = {node for source in at_code.values() for node in source.nodes}
+        transfers = {node: unit_transfer(frequency, terms, code, node) for node in sorted(nodes)}
         parts = contributions(at_code, transfers)
         estimate = Estimate(code, parts, sum(parts.values()))
         if code in REFERRED_CODES:
@@ -361,7 +437,8 @@ def combine(frequency, terms, densities):
 # Bench
 
 def write_table(path, frequency, estimates):
-    """Density table: each source's part at OUT, the total, and the total referred to IN, in A^2/Hz."""
+    """Density table in A^2/Hz: each block's part at OUT, the total, the total referred to IN, and the
+    whole filter's .noise referred to IN."""
     columns = {"frequency_hz": frequency}
     for code, estimate in estimates.items():
         for label, values in estimate.parts.items():
@@ -369,6 +446,8 @@ def write_table(path, frequency, estimates):
         columns[f"code{code}_total_a2_per_hz"] = estimate.total
         if estimate.referred_total is not None:
             columns[f"code{code}_input_referred_a2_per_hz"] = estimate.referred_total
+        if estimate.filter_referred is not None:
+            columns[f"code{code}_filter_input_referred_a2_per_hz"] = estimate.filter_referred
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
@@ -406,8 +485,15 @@ def estimate(corner):
     levels = Levels.from_nodeset(setting.nodeset)
     terms = model_terms(corner, setting, levels, F_TARGET, mim_capacitance(corner))
     print("model terms done", flush=True)
-    frequency, densities = block_noise(corner, setting, levels, terms)
-    estimates = combine(frequency, terms, densities)
+    frequency, sources = block_noise(corner, setting, levels, terms)
+    estimates = combine(frequency, terms, sources)
+
+    # Check the estimate against the whole filter's own .noise at the same bias
+    for code in REFERRED_CODES:
+        filter_frequency, estimates[code].filter_referred = filter_noise(corner, setting, code)
+        if filter_frequency.shape != frequency.shape or not np.allclose(filter_frequency, frequency, rtol=1e-9):
+            raise NoiseError("the whole-filter noise run has a sweep of its own")
+        print(f"whole-filter noise at code {code} done", flush=True)
     write_table(corner.folder / TABLE, frequency, estimates)
 
     # Figures: densities in pA/sqrt(Hz), the integral in nA rms
@@ -419,6 +505,10 @@ def estimate(corner):
         say(f"code{code}_rms_na", integrated_rms(frequency, found.referred_total) * 1e9)
         for label, share in shares(frequency, found.referred_parts).items():
             say(f"code{code}_share_{label}_pct", share)
+        for spot in SPOTS:
+            say(f"code{code}_filter_density_{spot_name(spot)}_pa",
+                math.sqrt(density_at(frequency, found.filter_referred, spot)) * 1e12)
+        say(f"code{code}_filter_rms_na", integrated_rms(frequency, found.filter_referred) * 1e9)
     for spot in SPOTS:
         say(f"code8_output_density_{spot_name(spot)}_pa", math.sqrt(density_at(frequency, estimates[8].total, spot)) * 1e12)
 

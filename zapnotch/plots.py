@@ -44,20 +44,24 @@ def main(argv=None):
 
 
 def noise_density(folders, target, code=16):
-    """Input-referred noise density at one code from the noise bench's tables, one line for each corner."""
+    """Input-referred noise density at one code from the noise bench's tables: the estimate through the model
+    (solid) and the whole filter's .noise (dashed) at each corner."""
     from .noise import read_table
 
     if not folders:
         raise measure.MeasureError("no run folders of the noise bench given")
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     for folder in folders:
-        frequency, density = read_table(Path(folder) / "noise.csv", f"code{code}_input_referred_a2_per_hz")
-        axes.loglog(frequency, density ** 0.5 * 1e12, linewidth=1.0, label=Path(folder).name)
+        table = Path(folder) / "noise.csv"
+        frequency, density = read_table(table, f"code{code}_input_referred_a2_per_hz")
+        line, = axes.loglog(frequency, density ** 0.5 * 1e12, linewidth=1.0, label=f"{Path(folder).name}, model")
+        frequency, density = read_table(table, f"code{code}_filter_input_referred_a2_per_hz")
+        axes.loglog(frequency, density ** 0.5 * 1e12, linewidth=0.8, linestyle="--", color=line.get_color(),
+                    label=f"{Path(folder).name}, whole filter")
     axes.axvspan(10e3, 4e6, color="0.93", zorder=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (pA/sqrt(Hz))")
-    axes.set_title(f"zapnotch input-referred noise at code {code}, estimate from .noise through the model",
-                   fontsize=9)
+    axes.set_title(f"zapnotch input-referred noise at code {code}, estimates from .noise", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
