@@ -46,6 +46,8 @@ def main(argv=None):
 def noise_density(folders, target, code=16):
     """Input-referred noise density at one code from the noise bench's tables: the estimate through the model
     (solid) and the whole filter's .noise (dashed) at each corner."""
+    import matplotlib.ticker
+
     from .noise import read_table
 
     if not folders:
@@ -62,8 +64,11 @@ def noise_density(folders, target, code=16):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (pA/sqrt(Hz))")
     axes.set_title(f"zapnotch input-referred noise at code {code}, estimates from .noise", fontsize=9)
+    axes.set_yticks([10, 20, 30, 50, 100, 200])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
