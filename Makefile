@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/zapnotch.toml
 CORNER ?= typical
 
-.PHONY: all check test signoff main cells crossings mismatch-map tuning-map datasheet-plots clean
+.PHONY: all check test signoff main cells crossings mismatch-map tuning-map noise datasheet-plots clean
 
 all: check
 
@@ -42,14 +42,19 @@ crossings: layout
 MAPS := build/maps
 OLD_ZC_SIGMA ?= 4.7
 mismatch-map: layout
-	signoff sim benches/maps.toml terms --corner typical --samples 0 --out $(MAPS)/nominal
-	signoff sim benches/maps.toml terms --corner typical --samples 30 -j $(JOBS) --out $(MAPS)/samples
+	signoff sim benches/long.toml terms --corner typical --samples 0 --out $(MAPS)/nominal
+	signoff sim benches/long.toml terms --corner typical --samples 30 -j $(JOBS) --out $(MAPS)/samples
 	$(PYTHON) -m zapnotch.maps mismatch $(MAPS)/nominal/spec/terms/typical/terms.json $(MAPS)/samples/spec/terms \
 		doc/mismatch-map.md doc/plots/mismatch_map.png --old-zc-sigma $(OLD_ZC_SIGMA)
 
 tuning-map: layout
-	signoff sim benches/maps.toml tuning --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(MAPS)/tuning
+	signoff sim benches/long.toml tuning --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(MAPS)/tuning
 	$(PYTHON) -m zapnotch.maps tuning-map $(MAPS)/tuning/spec/tuning doc/tuning-map.md doc/plots/tuning_map.png
+
+# input-referred noise estimate at three corners, with its plot
+noise: layout
+	signoff sim benches/long.toml noise --corner typical,slow_cold,fast_hot -j 2 --out build/noise
+	$(PYTHON) -m zapnotch.noise --plot doc/plots/noise.png $(addprefix build/noise/spec/noise/,typical slow_cold fast_hot)
 
 # datasheet curves from the model bench and the settle bench at typical, on the extracted core
 datasheet-plots: layout

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from zapnotch import noise
-from zapnotch.model import Terms, solve
+from zapnotch.model import ModelError, Terms, solve
 from zapnotch.noise import NoiseError, Source
 
 BOLTZMANN = 1.380649e-23
@@ -200,7 +200,7 @@ def test_voltage_in_series_at_s_needs_a_load_at_s():
     assert np.max(np.abs(noise.unit_transfer(FREQUENCY, light, 16, "s_series"))) < 1e-9
     # Half of v drops across Z_S, so the mirror takes -v / 1200 and OUT gives +v / 1200
     assert noise.unit_transfer(FREQUENCY, loaded, 16, "s_series") == pytest.approx(flat(1 / 1200), rel=1e-3)
-    with pytest.raises(NoiseError):
+    with pytest.raises(ModelError):
         noise.unit_transfer(FREQUENCY, Terms(c1=20e-12, c2=20e-12, gm=251e-6, rx=15.9e3), 16, "s_series")
 
 

@@ -220,7 +220,7 @@ def load_share(s, terms):
 
 # Nodal solution
 
-SOURCES = ("in", "z", "ota", "x", "out")
+SOURCES = ("in", "z", "ota", "x", "s", "s_series", "out")
 
 
 def solve(frequency, terms, code, sources):
@@ -228,11 +228,12 @@ def solve(frequency, terms, code, sources):
 
     sources maps a name of SOURCES to its size: a current at IN ("in", through the input stage), a
     current into Z ("z"), a voltage in series with the OTA's n input ("ota"), a voltage in series
-    with the follower at X ("x") and a current at OUT ("out"). Unknowns V_Z, V_X, V_S:
+    with the follower at X ("x"), a current into S ("s"), a voltage in series with the output
+    mirror's input ("s_series") and a current at OUT ("out"). Unknowns V_Z, V_X, V_S:
         Z:  (Y_Z + s C2) V_Z + gm V_X - s C2 V_S = H_in I_in + I_z - gm v_ota
         X:  -a V_Z + (1 + Z_X Y_X) V_X = v_x
-        S:  -s C2 V_Z - gm_c V_X + (s C2 + Y_S + 1/Z_S) V_S = gm_c v_ota
-    then I_S = V_S / Z_S, I_X = -Y_X V_X and I(OUT) = -(M I_S + B (I_X + Y_BY V_Z)) + I_out.
+        S:  -s C2 V_Z - gm_c V_X + (s C2 + Y_S + 1/Z_S) V_S = gm_c v_ota + I_s + v_s / Z_S
+    then I_S = (V_S - v_s) / Z_S, I_X = -Y_X V_X and I(OUT) = -(M I_S + B (I_X + Y_BY V_Z)) + I_out.
     """
     unknown = set(sources) - set(SOURCES)
     if unknown:
@@ -242,6 +243,8 @@ def solve(frequency, terms, code, sources):
     c2 = s * terms.c2
     zs = s_impedance(s, terms)
     if np.any(zs == 0):
+        if sources.get("s_series", 0):
+            raise ModelError("a voltage in series at S needs the output mirror's impedance Z_S")
         zs = zs + 1e-6
 
     # Fill the node equations
@@ -260,11 +263,12 @@ def solve(frequency, terms, code, sources):
     vector[..., 0] = (input_gain(s, terms) * sources.get("in", 0) + sources.get("z", 0)
                       - transconductance(s, terms) * sources.get("ota", 0))
     vector[..., 1] = sources.get("x", 0)
-    vector[..., 2] = copy_transconductance(s, terms) * sources.get("ota", 0)
+    vector[..., 2] = (copy_transconductance(s, terms) * sources.get("ota", 0) + sources.get("s", 0)
+                      + sources.get("s_series", 0) / zs)
 
     # Sum the currents at OUT
     vz, vx, vs = np.moveaxis(np.linalg.solve(matrix, vector[..., None])[..., 0], -1, 0)
-    current_s = vs / zs
+    current_s = (vs - sources.get("s_series", 0)) / zs
     current_x = -x_load(s, terms) * vx
     array = array_gain(s, terms, code) * array_input(s, terms, current_x, vz)
     out = (-(mirror_gain(s, terms) * current_s + array) + sources.get("out", 0)) * load_share(s, terms)

@@ -309,28 +309,10 @@ def _density(label, values):
 
 
 def unit_transfer(frequency, terms, code, node):
-    """Current into the next stage for a unit source of the model: z, s, s_series, x or out.
-
-    The model has no source at S, so a current into S (s) is made of its OTA source, which drives
-    both outputs, and a current into Z that cancels the OTA source's part at Z. A voltage in series
-    with the output mirror's input (s_series) is a current v / Z_S into S, which the mirror does not
-    see, so the mirror's M v / Z_S is added back at OUT.
-    """
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    copy = behavioural.copy_transconductance(s, terms)
-    if node == "s":
-        sources = {"ota": 1 / copy, "z": behavioural.transconductance(s, terms) / copy}
-    elif node == "s_series":
-        impedance = behavioural.s_impedance(s, terms)
-        if np.any(impedance == 0):
-            raise NoiseError("a voltage in series at S needs the output mirror's impedance Z_S")
-        sources = {"ota": 1 / (impedance * copy), "z": behavioural.transconductance(s, terms) / (impedance * copy),
-                   "out": behavioural.mirror_gain(s, terms) / impedance}
-    elif node in ("z", "x", "out"):
-        sources = {node: 1.0}
-    else:
+    """Current into the next stage for a unit source of the model: z, s, s_series, x or out."""
+    if node not in ("z", "s", "s_series", "x", "out"):
         raise NoiseError(f"no model node {node!r} for a noise source")
-    return behavioural.solve(frequency, terms, code, sources)[1]
+    return behavioural.solve(frequency, terms, code, {node: 1.0})[1]
 
 
 def contributions(sources, transfers):
