@@ -43,10 +43,14 @@ def terms_bench(corner):
     record = {"fp": setting.fp, "q": setting.q, "ibgm": setting.ibgm, "ibrx": setting.ibrx, "terms": terms.to_dict()}
     (corner.folder / "terms.json").write_text(json.dumps(record, indent=1))
     say("fp_mhz", setting.fp / 1e6)
-    say("model_fp_mhz", fp / 1e6)
     say("q", setting.q)
-    say("model_q", q)
-    say("fp_error_pct", abs(fp / setting.fp - 1) * 100)
+
+    # Compare f_p on the nominal run only: the block decks of a sample draw their own mismatch, not
+    # that of the same sample's filter deck, so a sample's terms are not the terms of its filter
+    if not corner.is_sample:
+        say("model_fp_mhz", fp / 1e6)
+        say("model_q", q)
+        say("fp_error_pct", abs(fp / setting.fp - 1) * 100)
     say("zc_ratio_error_pct", (terms.zc_ratio - 1) * 100)
     say("array_error_pct", (terms.b_ratio[8] - 1) * 100)
     say("mirror_error_pct", (terms.m - 1) * 100)
@@ -160,14 +164,12 @@ def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
     paths = sorted(folder.glob("*_sample_*/terms.json"))
     if len(paths) < MIN_SAMPLES:
         raise BenchError(f"{folder}: {len(paths)} sample runs, at least {MIN_SAMPLES} needed")
-    records = [read_terms(path) for path in paths]
-    samples = [terms for _, terms in records]
+    samples = [read_terms(path)[1] for path in paths]
     sigmas = sample_sigmas(nominal, samples)
     print(f"{len(samples)} samples read; zc_ratio sigma {sigmas['zc_ratio'] * 100:.3g} %", flush=True)
 
     # Evaluate the model at each sample's own terms
     own = [figures(terms) for terms in samples]
-    fp_errors = [abs(model.pole(terms, F_TARGET)[0] / record["fp"] - 1) * 100 for record, terms in records]
 
     # Draw with the repaired copies and with the old ones
     results = {}
@@ -181,7 +183,7 @@ def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
                 print(f"{label}: {index + 1} draws", flush=True)
         results[label] = np.array(drawn)
 
-    _write_mismatch_record(target, folder, sigmas, old_zc_sigma, own, fp_errors, results)
+    _write_mismatch_record(target, sigmas, old_zc_sigma, own, results)
     _plot_mismatch(plot, results, np.array(own))
 
 
@@ -190,7 +192,7 @@ def _row(label, stats):
             f"{stats['percentile_1']:.1f} | {stats['min']:.1f} |")
 
 
-def _write_mismatch_record(target, folder, sigmas, old_zc_sigma, own, fp_errors, results):
+def _write_mismatch_record(target, sigmas, old_zc_sigma, own, results):
     own = np.array(own)
     lines = [
         "# Mismatch map",
@@ -211,8 +213,9 @@ def _write_mismatch_record(target, folder, sigmas, old_zc_sigma, own, fp_errors,
         "",
         "## The samples themselves",
         "",
-        "The model evaluated at each sample's own terms, against which the transistors' f_p of the same sample "
-        f"agrees within {max(fp_errors):.3g} % (largest of {len(fp_errors)}).",
+        "The model evaluated at each sample's own terms. The block benches of a sample draw their own "
+        "mismatch, not that of the same sample's whole-filter deck, so each sample here is a set of "
+        "independent block draws rather than one die, and its f_p is not compared with the transistors'.",
         "",
         "| figure (dB) | mean | sigma | mean less 3 sigma | 1st percentile | least |",
         "|---|---|---|---|---|---|",
