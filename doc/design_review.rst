@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-4
      - The OTA's z and zc copies (1 by 0.45 um and 2 by 0.4 um units) have a ratio sigma of 4.7 %, which moves the zero from the poles by half that.
      - high
-     - Not mended yet. The copies at four times the area are listed as open in the pending list.
-     - ota_ratio over 30 samples and the notch bench's offset per sample, once mended
+     - Not mended, out of reach within the locked rows. The ratio error of a copy falls with its length and its current, not its area, and trades one for one with the delay of its diode node. Copies at four times the area reach 1.21 % but take the excess delay to 3.3 ns, which the model puts at about 10 dB of notch depth. Three times the diode current reaches 1.32 % within the delay and lifts the mismatch statistic from 21.3 to 30.2 dB, but raises the active power to 1.256 mW against 1.0 mW. The cell is unchanged, and the row stands unmet at 5.09 % with its three attempts (design note on the OTA's copy mismatch).
+     - row ota_ratio_sigma (30 samples), the notch bench's offset per sample
    * - RV-5
      - The output mirror ran near weak inversion (sigma 0.7 to 1.1 % against 0.3 %), and the array halves added 0.5 and 0.86 %. The mismatch statistic was 21.1 dB.
      - high
