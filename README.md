@@ -21,7 +21,7 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi), Q = sqrt(gm Rx), and the gain at f_p is 1
 
 ## Results
 
-Every locked row of the specification, with the worst corner. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz, the f_p that the bias setting reached.
+The datasheet (doc/datasheet.md) gives the electrical characteristics with their minimum, typical and maximum, the curves, the setting of the bias currents and what was not verified. Every locked row of the specification, with the worst corner. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz, the f_p that the bias setting reached.
 
 | Row | Limit | Figure | Worst at | From |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Every locked row of the specification, with the worst corner. The bias is set fo
 | function | at least 26 dB | 34.4 dB (39.6 dB at typical, 38.1 dB at slow_cold) | fast_hot | extracted core |
 | input_stability | at most 15 % | 0.003 % | fast_hot | extracted core |
 | output_stability | at most 15 % | 0.43 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
-| model_fp | at most 3 % | not measured: the model is not built yet | | pending |
+| model_fp | at most 3 % | 0.11 % (0.03 % at typical, 0.00 % at fast_hot) | slow_cold | model and extracted core |
 | thd_allpass (stretch) | at most -36 dB | -30.7 dB, missed (-34.1 dB at fast_hot, -33.3 dB at typical) | slow_cold | extracted core |
 | tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.290 MHz at Q = 0.90, met (0.285 MHz at Q = 0.88 at typical, 0.278 MHz at Q = 0.87 at slow_cold); the bench takes Q within 15 % of 1, as the locked tuning rows take Q within 15 % of 2 | fast_hot | extracted core |
 | tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the least that the conveyor gives | every corner | extracted core |
@@ -72,7 +72,7 @@ zn_core, the conveyor with both halves of its current array, is drawn by one kla
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs every configuration in signoff/: signoff/zapnotch.toml runs the whole filter at the typical, slow_cold and fast_hot corners on the extracted core, the 30-sample mismatch run and the planted circuit fault, and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`; signoff/zn_core.toml runs DRC, LVS and extraction of the drawn core, its row array_ratio and the planted layout fault. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends in SIGNOFF OPEN.
+The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs every configuration in signoff/: signoff/zapnotch.toml runs the whole filter at the typical, slow_cold and fast_hot corners on the extracted core, the model bench, the 30-sample mismatch runs of the notch and of the OTA's copy ratio, and the two planted circuit faults (the output mirror's output device and the zc copy's PMOS output each typed at a wrong length; the second shows in the model bench's copy ratio), and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`; signoff/zn_core.toml runs DRC, LVS and extraction of the drawn core, its row array_ratio and the planted layout fault. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends in SIGNOFF OPEN.
 
 ## Getting started
 
@@ -114,9 +114,23 @@ Every deck that the filter benches write sets `rshunt=1e12`, `gmin=1e-11` and `a
 
 The filter benches (notch, allpass, tune, run, settle, power, thd) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps, the core's start-up on a slow supply ramp and OUT's compliance. The cell benches of the blocks are in benches/cells/.
 
+## Model
+
+zapnotch/model.py is a behavioural model of the filter built from block terms: gm and the zc copy with their delays, the follower gain and the X impedance of the conveyor, B with the array's ratio error and delay, the output mirror's gain, delay and Z_S, the parasitic capacitance and conductance at Z, X and S, the output admittances at OUT, and C1 and C2 of the MIM at the corner. It solves the three node equations of Z, X and S at each frequency and reads f_p, Q, the notch and the all-pass deviation as the benches do. zapnotch/blocks.py holds the block benches that give both the bias setting and the model its terms. The model bench (`python3 -m zapnotch.benches model`) sets the bias, characterises each block at the filter's own node levels, builds the model, runs the whole filter at the same bias and prints both side by side; the row model_fp holds the difference in f_p. The unit tests reproduce the reference paper's figures (f_p of 1 MHz and Q of 3 from gm 1.88 mS, Rx 4.77 kOhm and 100 pF, and notch gains of -6.0 and -14.0 dB at B of 0.5 and 0.8).
+
+At the 1 MHz setting the model and the transistors agree as follows (model bench, signoff sim on the netlists of commit dec31de):
+
+| Corner | f_p, transistors / model | Q | notch offset from f_p | depth | rejection on 1 MHz | all-pass deviation |
+|---|---|---|---|---|---|---|
+| typical | 0.9999 / 1.0002 MHz | 2.080 / 2.072 | -0.08 / -0.10 % | 40.6 / 41.5 dB | 40.1 / 40.6 dB | 0.23 / 0.12 dB |
+| slow_cold | 0.9998 / 1.0009 MHz | 2.066 / 2.061 | +0.09 / -0.01 % | 37.9 / 37.8 dB | 38.0 / 37.5 dB | 0.47 / 0.39 dB |
+| fast_hot | 1.0000 / 1.0000 MHz | 2.071 / 2.066 | -0.13 / -0.13 % | 35.0 / 35.4 dB | 34.6 / 34.9 dB | 0.23 / 0.22 dB |
+
+Long runs through the model are make targets whose records are in doc/: `make mismatch-map` (1,000 draws with the block sigmas of 30 mismatch samples, doc/mismatch-map.md), `make tuning-map` (f_p and Q over IBGM and IBRX at each corner, doc/tuning-map.md) and `make noise` (input-referred noise estimated from .noise of each block, doc/noise.md). `make datasheet-plots` redraws the datasheet's responses and wake-up curves.
+
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part that is not built yet, with its reason, the failing cases at the crossings, and the block budgets of the plan that the cell benches still miss. CI prints it before the sign-off run. Not built yet: the Python model and its comparison with the transistors, the model fault, the OTA copies at four times the area, and the datasheet. Not met: the block's own array_ratio row (0.9941 to 0.9950 against 0.995 on the extracted core). At the crossings the zero offset leaves its window at two of six, the 1.64 MHz setting fails at slow, 85 C and 3.0 V, and the settle time there is 5.28 us.
+`signoff/pending` lists every row that is not met yet, with its reason, the failing cases at the crossings, and the block budgets of the plan that the cell benches still miss. CI prints it before the sign-off run. Not met: the block's own array_ratio row (0.9941 to 0.9950 against 0.995 on the extracted core) and the OTA's copy-ratio row ota_ratio_sigma (5.09 % against 1.5 %), which three recorded attempts show out of reach within the active power and notch depth rows. At the crossings the zero offset leaves its window at two of six, the 1.64 MHz setting fails at slow, 85 C and 3.0 V, and the settle time there is 5.28 us.
 
 ## Repository
 
@@ -124,8 +138,8 @@ The filter benches (notch, allpass, tune, run, settle, power, thd) are one Pytho
 |---|---|
 | cells/ | the six blocks and the top cell |
 | layout/ | the layout script of zn_core, its rule script, picture script and the array ratio deck |
-| benches/ | plain sign-off decks; benches/cells/ the cell benches and their configuration; the crossings configuration |
-| zapnotch/ | filter benches, measurements, plots |
+| benches/ | plain sign-off decks; benches/cells/ the cell benches and their configuration; the crossings configuration; long.toml, the long runs through the model |
+| zapnotch/ | filter benches, block characterisation, the behavioural model, its maps and noise estimate, measurements, plots |
 | signoff/ | the two configurations, the locked limits copied from the project's lock, the pending list |
 | tests/ | unit tests; tests/faults/ the planted faults |
-| doc/ | design review, crossings record, design notes (doc/notes/), plots |
+| doc/ | datasheet, design review, crossings record, the model's records, design notes (doc/notes/), plots |
