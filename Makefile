@@ -40,12 +40,12 @@ crossings: layout
 
 # long runs through the model, recorded in doc/ with the commit that made them
 MAPS := build/maps
-OLD_ZC_SIGMA ?= 4.7
+REPAIRED_ZC_SIGMA ?= 1.40
 mismatch-map: layout
 	signoff sim benches/long.toml terms --corner typical --samples 0 --out $(MAPS)/nominal
 	signoff sim benches/long.toml terms --corner typical --samples 30 -j $(JOBS) --out $(MAPS)/samples
 	$(PYTHON) -m zapnotch.maps mismatch $(MAPS)/nominal/spec/terms/typical/terms.json $(MAPS)/samples/spec/terms \
-		doc/mismatch-map.md doc/plots/mismatch_map.png --old-zc-sigma $(OLD_ZC_SIGMA)
+		doc/mismatch-map.md doc/plots/mismatch_map.png --repaired-zc-sigma $(REPAIRED_ZC_SIGMA)
 
 tuning-map: layout
 	signoff sim benches/long.toml tuning --corner typical,slow_cold,fast_hot --samples 0 -j $(JOBS) --out $(MAPS)/tuning

@@ -250,13 +250,40 @@ def _conductance(data, probe):
     return _at(data, probe, LOW_FREQUENCY).real
 
 
+OTA_SEARCH = (-0.04, 0.04, 0.5e-3)
+
+
+def _sinking_input(corner, setting, levels, body):
+    """The n input level at which the OTA sinks the DC input from Z, found on a DC sweep around V(X).
+
+    Holding the n input at the filter's own V(X) would do at the nominal run, but a mismatch sample's
+    OTA has an offset of its own, which the filter's loop takes up and a fixed level would not.
+    """
+    low, high, step = OTA_SEARCH
+    deck = preamble(corner, "model_ota_dc", top=False) + body.format(vn=levels.x) + (
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        f"dc vn {levels.x + low:.6g} {levels.x + high:.6g} {step:.6g}\n"
+        "let iz = i(vz)\nwrdata model_ota_dc.txt iz\n.endc\n.end\n")
+    spice.run(deck, "model_ota_dc", corner.folder)
+    data = measure.read_wrdata(corner.folder / "model_ota_dc.txt", ["iz"])
+    current = data["iz"] + DC_INPUT
+    crossings = np.flatnonzero(np.sign(current[:-1]) != np.sign(current[1:]))
+    if crossings.size != 1:
+        raise BenchError(f"the OTA sinks {DC_INPUT * 1e6:g} uA at {crossings.size} points of the n input sweep")
+    index = crossings[0]
+    inputs = data["scale"]
+    fraction = current[index] / (current[index] - current[index + 1])
+    return float(inputs[index] + fraction * (inputs[index + 1] - inputs[index]))
+
+
 def ota_terms(corner, setting, levels, frequency):
     """gm, copy ratio, their delays, and the OTA's port admittances with the bias block's holds on them."""
-    body = _bias_lines(corner, setting, holds="z inn zc") + (
-        f"vn inn 0 dc {levels.x:.6g} ac 0\n"
+    template = _bias_lines(corner, setting, holds="z inn zc").replace("{", "{{").replace("}", "}}") + (
+        "vn inn 0 dc {vn:.6g} ac 0\n"
         f"vz z 0 dc {levels.z:.6g} ac 0\n"
         f"vzc zc 0 dc {levels.s:.6g} ac 0\n"
         "xo vdd 0 vref inn z zc ngm pdi pdb zn_ota\n")
+    body = template.format(vn=_sinking_input(corner, setting, levels, template))
     probes = {"iz": "i(vz)", "izc": "i(vzc)", "in": "-i(vn)", "yz": "-i(vz)", "yzc": "-i(vzc)", "vref": "v(vref)"}
     drive_n, drive_z, drive_zc = _ac_runs(corner, "model_ota", body, ["vn", "vz", "vzc"], probes)
     gm = -_gain(drive_n, "iz", frequency)

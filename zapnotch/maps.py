@@ -155,8 +155,9 @@ def statistics(values):
             "percentile_1": float(np.percentile(values, 1))}
 
 
-def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
-    """1,000 draws through the model with the sigmas of the sample runs in folder, with and without RV-4."""
+def mismatch_map(nominal_path, folder, target, plot, repaired_zc_sigma):
+    """1,000 draws through the model with the sigmas of the sample runs in folder, with the present copies and
+    with the z/zc copy sigma of the RV-4 repair."""
     folder = Path(folder)
     if not Path(nominal_path).is_file():
         raise BenchError(f"{nominal_path}: no such file")
@@ -173,7 +174,7 @@ def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
 
     # Draw with the repaired copies and with the old ones
     results = {}
-    for label, zc_sigma in (("repaired", sigmas["zc_ratio"]), ("unrepaired", old_zc_sigma / 100)):
+    for label, zc_sigma in (("present", sigmas["zc_ratio"]), ("repaired", repaired_zc_sigma / 100)):
         generator = np.random.default_rng(SEED)
         chosen = dict(sigmas, zc_ratio=zc_sigma)
         drawn = []
@@ -183,7 +184,7 @@ def mismatch_map(nominal_path, folder, target, plot, old_zc_sigma):
                 print(f"{label}: {index + 1} draws", flush=True)
         results[label] = np.array(drawn)
 
-    _write_mismatch_record(target, sigmas, old_zc_sigma, own, results)
+    _write_mismatch_record(target, sigmas, repaired_zc_sigma, own, results)
     _plot_mismatch(plot, results, np.array(own))
 
 
@@ -192,7 +193,7 @@ def _row(label, stats):
             f"{stats['percentile_1']:.1f} | {stats['min']:.1f} |")
 
 
-def _write_mismatch_record(target, sigmas, old_zc_sigma, own, results):
+def _write_mismatch_record(target, sigmas, repaired_zc_sigma, own, results):
     own = np.array(own)
     lines = [
         "# Mismatch map",
@@ -225,8 +226,10 @@ def _write_mismatch_record(target, sigmas, old_zc_sigma, own, results):
         f"## {DRAWS} draws",
         "",
         f"Each term is drawn on its own from a normal distribution with the sigma above (seed {SEED}). "
-        f"Without the repair of the OTA's copies, the z/zc ratio takes the sigma of {old_zc_sigma:.3g} % "
-        "that the old copies had.",
+        "The present copies of zn_ota keep the z/zc ratio sigma above. With the repair of the OTA's copies "
+        f"(design review, finding RV-4) the ratio takes a sigma of {repaired_zc_sigma:.3g} %, the figure of "
+        "the candidate with three times the diode current, whose other terms are not drawn here and which "
+        "the cell does not carry because it breaks the active power row.",
         "",
         "| figure (dB) | mean | sigma | mean less 3 sigma | 1st percentile | least |",
         "|---|---|---|---|---|---|",
@@ -235,7 +238,8 @@ def _write_mismatch_record(target, sigmas, old_zc_sigma, own, results):
         lines.append(_row(f"depth, {label} copies", statistics(data[:, 0])))
         lines.append(_row(f"rejection on 1 MHz, {label} copies", statistics(data[:, 1])))
     lines += ["", "Correlations between terms are left out, and the terms of the bias block are drawn only as "
-              "they reach gm and Rx.", ""]
+              "they reach gm and Rx. The rejection of a tone on 1 MHz follows f_p, which gm and Rx spread with "
+              "no trim; with f_p 1 % off the tone the model gives about 27 dB at typical.", ""]
     Path(target).write_text("\n".join(lines))
     print(f"wrote {target}", flush=True)
 
@@ -318,8 +322,8 @@ def main(argv=None):
     mismatch.add_argument("folder", help="folder of the sample runs")
     mismatch.add_argument("target")
     mismatch.add_argument("plot")
-    mismatch.add_argument("--old-zc-sigma", type=float, required=True,
-                          help="z/zc ratio sigma of the old OTA copies, in %%")
+    mismatch.add_argument("--repaired-zc-sigma", type=float, required=True,
+                          help="z/zc ratio sigma of the repaired OTA copies, in %%")
     tuning = commands.add_parser("tuning-map", help="tuning map from the runs of the tuning bench")
     tuning.add_argument("folder")
     tuning.add_argument("target")
@@ -331,7 +335,7 @@ def main(argv=None):
             print(f"bench {args.command} at {corner.name}", flush=True)
             BENCHES[args.command](corner)
         elif args.command == "mismatch":
-            mismatch_map(args.nominal, args.folder, args.target, args.plot, args.old_zc_sigma)
+            mismatch_map(args.nominal, args.folder, args.target, args.plot, args.repaired_zc_sigma)
         else:
             tuning_map(args.folder, args.target, args.plot)
     except (BenchError, measure.MeasureError, spice.SimulationError, model.ModelError, OSError, ValueError) as error:

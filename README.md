@@ -112,7 +112,7 @@ Every deck that the filter benches write sets `rshunt=1e12`, `gmin=1e-11` and `a
 
 ## Benches
 
-The filter benches (notch, allpass, tune, run, settle, power, thd) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps, the core's start-up on a slow supply ramp and OUT's compliance. The cell benches of the blocks are in benches/cells/.
+The filter benches (notch, allpass, tune, run, settle, power, thd, model) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps, the core's start-up on a slow supply ramp and OUT's compliance. The cell benches of the blocks are in benches/cells/.
 
 ## Model
 

@@ -1,0 +1,140 @@
+# zapnotch datasheet
+
+zapnotch is a current-mode biquad that you place in the monitor-photodiode channel of a laser-driver controller. It takes the photodiode current at IN and returns it, inverted, as a current into your next stage's NMOS mirror at OUT. The 5-bit code B4 to B0 alone chooses what happens to the 1 MHz pilot tone on the way: code 8 removes it (notch), code 16 passes it with flat magnitude (all-pass) and code 0 passes the current straight through (direct transfer). Two bias currents that you sink from IBGM and IBRX set the pole frequency f_p and the quality factor Q. The IP is built from IHP SG13G2 sg13_hv devices and runs from 3.0 to 3.6 V.
+
+## Block diagram
+
+```
+ photodiode                    +------ C2 (20 pF) ------+
+ (5 pF)                        |                        |
+ IN --[zn_input]--> Z ---------+---[zn_ota]--- zc ----->S --[zn_output, -1]--+
+                    |               z  n  p=VREF                             |
+                  Y [zn_core: conveyor] X                                    +--> OUT
+                                  |---- C1 (20 pF) -- VSS                    |
+                                  +-- gate lines --[zn_core: array, B]-------+
+   IBGM, IBRX, PD --[zn_bias]                           ^ [zn_decode] B4..B0
+```
+
+The OTA (zn_ota) drives gm (VREF - V_X) into Z and an inverted copy into S, so S receives the input current. The conveyor in zn_core follows Z at X through a series resistance Rx set by IBRX, and its array returns B = code/8 times the X current at OUT, where the output mirror (zn_output) adds the inverted S current. With C1 = C2 = C the transfer is
+
+    I_OUT / I_IN = -(s^2 C^2 Rx + s C (1 - B) + gm) / (s^2 C^2 Rx + s C + gm)
+
+so f_p = sqrt(gm / (C^2 Rx)) / (2 pi) and Q = sqrt(gm Rx), and the gain at f_p is 1 - B. At 1 MHz and Q = 2, gm is 251 uS and Rx is 15.9 kOhm.
+
+## Ports
+
+| Port | Type | Description |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| IN | analog in | photodiode anode; current flows in, 0 to 12 uA |
+| OUT | analog out | sources a standing current less the filtered input current into your NMOS mirror input |
+| IBGM | bias in | sinks the bias current that sets gm |
+| IBRX | bias in | sinks the bias current that sets Rx |
+| PD | digital in | 3.3 V CMOS, high is power-down |
+| B4 to B0 | digital in | 3.3 V CMOS, B = code/8 |
+
+## Operating conditions
+
+| Parameter | Condition | Range |
+|---|---|---|
+| supply VDD | | 3.0 to 3.6 V |
+| temperature | | -20 to 85 C |
+| input current at IN | DC and signal together | 0 to 12 uA |
+| photodiode at IN | capacitance, leakage resistance | 5 pF, 100 MOhm or more |
+| bias currents | from PMOS mirrors on VDD | see the application note |
+| next stage at OUT | diode-connected NMOS mirror input | 0.5 to 1.5 V at OUT |
+| code | B4 to B0 | 0 to 16; codes above 16 peak at f_p and are not characterised |
+
+## Electrical characteristics
+
+Each figure is the least (min), the typical-corner (typ) and the greatest (max) value over the three sign-off corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives at their high extreme) and fast_hot (ff, 3.6 V, 85 C, passives at their low extreme). The bias is set for f_p = 1 MHz and Q = 2 at each corner and never trimmed per die. The input is 2 uA DC at IN through the 5 pF photodiode, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| notch depth at the minimum | code 8, passband the lower of 50 kHz and 4 MHz | 35.0 | 40.6 | 40.6 | dB | extracted core, sign-off |
+| rejection of a tone on f_p | code 8 against code 0, 1 uApk at 1 MHz in one transient | 34.4 | 39.6 | 39.6 | dB | extracted core, sign-off |
+| notch zero from f_p | codes 7, 8 and 9 | -0.21 | -0.14 | +0.17 | % | extracted core, sign-off |
+| lowest f_p at Q = 2 | aimed at 0.39 MHz | | | 0.3904 | MHz | extracted core, sign-off |
+| highest f_p at Q = 2 | aimed at 1.64 MHz | 1.6392 | | | MHz | extracted core, sign-off |
+| Q over the tuning range | aimed at 2, f_p from 0.39 to 1.64 MHz | 2.015 | | 2.119 | | extracted core, sign-off |
+| all-pass flatness | code 16, 50 kHz to 4 MHz | | 0.23 | 0.47 | dB | extracted core, sign-off |
+| settle time after PD falls | code 8, to 1 % of the input | 3.93 | 4.26 | 4.26 | us | extracted core, sign-off |
+| largest OUT excursion above final after PD falls | code 8 | 0.12 | 0.80 | 0.88 | uA | extracted core, sign-off |
+| least OUT current after reaching half its final value | code 8 | 7.1 | 12.2 | 21.9 | uA | extracted core, sign-off |
+| standing OUT current | code 8, 2 uA DC at IN | 14.2 | 24.3 | 43.7 | uA | extracted core, sign-off |
+| active power, 1 MHz setting | code 16, typical only | | 0.995 | | mW | extracted core, sign-off |
+| active power, 1.6 MHz setting | code 16, typical only | | 1.50 | | mW | extracted core, sign-off |
+| power-down current | VDD pin, 2 uA at IN, bias sources on, fast_hot only | | | 0.411 | uA | extracted core, sign-off |
+| THD, all-pass | code 16, 5 uApk on 6 uA DC at 1 MHz, harmonics 2 to 5 | -34.1 | -33.3 | -30.7 | dB | extracted core, sign-off |
+| OUT compliance, I(OUT) within 1 % | code 8 and 16, OUT voltage swept | 0.47 | | 2.45 | V | extracted core, compliance bench |
+| input-referred noise, 10 kHz to 4 MHz | code 0 | 31.2 | 32.0 | 34.3 | nA rms | estimate, .noise through the model |
+| input-referred noise, 10 kHz to 4 MHz | code 16 | 48.4 | 48.6 | 53.5 | nA rms | estimate, .noise through the model |
+| input-referred noise density at 1 MHz | code 16 | 35.2 | 37.5 | 42.2 | pA/sqrt(Hz) | estimate, .noise through the model |
+| notch depth under mismatch, mean less 3 sigma | 30 samples at typical, no trim | | 21.3 | | dB | extracted core, sign-off |
+| notch depth under mismatch, range | same samples | 35.1 | | 69.0 | dB | extracted core, sign-off |
+| f_p of the model against the transistors | same bias, each corner | | 0.03 | 0.11 | % | model and extracted core |
+
+Sign-off figures are from `.ci/run` on a clean clone of commit 1058bd4, whose circuits are those of this release (later commits changed comments of zn_output, the benches and the model only). The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e, whose zn_output is the same. The noise comes from the noise record of the project. The model's agreement comes from the model bench (signoff sim on the netlists of commit dec31de).
+
+The crossings of the ranges (slow and fast silicon at the opposite supply and temperature, and the passives at the opposite extreme, crossings record of the project) ran once outside the sign-off on commit bf38f7e. There the notch depth spans 30.8 to 58.8 dB and the settle time reaches 5.28 us at slow silicon, 85 C and 3.0 V, where the 1.64 MHz setting also cannot be reached and the zero sits 0.39 % above f_p.
+
+MISMATCH
+
+## Curves
+
+Responses at the 1 MHz setting, transistors with the model over them:
+
+![Responses](plots/responses.png)
+
+Wake-up after PD falls:
+
+![Wake-up](plots/wake.png)
+
+Tuning map of the model:
+
+![Tuning map](plots/tuning_map.png)
+
+Mismatch map of the model:
+
+![Mismatch map](plots/mismatch_map.png)
+
+Input-referred noise estimate at code 16:
+
+![Noise](plots/noise.png)
+
+Layout of the drawn core, zn_core (87.0 by 329.7 um):
+
+![zn_core](plots/zn_core_layout.png)
+
+## Application note: setting the bias currents
+
+IBGM sets gm of zn_ota and IBRX sets Rx of the conveyor, and together they set f_p = sqrt(gm / (C1 C2 Rx)) / (2 pi) and Q = sqrt(gm Rx C1 / C2). gm rises and Rx falls with its current, close to the square root, so f_p moves about as the half power of both currents and Q as the ratio of the two. Sink both currents from PMOS mirrors on VDD, as the testbenches do (8 um by 2 um kit devices with two fingers).
+
+The testbenches aim the currents in two steps, and you can follow the same procedure.
+
+1. Aim from the block characteristics. gm against IBGM is taken on zn_ota and Rx against IBRX on zn_core, each with zn_bias making its lines, and C1 and C2 from the MIM at the corner. IBGM is set for gm = 2 pi f_p C Q and IBRX for Rx = Q / (2 pi f_p C), on the branch where Rx still falls with current.
+2. Correct f_p. f_p is read from the whole filter, and both currents are scaled by the same factor (f_target / f_p)^(1/e), where e, near 0.5, is how f_p moves with the two currents scaled together. Scaling both together leaves Q where the aim put it. One or two passes bring f_p within 0.1 %.
+
+The currents that this gives for 1 MHz and Q = 2 are:
+
+| Corner | IBGM | IBRX | f_p reached | Q |
+|---|---|---|---|---|
+| typical | 1.26 uA | 0.964 uA | 0.9999 MHz | 2.08 |
+| slow_cold | 1.337 uA | 1.137 uA | 0.9998 MHz | 2.07 |
+| fast_hot | 1.223 uA | 0.861 uA | 1.0000 MHz | 2.07 |
+
+These come from the model bench (signoff sim on the netlists of commit dec31de). The tuning map gives f_p and Q of the model over the whole plane of the two currents at each corner (tuning map record of the project).
+
+The notch is narrow, so the tone must sit close to f_p. With the typical terms the model gives 40.4 dB of rejection on f_p, 35.4 dB with f_p 0.25 % off the tone, 31.5 dB at 0.5 %, 26.6 dB at 1 % and 21.2 dB at 2 %. The two currents differ by 9 % (IBGM) and 32 % (IBRX) between the corners, so a setting fixed at the typical values will not hold f_p within 1 % over process and temperature. You must therefore correct the currents on your die, for example by adjusting both together at code 8 until the pilot tone at OUT is least. A later revision adds this trim loop on chip. Never trim B or the capacitors to do it, because the notch depth rests on B = 1 and C1 = C2.
+
+The code can change at any time, and no settling of the loop is needed because B acts outside it. After PD falls, allow 5 us before you rely on OUT.
+
+## What was not verified
+
+- Only zn_core is drawn. The other five blocks and the top cell are schematics with estimated wire loads, C2's bottom-plate capacitance at S is an estimate, and the well junctions of zn_core, which its extraction leaves out, are estimated loads. The top level has not been laid out or extracted.
+- The sign-off runs three corners. The crossings of the ranges ran once on an earlier commit, and three cases fail there (see above and the pending list of the project).
+- Mismatch was run with 30 samples at typical only. The z/zc copy ratio of zn_ota has a sigma of 5.09 % against the project's own 1.5 %, so a fixed tone on f_p loses rejection from die to die even where the depth at the minimum holds. Three designs that meet 1.5 % were simulated and each breaks a locked figure (power or notch depth). The design note on the OTA's copy mismatch gives them.
+- The THD stretch goal of -36 dB is missed (-30.7 dB at slow_cold), and the stretch tuning to 2.5 MHz at Q = 1 is not reached, because the conveyor's least Rx is 3.8 to 6.8 kOhm.
+- The noise figures are estimates from .noise through the model, not transient noise. ngspice devices are silent in transient.
+- The array's own ratio at code 8 is 0.9941 to 0.9950 against the project's 0.995, and several block budgets of the design plan are not met (pending list). The specification's rows hold regardless.
+- Nothing has been measured on silicon.
