@@ -250,14 +250,15 @@ def _conductance(data, probe):
     return _at(data, probe, LOW_FREQUENCY).real
 
 
-OTA_SEARCH = (-0.04, 0.04, 0.5e-3)
+OTA_SEARCH = (-0.15, 0.15, 1e-3)
 
 
 def _sinking_input(corner, setting, levels, body):
     """The n input level at which the OTA sinks the DC input from Z, found on a DC sweep around V(X).
 
-    Holding the n input at the filter's own V(X) would do at the nominal run, but a mismatch sample's
-    OTA has an offset of its own, which the filter's loop takes up and a fixed level would not.
+    Holding the n input at the filter's own V(X) would do at the nominal run, but in a mismatch sample
+    the OTA and its VREF divider draw offsets of their own, which the filter's loop takes up and a
+    fixed level would not. They reach about 50 mV, so the sweep spans 150 mV each way.
     """
     low, high, step = OTA_SEARCH
     deck = preamble(corner, "model_ota_dc", top=False) + body.format(vn=levels.x) + (

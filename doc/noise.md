@@ -75,6 +75,6 @@ The figures come from
 
     signoff sim benches/long.toml noise --corner typical,slow_cold,fast_hot -j 2 --out build/noise
 
-on commit f61dee0, with zn_core extracted (capacitance only) and the other blocks from their schematics. The bias reached f_p of 0.9999 MHz (typical), 0.9998 MHz (slow_cold) and 1.0000 MHz (fast_hot). Each run folder (build/noise/spec/noise/CORNER/) holds noise.csv with the density of every source at OUT, the totals and both input-referred densities, in A^2/Hz. The plot is drawn from those tables by
+on commit f61dee0, and again on commit f55c1e9 after the model took the sources at S as its own, with the same figures to the digits given here; zn_core was extracted (capacitance only) and the other blocks from their schematics. The bias reached f_p of 0.9999 MHz (typical), 0.9998 MHz (slow_cold) and 1.0000 MHz (fast_hot). Each run folder (build/noise/spec/noise/CORNER/) holds noise.csv with the density of every source at OUT, the totals and both input-referred densities, in A^2/Hz. The plot is drawn from those tables by
 
     python3 -m zapnotch.noise --plot doc/plots/noise.png build/noise/spec/noise/typical build/noise/spec/noise/slow_cold build/noise/spec/noise/fast_hot
