@@ -49,8 +49,8 @@ def test_statistics_known_answer():
 
 def test_a_larger_mirror_error_costs_depth():
     nominal = nominal_terms()
-    small, _ = maps.figures(replace(nominal, m=1.005))
-    large, _ = maps.figures(replace(nominal, m=1.01))
+    small, _, _ = maps.figures(replace(nominal, m=1.005))
+    large, _, _ = maps.figures(replace(nominal, m=1.01))
     assert small - large == pytest.approx(6.0, abs=0.5)
 
 
@@ -90,3 +90,11 @@ def test_tuning_map_refuses_a_garbled_table(tmp_path):
 def test_tuning_map_needs_a_run(tmp_path):
     with pytest.raises(BenchError, match="no tuning.csv"):
         maps.tuning_map(tmp_path, tmp_path / "map.md", tmp_path / "map.png")
+
+
+def test_trimmed_rejection_follows_the_pole_and_the_fixed_tone_does_not():
+    nominal = nominal_terms()
+    slow = replace(nominal, gm=nominal.gm * 0.96)
+    _, fixed, trimmed = maps.figures(slow)
+    print(f"gm 4 % low: {fixed:.1f} dB on 1 MHz, {trimmed:.1f} dB on its own f_p")
+    assert trimmed > fixed + 10

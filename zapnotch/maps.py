@@ -144,8 +144,10 @@ def draw(nominal, sigmas, generator):
 
 
 def figures(terms):
+    """Depth at the minimum, rejection of a tone on 1 MHz, and of a tone on the draw's own f_p (trimmed)."""
     _, depth = model.notch(terms)
-    return depth, model.rejection_db(terms, F_TARGET)
+    fp, _ = model.pole(terms, F_TARGET)
+    return depth, model.rejection_db(terms, F_TARGET), model.rejection_db(terms, fp)
 
 
 def statistics(values):
@@ -222,6 +224,7 @@ def _write_mismatch_record(target, sigmas, repaired_zc_sigma, own, results):
         "|---|---|---|---|---|---|",
         _row("depth at the minimum", statistics(own[:, 0])),
         _row("rejection of a tone on 1 MHz", statistics(own[:, 1])),
+        _row("rejection of a tone on its own f_p", statistics(own[:, 2])),
         "",
         f"## {DRAWS} draws",
         "",
@@ -237,9 +240,12 @@ def _write_mismatch_record(target, sigmas, repaired_zc_sigma, own, results):
     for label, data in results.items():
         lines.append(_row(f"depth, {label} copies", statistics(data[:, 0])))
         lines.append(_row(f"rejection on 1 MHz, {label} copies", statistics(data[:, 1])))
+        lines.append(_row(f"rejection on its own f_p, {label} copies", statistics(data[:, 2])))
     lines += ["", "Correlations between terms are left out, and the terms of the bias block are drawn only as "
               "they reach gm and Rx. The rejection of a tone on 1 MHz follows f_p, which gm and Rx spread with "
-              "no trim; with f_p 1 % off the tone the model gives about 27 dB at typical.", ""]
+              "no trim; with f_p 1 % off the tone the model gives about 27 dB at typical. A tone on each draw's own "
+              "f_p stands for a die whose bias is trimmed to its pilot tone, and shows what the copy ratio alone "
+              "costs.", ""]
     Path(target).write_text("\n".join(lines))
     print(f"wrote {target}", flush=True)
 
@@ -248,8 +254,9 @@ def _plot_mismatch(target, results, own):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
-    for axis, column, title in ((axes[0], 0, "depth at the minimum"), (axes[1], 1, "rejection on 1 MHz")):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3), dpi=100)
+    for axis, column, title in ((axes[0], 0, "depth at the minimum"), (axes[1], 1, "rejection on 1 MHz"),
+                                (axes[2], 2, "rejection on its own f_p")):
         for label, data in results.items():
             axis.hist(data[:, column], bins=40, histtype="step", label=f"{label} copies")
         axis.hist(own[:, column], bins=15, histtype="step", linestyle="--", label="samples' own terms")
@@ -257,7 +264,7 @@ def _plot_mismatch(target, results, own):
         axis.set_title(title, fontsize=9)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("count")
-    axes[1].legend(fontsize=7)
+    axes[2].legend(fontsize=7)
     figure.suptitle(f"Mismatch map, model, {DRAWS} draws at typical", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
