@@ -47,7 +47,7 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi) and Q = sqrt(gm Rx), and the gain at f_p i
 
 ## Electrical characteristics
 
-Each figure is the least (min), the typical-corner (typ) and the greatest (max) value over the three sign-off corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives at their high extreme) and fast_hot (ff, 3.6 V, 85 C, passives at their low extreme). The bias is set for f_p = 1 MHz and Q = 2 at each corner and never trimmed per die. The input is 2 uA DC at IN through the 5 pF photodiode, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um.
+Each figure is the least (min), the typical-corner (typ) and the greatest (max) value over the three sign-off corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives at their high extreme) and fast_hot (ff, 3.6 V, 85 C, passives at their low extreme). The bias is set for f_p = 1 MHz and Q = 2 on the nominal die of each corner, as the application note describes, and mismatch samples take that bias untrimmed. The input is 2 uA DC at IN through the 5 pF photodiode, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -76,9 +76,11 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 
 Sign-off figures are from `.ci/run` on a clean clone of commit 1058bd4, whose circuits are those of this release (later commits changed comments of zn_output, the benches and the model only). The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e, whose zn_output is the same. The noise comes from the noise record of the project. The model's agreement comes from the model bench (signoff sim on the netlists of commit dec31de).
 
-The crossings of the ranges (slow and fast silicon at the opposite supply and temperature, and the passives at the opposite extreme, crossings record of the project) ran once outside the sign-off on commit bf38f7e. There the notch depth spans 30.8 to 58.8 dB and the settle time reaches 5.28 us at slow silicon, 85 C and 3.0 V, where the 1.64 MHz setting also cannot be reached and the zero sits 0.39 % above f_p.
+The crossings of the ranges (slow and fast silicon at the opposite supply and temperature, and the passives at the opposite extreme, crossings record of the project) ran once outside the sign-off on commit 5c30ffc, whose circuits are the same. There the notch depth spans 30.9 to 56.5 dB, the notch zero stays within -0.34 to +0.39 % of f_p, the settle time spans 2.07 to 5.28 us, the largest excursion above final after PD falls is 1.25 uA and the least OUT current after wake-up is 9.3 uA. Three cases fail: at slow silicon, 85 C and 3.0 V the settle time is 5.28 us and the 1.64 MHz setting cannot be reached, and the zero leaves 0.3 % there (+0.39 %) and at slow silicon, -20 C and 3.6 V (-0.34 %).
 
-MISMATCH
+### Matching
+
+A die is not trimmed before these figures. Over 30 mismatch samples at typical, with each sample at the bias of the nominal run, the notch depth at its minimum spans 35.1 to 69.0 dB (mean less three sigma 21.3 dB, sign-off), while f_p spreads from 0.916 to 1.082 MHz (terms bench of the mismatch map), mostly through gm (sigma 8.2 %) and Rx (4.7 %). A tone held at 1 MHz therefore loses most of its rejection from die to die: in 1,000 draws through the model its rejection has a mean of 18 dB and a first percentile of 6 dB. With the bias trimmed to put f_p on the tone, the mean is 25 dB and the first percentile 12 dB, and what is left comes mostly from the OTA's z/zc copy ratio (sigma 5.2 %). Copies matched to 1.4 % would raise these to 34 and 23 dB (mismatch map record of the project, model). Plan to trim f_p on each die, and read the application note below.
 
 ## Curves
 
