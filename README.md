@@ -39,14 +39,14 @@ The datasheet (doc/datasheet.md) gives the electrical characteristics with their
 | function | at least 26 dB | 34.4 dB (39.6 dB at typical, 38.1 dB at slow_cold) | fast_hot | extracted core |
 | input_stability | at most 15 % | 0.003 % | fast_hot | extracted core |
 | output_stability | at most 15 % | 0.43 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
-| model_fp | at most 3 % | 0.11 % (0.03 % at typical, 0.00 % at fast_hot) | slow_cold | model and extracted core |
+| model_fp | at most 3 % | 0.108 % (0.03 % at typical, 0.00 % at fast_hot; model bench, signoff sim on commit dec31de, the same figures) | slow_cold | model and extracted core |
 | thd_allpass (stretch) | at most -36 dB | -30.7 dB, missed (-34.1 dB at fast_hot, -33.3 dB at typical) | slow_cold | extracted core |
 | tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.290 MHz at Q = 0.90, met (0.285 MHz at Q = 0.88 at typical, 0.278 MHz at Q = 0.87 at slow_cold); the bench takes Q within 15 % of 1, as the locked tuning rows take Q within 15 % of 2 | fast_hot | extracted core |
 | tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the least that the conveyor gives | every corner | extracted core |
 
 The least Rx is the circuit's, not the bench's: the tune bench finds 6.81 kOhm at 5.4 uA of IBRX (slow_cold) and 3.98 kOhm at 19.2 uA (fast_hot), past which Rx rises again. At typical it reads 4.01 kOhm at 40 uA, the top of its sweep, but a scratch deck of zn_core alone (schematic, not committed) shows the typical Rx at its least, 3.83 kOhm, near 30 uA into NRX and rising beyond (4.05 kOhm at 50 uA, 5.04 kOhm at 100 uA).
 
-Rows of the project's own, all met:
+Rows of the project's own, all met but ota_ratio_sigma:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -55,12 +55,13 @@ Rows of the project's own, all met:
 | wake_min | at least 1 uA after first reaching half | 7.1 uA (12.2 at typical, 21.9 at fast_hot) | slow_cold |
 | gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 12.0 % (GP) and 13.8 % (GN) at code 31 (6.9 and 8.6 % at typical, 3.5 and 5.1 % at slow_cold) | fast_hot |
 | core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0000 to 1.0005 | slow_cold |
+| ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 5.09 %, unmet; three recorded attempts (doc/attempts/) show it out of reach within the active power and notch depth rows | typical |
 | out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.786 V (slow_cold) to 0.971 V (fast_hot) in the run transient | |
 | out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 5.47 uA (15.4 at typical, 34.7 at fast_hot) | slow_cold |
 
 OUT's compliance, measured: the compliance bench sweeps the OUT voltage with 2 uA at IN, at code 8 and at code 16, and finds where I(OUT) stays within 1 % of its value on the next-stage diode. I(OUT) holds within 1 % from 0.384 to 2.705 V at typical, 0.344 to 2.454 V at slow_cold and 0.467 to 3.047 V at fast_hot, so 0.47 to 2.45 V over the three corners; the diode itself sits at 0.91 to 0.96 V.
 
-Where the figures come from: every figure in the two tables above is from `.ci/run` on a clean clone of commit 1058bd4 (`signoff run` of signoff/zapnotch.toml and signoff/zn_core.toml, SIGNOFF OPEN for each, with only the pending rows open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The same figures came first from single-bench runs (`signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0`, and the 30-sample mismatch run with `-j 4`) on the netlists of commit 674b6bf; the compliance bench is not part of the sign-off and ran alone on commit bf38f7e, whose zn_output is the same. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
+Where the figures come from: every figure in the two tables above is from `.ci/run` on a clean clone of commit 30914ce, which gave the same figures as the earlier run on commit 1058bd4 (`signoff run` of signoff/zapnotch.toml and signoff/zn_core.toml, SIGNOFF OPEN for each, with only the pending rows open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The same figures came first from single-bench runs (`signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0`, and the 30-sample mismatch run with `-j 4`) on the netlists of commit 674b6bf; the compliance bench is not part of the sign-off and ran alone on commit bf38f7e, whose zn_output is the same. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 

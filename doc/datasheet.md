@@ -74,7 +74,7 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 | notch depth under mismatch, range | same samples | 35.1 | | 69.0 | dB | extracted core, sign-off |
 | f_p of the model against the transistors | same bias, each corner | | 0.03 | 0.11 | % | model and extracted core |
 
-Sign-off figures are from `.ci/run` on a clean clone of commit 1058bd4, whose circuits are those of this release (later commits changed comments of zn_output, the benches and the model only). The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e, whose zn_output is the same. The noise comes from the noise record of the project. The model's agreement comes from the model bench (signoff sim on the netlists of commit dec31de).
+Sign-off figures are from `.ci/run` on a clean clone of commit 30914ce, whose circuits are those of this release; the model_fp row there read 0.108 % at its worst corner. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e, whose zn_output is the same. The noise comes from the noise record of the project. The model's agreement comes from the model bench (signoff sim on the netlists of commit dec31de).
 
 The crossings of the ranges (slow and fast silicon at the opposite supply and temperature, and the passives at the opposite extreme, crossings record of the project) ran once outside the sign-off on commit 5c30ffc, whose circuits are the same. There the notch depth spans 30.9 to 56.5 dB, the notch zero stays within -0.34 to +0.39 % of f_p, the settle time spans 2.07 to 5.28 us, the largest excursion above final after PD falls is 1.25 uA and the least OUT current after wake-up is 9.3 uA. Three cases fail: at slow silicon, 85 C and 3.0 V the settle time is 5.28 us and the 1.64 MHz setting cannot be reached, and the zero leaves 0.3 % there (+0.39 %) and at slow silicon, -20 C and 3.6 V (-0.34 %).
 
