@@ -143,4 +143,4 @@ Long runs through the model are make targets whose records are in doc/: `make mi
 | zapnotch/ | filter benches, block characterisation, the behavioural model, its maps and noise estimate, measurements, plots |
 | signoff/ | the two configurations, the locked limits copied from the project's lock, the pending list |
 | tests/ | unit tests; tests/faults/ the planted faults |
-| doc/ | datasheet, design review, crossings record, the model's records, design notes (doc/notes/), plots |
+| doc/ | datasheet, design review, crossings record, the model's records, design notes (doc/notes/), records of attempts at unmet rows (doc/attempts/), plots |
