@@ -1,6 +1,7 @@
-"""Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd, model."""
+"""Filter benches that set the bias currents first: notch, allpass, tune, run, settle, power, thd, model, supply."""
 
 import argparse
+import dataclasses
 import sys
 
 import numpy as np
@@ -18,6 +19,7 @@ Q1_TOLERANCE = 0.15
 ZERO_CODES = (7, 8, 9)
 ZERO_BAND = (0.5, 2.0)
 ZERO_POINTS = 151
+SUPPLY_ENDS = (3.0, 3.6)
 
 
 def say(name, value):
@@ -185,6 +187,24 @@ def thd(corner):
     say("iout_min_ua", float(np.min(data["iout"][window])) * 1e6)
 
 
+def supply(corner):
+    """f_p at the bias set for 1 MHz at the corner's supply, read again at both ends of the supply range."""
+    setting = set_bias(corner, F_TARGET, Q_TARGET)
+    say("fp_mhz", setting.fp / 1e6)
+    reached = {}
+    for vdd in SUPPLY_ENDS:
+        # Keep the bench mirrors on the corner's supply, so that only the filter sees the new VDD
+        moved = dataclasses.replace(corner, vdd=vdd)
+        held = Setting(setting.ibgm, setting.ibrx, bias_vdd=corner.vdd)
+        label = f"{vdd:.1f}".replace(".", "v")
+        held.nodeset = operating_point(moved, held, 8, f"supply_{label}_op")
+        freq, vx, _ = ac_response(moved, held, 8, F_TARGET / 8, F_TARGET * 8, f"supply_{label}")
+        reached[vdd], _ = measure.pole_frequency_and_q(freq, vx)
+        say(f"fp_{label}_mhz", reached[vdd] / 1e6)
+    low, high = (reached[vdd] for vdd in SUPPLY_ENDS)
+    say("fp_supply_pct", (high - low) / setting.fp * 100)
+
+
 def k_at(corner, setting, code, frequency, name):
     """K of the whole filter at one frequency, from a three-point sweep around it."""
     freq, _, k = ac_response(corner, setting, code, frequency * 0.999, frequency * 1.001, name, linear=3)
@@ -247,7 +267,7 @@ def model(corner):
     say("fp_error_pct", abs(predicted["fp"] / setting.fp - 1) * 100)
 
 
-BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd, model)}
+BENCHES = {function.__name__: function for function in (notch, allpass, tune, run, settle, power, thd, model, supply)}
 
 
 def main(argv=None):

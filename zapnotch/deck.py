@@ -87,6 +87,7 @@ class Setting:
     q: float = math.nan
     history: list = field(default_factory=list)
     nodeset: Path = None
+    bias_vdd: float = None
 
 
 # Deck text
@@ -114,11 +115,11 @@ def inverter(name, output, driven, vdd_node="vdd"):
             f"xn{name} {output} {driven} 0 0 sg13_hv_nmos w=1u l=0.45u\n")
 
 
-def bias_mirror(name, pin, current):
-    """A kit PMOS mirror on VDD that sources the bias current into a pin."""
+def bias_mirror(name, pin, current, supply="vdd"):
+    """A kit PMOS mirror on a supply node that sources the bias current into a pin."""
     return (f"i{name} p{name} 0 {current:.6g}\n"
-            f"xd{name} p{name} p{name} vdd vdd sg13_hv_pmos w=8u l=2u ng=2\n"
-            f"xo{name} {pin}_m p{name} vdd vdd sg13_hv_pmos w=8u l=2u ng=2\n"
+            f"xd{name} p{name} p{name} {supply} {supply} sg13_hv_pmos w=8u l=2u ng=2\n"
+            f"xo{name} {pin}_m p{name} {supply} {supply} sg13_hv_pmos w=8u l=2u ng=2\n"
             f"vx{name} {pin}_m {pin} 0\n")
 
 
@@ -145,10 +146,12 @@ def logic_source(name, levels, vdd):
 def filter_circuit(corner, setting, code, input_source, pd=0):
     """The whole filter in its bench: photodiode, bias mirrors, PD and code through inverters, next-stage load.
 
-    code and pd are a constant or a list of (time, level) steps.
+    code and pd are a constant or a list of (time, level) steps. A setting with a bias_vdd has its bias
+    mirrors on a rail of their own at that voltage, so that the pin currents stay as set while VDD moves.
     """
+    supply = "vdd" if setting.bias_vdd is None else "vbias"
     text = [f"vdd vdd 0 {corner.vdd}", "vsup vdd vddip 0",
-            bias_mirror("bgm", "ibgm", setting.ibgm), bias_mirror("brx", "ibrx", setting.ibrx),
+            bias_mirror("bgm", "ibgm", setting.ibgm, supply), bias_mirror("brx", "ibrx", setting.ibrx, supply),
             input_source,
             f"cpd in 0 {PHOTODIODE_PF}p", f"rpd in 0 {PHOTODIODE_MOHM}meg",
             logic_source("pd", pd, corner.vdd), inverter("pd", "pd", "pd_n")]
@@ -161,4 +164,6 @@ def filter_circuit(corner, setting, code, input_source, pd=0):
             text += [logic_source(f"b{bit}", steps, corner.vdd), inverter(f"b{bit}", f"b{bit}", f"b{bit}_n")]
     text += ["vout out outl 0", "xload outl outl 0 0 sg13_hv_nmos w=10u l=2u",
              "xdut vddip 0 in out ibgm ibrx pd b4 b3 b2 b1 b0 zapnotch"]
+    if setting.bias_vdd is not None:
+        text.append(f"vbias vbias 0 {setting.bias_vdd}")
     return "\n".join(text) + "\n"
