@@ -75,10 +75,13 @@ def disc(radius):
 
 
 def latchup(shapes):
-    """LU.b: every part of N+ Activ outside an n-well lies within 20 um of a P+ substrate tie."""
+    """LU.b: every part of N+ Activ on the substrate lies within 20 um of a P+ substrate tie."""
     active, implant, well = shapes.region(ACTIV), shapes.region(PSD), shapes.region(NWELL, needed=False)
-    nplus = active - implant - well
-    ties = (active & implant) - well
+    buried = shapes.region(NBULAY, needed=False)
+
+    # Leave out isolated p-wells: nBuLay parts their N+ and their taps from the substrate
+    nplus = active - implant - well - buried
+    ties = (active & implant) - well - buried
     if nplus.is_empty():
         raise RuleError("LU.b: no N+ Activ outside an n-well")
     if ties.is_empty():
@@ -102,9 +105,17 @@ def wide_spacing(shapes, layer, width, space, run):
     if wide.is_empty():
         return [], f"{metal.count()} shapes, none wider than {width:g} um"
     wide_edges = wide.edges()
-    pairs = metal.space_check(shapes.units(space), False, db.Region.Euclidian, None, shapes.units(run) + 1, None)
-    boxes = [pair.bbox() for pair in pairs.each()
-             if not (db.Edges(pair.first) & wide_edges).is_empty() or not (db.Edges(pair.second) & wide_edges).is_empty()]
+    pairs = metal.space_check(shapes.units(space), False, db.Region.Euclidian)
+
+    # Join the close places beside wide edges and take the run along the joined stretch, so that a line
+    # jogged in short steps can't split its run into pieces each under the limit
+    close = db.Region()
+    for pair in pairs.each():
+        if not (db.Edges(pair.first) & wide_edges).is_empty() or not (db.Edges(pair.second) & wide_edges).is_empty():
+            close.insert(pair.polygon(1))
+    close.merge()
+    limit = shapes.units(run)
+    boxes = [box for box in (polygon.bbox() for polygon in close.each()) if max(box.width(), box.height()) > limit + 2]
     return boxes, f"{wide.count()} wide parts of {metal.count()} shapes"
 
 

@@ -62,6 +62,16 @@ def test_metal1_wide_line_needs_022(tmp_path):
     assert spacing(tmp_path, rules.METAL1, 0.4, 0.22, 0.2, 2.0, METAL1_WIDE) == 0
 
 
+def test_jogged_wide_line_keeps_its_run(tmp_path):
+    # Planted case: the wide line steps by 10 nm every 0.9 um, so no single edge pair runs over 1 um
+    steps = [(0, 0.9 * k, 0.4 + 0.01 * (k % 2), 0.9 * (k + 1)) for k in range(5)]
+    path = write(tmp_path, {rules.METAL1: steps + [(0.61, 0, 0.81, 4.5)]})
+    assert len(rules.wide_spacing(rules.Shapes(path), *METAL1_WIDE)[0]) == 1
+    short = [(0, 0.9 * k, 0.4 + 0.01 * (k % 2), 0.9 * (k + 1)) for k in range(5)]
+    path = write(tmp_path, {rules.METAL1: short + [(0.61, 0, 0.81, 0.9)]}, "short.gds")
+    assert rules.wide_spacing(rules.Shapes(path), *METAL1_WIDE)[0] == []
+
+
 def test_metal1_rule_needs_width_and_run(tmp_path):
     assert spacing(tmp_path, rules.METAL1, 0.3, 0.20, 0.3, 2.0, METAL1_WIDE) == 0
     assert spacing(tmp_path, rules.METAL1, 0.4, 0.20, 0.2, 0.8, METAL1_WIDE) == 0
@@ -125,6 +135,25 @@ def test_latchup_without_ties_fails(tmp_path):
     path = write(tmp_path, {rules.PSD: [(0, 0, 1, 1)]}, "noactive.gds")
     with pytest.raises(rules.RuleError):
         rules.latchup(rules.Shapes(path))
+
+
+def test_island_tap_is_no_substrate_tie(tmp_path):
+    # Planted case: the only tap near the N+ strip sits in an isolated p-well over nBuLay
+    shapes = {rules.ACTIV: [(0, 0, 1, 1), (10, 0, 12, 1), (40, 0, 41, 1)],
+              rules.PSD: [(-0.1, -0.1, 1.1, 1.1), (39.9, -0.1, 41.1, 1.1)],
+              rules.NBULAY: [(-2, -2, 3, 3)]}
+    path = write(tmp_path, shapes)
+    assert len(rules.latchup(rules.Shapes(path))[0]) == 1
+    del shapes[rules.NBULAY]
+    path = write(tmp_path, shapes, "plain.gds")
+    assert rules.latchup(rules.Shapes(path))[0] == []
+
+
+def test_island_nplus_is_left_out(tmp_path):
+    shapes = {rules.ACTIV: [(0, 0, 1, 1), (5, 0, 6, 1), (40, 0, 42, 1), (44, 0, 45, 1)],
+              rules.PSD: [(-0.1, -0.1, 1.1, 1.1), (43.9, -0.1, 45.1, 1.1)],
+              rules.NBULAY: [(38, -2, 47, 3)]}
+    assert rules.latchup(rules.Shapes(write(tmp_path, shapes)))[0] == []
 
 
 def island(folder, buried, ring_gap=False):
