@@ -54,7 +54,7 @@ tuning-map: layout
 # input-referred noise estimate at three corners, with its plot
 noise: layout
 	signoff sim benches/long.toml noise --corner typical,slow_cold,fast_hot -j 2 --out build/noise
-	$(PYTHON) -m zapnotch.noise --plot doc/plots/noise.png $(addprefix build/noise/spec/noise/,typical slow_cold fast_hot)
+	$(PYTHON) -m zapnotch.plots noise $(addprefix build/noise/spec/noise/,typical slow_cold fast_hot) doc/plots/noise.png
 
 # datasheet curves from the model bench and the settle bench at typical, on the extracted core
 datasheet-plots: layout

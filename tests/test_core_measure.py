@@ -270,3 +270,15 @@ def test_wake_up_runs_again_at_a_finer_step_only_on_timestep_errors(tmp_path, mo
     monkeypatch.setattr(filterbench.spice, "run", broken_run)
     with pytest.raises(filterbench.spice.SimulationError, match="Unable"):
         filterbench.operating_point(corner, deck.Setting(1e-6, 1e-6), 8, "wake")
+
+
+def test_supply_shift_known_values_sign_and_order():
+    assert measure.supply_shift_pct(0.98e6, 1.015e6, 1e6) == pytest.approx(3.5)
+    assert measure.supply_shift_pct(1.015e6, 0.98e6, 1e6) == pytest.approx(-3.5)
+    assert measure.supply_shift_pct(0.998e6, 1.001e6, 0.5e6) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("low, high, reference", [(math.nan, 1e6, 1e6), (1e6, 0.0, 1e6), (1e6, 1e6, -1e6), ("x", 1e6, 1e6)])
+def test_supply_shift_garbled_input_raises(low, high, reference):
+    with pytest.raises(MeasureError):
+        measure.supply_shift_pct(low, high, reference)

@@ -279,3 +279,20 @@ def test_table_round_trip_and_damage(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(NoiseError):
         noise.read_table(path, "code16_input_referred_a2_per_hz")
+
+
+def test_noise_plot_from_tables(tmp_path):
+    print("noise: the density plot draws from each corner's table, and a missing table fails")
+    from zapnotch import plots
+
+    terms = Terms(c1=20e-12, c2=20e-12, gm=251e-6, rx=15.9e3)
+    estimates = noise.combine(FREQUENCY, terms, {code: {"output": Source(("out",), (white(),))} for code in (0, 8, 16)})
+    estimates[16].filter_referred = white(3)
+    folder = tmp_path / "typical"
+    folder.mkdir()
+    noise.write_table(folder / "noise.csv", FREQUENCY, estimates)
+    target = tmp_path / "noise.png"
+    assert plots.main(["noise", str(folder), str(target)]) == 0
+    assert target.stat().st_size > 1000
+    assert plots.main(["noise", str(tmp_path / "absent"), str(tmp_path / "absent.png")]) == 1
+    assert plots.main(["wake", str(folder), str(folder), str(tmp_path / "two.png")]) == 1

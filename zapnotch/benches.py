@@ -201,8 +201,7 @@ def supply(corner):
         freq, vx, _ = ac_response(moved, held, 8, F_TARGET / 8, F_TARGET * 8, f"supply_{label}")
         reached[vdd], _ = measure.pole_frequency_and_q(freq, vx)
         say(f"fp_{label}_mhz", reached[vdd] / 1e6)
-    low, high = (reached[vdd] for vdd in SUPPLY_ENDS)
-    say("fp_supply_pct", (high - low) / setting.fp * 100)
+    say("fp_supply_pct", measure.supply_shift_pct(reached[SUPPLY_ENDS[0]], reached[SUPPLY_ENDS[1]], setting.fp))
 
 
 def k_at(corner, setting, code, frequency, name):

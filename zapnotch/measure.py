@@ -716,6 +716,14 @@ def offset_pct(frequency, reference):
     return 100 * (frequency / reference - 1)
 
 
+def supply_shift_pct(low, high, reference):
+    """100 (high - low) / reference: the move of a frequency from the low supply end to the high one."""
+    low = _number("low", low, positive=True)
+    high = _number("high", high, positive=True)
+    reference = _number("reference", reference, positive=True)
+    return 100 * (high - low) / reference
+
+
 def largest_by_magnitude(values):
     """The value of largest magnitude, with its sign; a tie goes to the first."""
     array = _vector("values", values, min_length=1)

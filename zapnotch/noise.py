@@ -496,16 +496,8 @@ def estimate(corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plot", metavar="TARGET",
-                        help="draw the input-referred density at code 16 of the run folders into TARGET")
-    parser.add_argument("folders", nargs="*", help="run folders of the noise bench, one for each corner")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
     try:
-        if args.plot:
-            from .plots import noise_density
-            noise_density(args.folders, args.plot)
-            return 0
         corner = Corner.from_environment()
         print(f"bench noise at {corner.name}", flush=True)
         estimate(corner)

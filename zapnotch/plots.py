@@ -8,9 +8,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
+from .noise import read_table  # noqa: E402
 
 
 def run_output(folder, target, source):
@@ -80,32 +82,9 @@ def _save(figure, target):
     print(f"wrote {target}")
 
 
-PLOTS = {"run": run_output, "responses": responses, "wake": wake}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=sorted(PLOTS))
-    parser.add_argument("folder", help="run folder of the bench")
-    parser.add_argument("target", help="PNG to write")
-    parser.add_argument("--source", default="zn_core extracted",
-                        help="what the run simulated, for the title (default: zn_core extracted)")
-    args = parser.parse_args(argv)
-    try:
-        PLOTS[args.plot](args.folder, args.target, args.source)
-    except (measure.MeasureError, OSError, ValueError) as error:
-        print(f"plot failed: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-def noise_density(folders, target, code=16):
+def noise_density(folders, target, source="", code=16):
     """Input-referred noise density at one code from the noise bench's tables: the estimate through the model
     (solid) and the whole filter's .noise (dashed) at each corner."""
-    import matplotlib.ticker
-
-    from .noise import read_table
-
     if not folders:
         raise measure.MeasureError("no run folders of the noise bench given")
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
@@ -126,9 +105,29 @@ def noise_density(folders, target, code=16):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print(f"wrote {target}")
+    _save(figure, target)
+
+
+PLOTS = {"run": run_output, "responses": responses, "wake": wake, "noise": noise_density}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=sorted(PLOTS))
+    parser.add_argument("folder", nargs="+", help="run folder of the bench, or one for each corner (noise)")
+    parser.add_argument("target", help="PNG to write")
+    parser.add_argument("--source", default="zn_core extracted",
+                        help="what the run simulated, for the title (default: zn_core extracted)")
+    args = parser.parse_args(argv)
+    try:
+        if args.plot != "noise" and len(args.folder) != 1:
+            raise ValueError(f"the {args.plot} plot takes one run folder, not {len(args.folder)}")
+        folders = args.folder if args.plot == "noise" else args.folder[0]
+        PLOTS[args.plot](folders, args.target, args.source)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"plot failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
