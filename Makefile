@@ -27,7 +27,7 @@ main:
 	$(PYTHON) -m zapnotch.plots run build/signoff/zapnotch.sim.run/spec/run/$(CORNER) doc/plots/run_$(CORNER).png
 
 # cell benches of the review's terms, at one corner
-CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio barray_delay core_pd input_ac output_ac bias_wake margin
+CELL_BENCHES := ota_gm ota_ratio ota_hd3 ota_pd conv_rx conv_headroom barray_ratio barray_delay core_pd input_ac output_ac bias_wake compliance margin
 cells:
 	@for bench in $(CELL_BENCHES); do signoff sim benches/cells/cells.toml $$bench --corner $(CORNER) || exit 1; done
 	signoff sim benches/cells/cells.toml barray_sigma --corner $(CORNER) --samples 30
