@@ -9,7 +9,7 @@ XIN VDD VSS IN Z NFIX PDI PDB zn_input
 XOTA VDD VSS VREF X Z S NGM PDI PDB zn_ota
 XCORE VDD VSS Z X NRX OUT PDI PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 GP GN A B KP zn_core
 XDEC VDD VSS B4 B3 B2 B1 B0 PDB ON4 ON3 ON2 ON1 ON0 ONB4 ONB3 ONB2 ONB1 ONB0 zn_decode
-XOUT VDD VSS S OUT NFIX PDI PDB zn_output
+XOUT VDD VSS S OUT NFIX PDI PDB VREF zn_output
 
 * integrator capacitors, 20 pF each; bottom plates on VSS and on the low-impedance S
 XC1 X VSS cap_cmim w=115.4u l=115.4u $ 13317 um2 at 1.5 fF/um2 is 20.0 pF

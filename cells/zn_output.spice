@@ -1,38 +1,30 @@
 * zn_output inverting output mirror with a held input
-.subckt zn_output VDD VSS S OUT NFIX PD PDB
+.subckt zn_output VDD VSS S OUT NFIX PD PDB VREF
 
 * PMOS bias line from the fixed reference
-XMN1 PB NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ unit copy of NFIX, 5 uA
-XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
+XMN1 PB NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy of NFIX, 1.25 uA
+XMPB PB PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit diode; its offset moves both PMOS sources alike and leaves OUT's standing current
 XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
 
 * PMOS cascode gate
-XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ half unit, 2.5 uA into the cascode bias diode
-XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ a sixteenth of the unit's W/L at half its current, leaves the sources about 0.4 V
+XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy, 1.25 uA into the cascode bias diode
+XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ a thirty-second of the unit's W/L at a quarter of its current, leaves the sources about 0.4 V
 XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
 * NMOS cascode gate
-XMPR1 VBC PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
-XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=8u ng=1 $ keeps the mirror drains 70 mV above saturation with 14 uA into S at slow_cold
+XMPR1 VBC PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
+XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=16u ng=1 $ keeps the mirror drains 70 mV above saturation with 14 uA into S at slow_cold
 XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
 
-* mid-supply reference, a copy of the strong VREF divider of zn_bias
-XMHT H3 PD VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch
-XMH1 H2 H2 H3 H3 sg13_hv_pmos w=6u l=2u $ four equal diodes put VH at VDD/2
-XMH2 VH VH H2 H2 sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMH3 H1 H1 VH VH sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMH4 H0 H0 H1 H1 sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMHB H0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch
+* follower replica: half a finger of XMF at a twenty-fourth of its current
+XMRS SR PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
+XMFR GR VBF SR SR sg13_hv_pmos w=2u l=0.5u ng=1 $ half of one of the twelve fingers of XMF
+XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=8u ng=1 $ puts the replica's drain near G
 
-* follower replica: one finger of XMF at a twelfth of its current
-XMRS SR PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
-XMFR GR VBF SR SR sg13_hv_pmos w=4u l=0.5u ng=1 $ one of the twelve fingers of XMF
-XMGR GR GR VSS VSS sg13_hv_nmos w=2u l=8u ng=1 $ puts the replica's drain near G
-
-* servo that sets VBF so that the replica source, and with it S, sits at VH
+* servo that sets VBF so that the replica source, and with it S, sits at VREF
 XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
 XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
-XMA2 DB VH TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
+XMA2 DB VREF TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
 XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
 XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copy of XMA3
 XCBF VBF VSS cap_cmim w=12u l=12u $ 0.2 pF, dominant pole of the servo and an AC ground for XMF

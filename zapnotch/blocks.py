@@ -385,7 +385,7 @@ def output_terms(corner, setting, levels, frequency):
     body = _bias_lines(corner, setting) + (
         f"is 0 s dc {DC_INPUT:.6g} ac 0\n"
         f"vout out 0 dc {levels.out:.6g} ac 0\n"
-        "xo vdd 0 s out nfix pdi pdb zn_output\n")
+        "xo vdd 0 s out nfix pdi pdb vref zn_output\n")
     probes = {"iout": "-i(vout)", "zs": "v(s)", "yout": "-i(vout)"}
     drive_s, drive_out = _ac_runs(corner, "model_output", body, ["is", "vout"], probes)
     impedance = _at(drive_s, "zs", frequency)

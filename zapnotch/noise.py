@@ -254,7 +254,7 @@ def output_noise(corner, setting, levels):
     body = _bias_lines(corner, setting) + (
         f"is 0 s dc {DC_INPUT:.6g} ac 0\n"
         + port_reading("out", levels.out, OUTPUT_READING)
-        + "xo vdd 0 s out nfix pdi pdb zn_output\n")
+        + "xo vdd 0 s out nfix pdi pdb vref zn_output\n")
     spectra = noise_runs(preamble(corner, "zn_output noise", top=False), body, "is",
                          {"s": "s", "out": "read_out", "difference": "s,read_out"}, "noise_output", corner.folder)
     at_s, at_out, difference = spectra["s"], spectra["out"], spectra["difference"]

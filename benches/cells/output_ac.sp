@@ -5,10 +5,11 @@ ifix vdd nfix 5u
 xdn nfix nfix 0 0 sg13_hv_nmos w=4u l=2u
 vpd pd 0 0
 vpdb pdb 0 {vdd}
+vref vref 0 {0.55*vdd}
 is 0 s dc 2u ac 1
 cs s 0 0.5p
 vout out 0 0.9
-xdut vdd 0 s out nfix pd pdb zn_output
+xdut vdd 0 s out nfix pd pdb vref zn_output
 .control
 save all @n.xdut.xmin.nsg13_hv_nmos[vds] @n.xdut.xmin.nsg13_hv_nmos[vdss]
 + @n.xdut.xmout.nsg13_hv_nmos[vds] @n.xdut.xmout.nsg13_hv_nmos[vdss]
