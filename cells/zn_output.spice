@@ -13,13 +13,13 @@ XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
 * NMOS cascode gate
 XMPR1 VBC PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
-XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=16u ng=1 $ keeps the mirror drains 70 mV above saturation with 14 uA into S at slow_cold
+XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=22u ng=1 $ keeps the mirror drains about 80 mV above saturation with 14 uA into S at every corner
 XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
 
 * follower replica: half a finger of XMF at a twenty-fourth of its current
 XMRS SR PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
 XMFR GR VBF SR SR sg13_hv_pmos w=2u l=0.5u ng=1 $ half of one of the twelve fingers of XMF
-XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=8u ng=1 $ puts the replica's drain near G
+XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=14u ng=1 $ puts the replica's drain near G
 
 * servo that sets VBF so that the replica source, and with it S, sits at VREF
 XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
@@ -53,10 +53,10 @@ XMFD DF EN VDD VDD sg13_hv_pmos w=2u l=0.45u $ feeds the sink from VDD until EN
 XMGOFF G ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the mirror off until EN
 
 * input and output of the 1:1 mirror, each with its cascode
-XMIN DI G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ 20 uA standing plus signal; 144 um2 at gm/Id near 6 for matching
-XMCI S VBC DI VSS sg13_hv_nmos w=16u l=1u ng=4 $ input cascode, same drain voltage as the output side
-XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ copy of XMIN
-XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
+XMIN DI G VSS VSS sg13_hv_nmos w=10u l=8u ng=2 $ 20 uA standing plus signal; 80 um2 at gm/Id near 3.4 for 0.26 % of gain sigma with the delay of a 24 by 6 um pair
+XMCI S VBC DI VSS sg13_hv_nmos w=64u l=1u ng=16 $ input cascode, same drain voltage as the output side
+XMOUT DO G VSS VSS sg13_hv_nmos w=10u l=8u ng=2 $ copy of XMIN
+XMCO OUT VBC DO VSS sg13_hv_nmos w=64u l=1u ng=16 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
 * standing source at OUT, 50 uA less the mirror's 20 uA standing current
 XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, 50 uA nominal; OUT keeps what the mirror's 20 uA leaves (27.4 uA, output_ac cell bench, typical)
