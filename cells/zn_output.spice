@@ -13,16 +13,16 @@ XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
 * NMOS cascode gate
 XMPR1 VBC PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
-XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=22u ng=1 $ keeps the mirror drains about 80 mV above saturation with 14 uA into S at every corner
+XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=18u ng=1 $ keeps the mirror drains about 70 mV above saturation with 14 uA into S at every corner
 XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
 
 * follower replica: half a finger of XMF at a twenty-fourth of its current
 XMRS SR PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
 XMFR GR VBF SR SR sg13_hv_pmos w=2u l=0.5u ng=1 $ half of one of the twelve fingers of XMF
-XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=14u ng=1 $ puts the replica's drain near G
+XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ puts the replica's drain near G
 
 * servo that sets VBF so that the replica source, and with it S, sits at VREF
-XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
+XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA; a smaller tail raises Z_S at 1 MHz
 XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
 XMA2 DB VREF TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
 XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
@@ -53,14 +53,14 @@ XMFD DF EN VDD VDD sg13_hv_pmos w=2u l=0.45u $ feeds the sink from VDD until EN
 XMGOFF G ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the mirror off until EN
 
 * input and output of the 1:1 mirror, each with its cascode
-XMIN DI G VSS VSS sg13_hv_nmos w=10u l=8u ng=2 $ 20 uA standing plus signal; 80 um2 at gm/Id near 3.4 for 0.26 % of gain sigma with the delay of a 24 by 6 um pair
-XMCI S VBC DI VSS sg13_hv_nmos w=64u l=1u ng=16 $ input cascode, same drain voltage as the output side
-XMOUT DO G VSS VSS sg13_hv_nmos w=10u l=8u ng=2 $ copy of XMIN
-XMCO OUT VBC DO VSS sg13_hv_nmos w=64u l=1u ng=16 $ output cascode, wide for a small saturation voltage at the lowest OUT
+XMIN DI G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ 20 uA standing plus signal; 98 um2 at gm/Id near 4 for 0.28 % of gain sigma with the delay of a 24 by 6 um pair
+XMCI S VBC DI VSS sg13_hv_nmos w=32u l=1u ng=8 $ input cascode, same drain voltage as the output side
+XMOUT DO G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ copy of XMIN
+XMCO OUT VBC DO VSS sg13_hv_nmos w=32u l=1u ng=8 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
-* standing source at OUT, 50 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, 50 uA nominal; OUT keeps what the mirror's 20 uA leaves (27.4 uA, output_ac cell bench, typical)
-XMO2 OUT PC DP VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode for output resistance
+* standing source at OUT, 45 uA less the mirror's 20 uA standing current
+XMO1 DP PB VDD VDD sg13_hv_pmos w=72u l=2u ng=18 $ nine units of the fixed reference, 45 uA nominal; OUT keeps what the mirror's 20 uA leaves
+XMO2 OUT PC DP VDD sg13_hv_pmos w=36u l=1u ng=9 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 
 * TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
