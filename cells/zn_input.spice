@@ -2,8 +2,13 @@
 .subckt zn_input VDD VSS IN Z NFIX PD PDB
 
 * PMOS bias line from the fixed reference
-XMN1 PB NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy of NFIX, 1.25 uA
-XMPB PB PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit diode; its offset moves source and sink alike
+* Stack unit devices for the quarter copies, so that the source into Z keeps the unit's systematic error and the sink's.
+XMN1A PB NFIX N1C VSS sg13_hv_nmos w=4u l=2u ng=1 $ four NFIX units in series, 1.25 uA, 32 um2 for 1.2 mV sigma VT
+XMN1B N1C NFIX N1B VSS sg13_hv_nmos w=4u l=2u ng=1 $ second of the four
+XMN1C N1B NFIX N1A VSS sg13_hv_nmos w=4u l=2u ng=1 $ third of the four
+XMN1D N1A NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ fourth of the four
+XMPBA PB PB PBA VDD sg13_hv_pmos w=4u l=2u ng=1 $ two half PMOS units in series, a quarter unit diode, 16 um2 for 1.1 mV sigma VT
+XMPBB PBA PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ second of the two
 XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
 
 * PMOS cascode gate
@@ -11,16 +16,10 @@ XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy, 1.25 uA into th
 XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ a thirty-second of the unit's W/L at a quarter of its current, leaves the sources about 0.4 V of Vds
 XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
-* source into Z, matched to the sink at IN
+* source into Z and sink at IN, both copies of NFIX
 XMPS1 D1 PB VDD VDD sg13_hv_pmos w=48u l=2u ng=12 $ six units, 30 uA, so that the common-gate device keeps 4 uA at 12 uA of input at slow_cold
 XMPS2 Z PC D1 VDD sg13_hv_pmos w=24u l=1u ng=6 $ cascode keeps the output resistance at Z high
-
-* sink at IN, from a PMOS unit of its own so that it tracks the source into Z
-XMPN DN PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit, 5 uA
-XMPNC NB PC DN VDD sg13_hv_pmos w=4u l=1u $ cascode, same Vds as the source devices
-XMNB NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ NMOS unit diode, at the Vds of the sink
-XMNBOFF NB PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the sink off in power-down
-XMNS IN NB VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA; IN sits near V(NB)
+XMNS IN NFIX VSS VSS sg13_hv_nmos w=24u l=2u ng=6 $ six units, 30 uA; IN sits near V(NFIX), so the sink copies the NFIX diode at its own Vds
 
 * common-gate device
 XMCG Z VCG IN VSS sg13_hv_nmos w=40u l=0.5u ng=8 $ about 400 uS at 28 uA, input pole near 12 MHz with 5.3 pF at IN
