@@ -27,11 +27,31 @@ XMBD BSW BOOST VSS VSS sg13_hv_nmos w=1u l=0.45u $ opens the unit switches at on
 XMBU BSW BOOST VDD VDD sg13_hv_pmos w=0.5u l=8u $ weak pull-up, ends the boost as a ramp
 XCB BSW VSS cap_cmim w=28u l=28u $ 1.2 pF sets the ramp with XMBU
 
-* fixed reference, 5 uA from a kit resistor
-XMFSW RF PDI VDD VDD sg13_hv_pmos w=4u l=0.45u $ supply switch
-XRF RF NFIX VSS rhigh w=0.5u l=170u $ 500 kOhm: (VDD - Vgs)/R is 5 uA at typical
-XMFD NFIX NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ NFIX unit diode
+* fixed reference: the loop holds G at the Vgs of a unit at the unit current, and R sets that current
+* The rppd resistor spreads 10 % over the process and hardly moves with temperature, and the supply does not
+* enter, so the unit current spreads far less than (VDD - Vgs)/R on rhigh did. NFIX is a diode of its own,
+* so that the gate load of the NFIX line stays out of the loop.
+XMFSW PS PDI VDD VDD sg13_hv_pmos w=4u l=0.45u $ supply switch
+XMFP1 PB PB PS PS sg13_hv_pmos w=2u l=8u $ PMOS diode of the resistor branch, long for output resistance
+XMFP2 D PB PS PS sg13_hv_pmos w=2u l=8u $ one diode unit into XMFD
+XMFP3 NFIX PB PS PS sg13_hv_pmos w=4u l=8u ng=2 $ two diode units into the NFIX diode
+XMFD D G VSS VSS sg13_hv_nmos w=1u l=2u $ quarter NFIX unit at a quarter of the unit current; the loop sets its gate
+XMFF PB D G VSS sg13_hv_nmos w=2u l=1u $ follower that drives G and the resistor
+XRF G VSS VSS rppd w=0.5u l=1280u $ 670 kOhm carries a quarter of the unit current at the unit's Vgs
+XCD D VSS cap_cmim w=18u l=18u $ 0.5 pF makes D the dominant pole of the loop
+XMFN NFIX NFIX VSS VSS sg13_hv_nmos w=2u l=2u $ half an NFIX unit at half the unit current
 XMFOFF NFIX PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds NFIX low in power-down
+XMFGOFF G PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds G low in power-down
+XMDOFF D PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the follower off in power-down
+
+* start-up: lift D while G is low
+* SU is set high in power-down and follows VDD up on a supply ramp, which starts the loop at once, and a weak pull-up
+* restarts it from any later stop.
+XMST PS SU D VSS sg13_hv_nmos w=0.5u l=2u $ follower from SU that lifts D and turns XMFF on
+XMSS SU G VSS VSS sg13_hv_nmos w=4u l=1u $ clears SU once G is up
+XMSU SU PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ sets SU in power-down
+XCSU SU VDD cap_cmim w=10u l=10u $ 0.15 pF ties SU to VDD on a supply ramp
+XMSW SU W8 VDD VDD sg13_hv_pmos w=4u l=1u $ copy of XMW1, the weak divider's few nA, so the loop cannot rest in its zero state
 
 * PMOS line for the wake timer, cut once BOOST has fallen
 XMTN PT NFIX TG VSS sg13_hv_nmos w=4u l=2u ng=1 $ one NFIX unit
@@ -49,17 +69,17 @@ XMB1N BOOST T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ threshold inverter
 * Latch T2 high, since the cut line no longer charges it and leakage would restart the boost.
 XMT2K T2 BOOST VDD VDD sg13_hv_pmos w=0.5u l=4u $ weak, so that XMT2R resets it
 
-* VREF: a resistor divider at 5/9 of VDD when awake, a weak diode divider always
+* VREF: a resistor divider at 5/9 of VDD when awake, 0.8 MOhm seen from VREF, a weak diode divider always
 XMRS VR9 PDI VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch of the strong divider
-XRV1 VR9 VR8 VSS rhigh w=0.5u l=62u $ nine equal 180 kOhm segments, 2 uA
-XRV2 VR8 VR7 VSS rhigh w=0.5u l=62u $ strong divider
-XRV3 VR7 VR6 VSS rhigh w=0.5u l=62u $ strong divider
-XRV4 VR6 VREF VSS rhigh w=0.5u l=62u $ strong divider
-XRV5 VREF VR4 VSS rhigh w=0.5u l=62u $ strong divider
-XRV6 VR4 VR3 VSS rhigh w=0.5u l=62u $ strong divider
-XRV7 VR3 VR2 VSS rhigh w=0.5u l=62u $ strong divider
-XRV8 VR2 VR1 VSS rhigh w=0.5u l=62u $ strong divider
-XRV9 VR1 VR0 VSS rhigh w=0.5u l=62u $ strong divider
+XRV1 VR9 VR8 VSS rhigh w=0.5u l=124u $ nine equal 360 kOhm segments, 1 uA
+XRV2 VR8 VR7 VSS rhigh w=0.5u l=124u $ strong divider
+XRV3 VR7 VR6 VSS rhigh w=0.5u l=124u $ strong divider
+XRV4 VR6 VREF VSS rhigh w=0.5u l=124u $ strong divider
+XRV5 VREF VR4 VSS rhigh w=0.5u l=124u $ strong divider
+XRV6 VR4 VR3 VSS rhigh w=0.5u l=124u $ strong divider
+XRV7 VR3 VR2 VSS rhigh w=0.5u l=124u $ strong divider
+XRV8 VR2 VR1 VSS rhigh w=0.5u l=124u $ strong divider
+XRV9 VR1 VR0 VSS rhigh w=0.5u l=124u $ strong divider
 XMRSN VR0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch, so the weak divider alone holds VREF in power-down
 XCVR VREF VSS cap_cmim w=37u l=37u $ 2 pF against the OTA's input kick and the divider's noise
 XMW1 W8 W8 VDD VDD sg13_hv_pmos w=4u l=1u $ nine equal diodes below threshold, also 5/9 of VDD
