@@ -9,7 +9,7 @@ XMI2N PDI PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ drives every block's switches
 
 * gm input: released in power-down so that the pin carries nothing
 XMGSW IBGM PDB NGM VSS sg13_hv_nmos w=8u l=0.45u $ series switch, a few mV at 10 uA
-XMGD NGM NGM VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ NGM unit diode
+XMGD NGM NGM VSS VSS sg13_hv_nmos w=4.5u l=18u $ NGM diode, 81 um2 for 0.78 mV sigma VT near 0.35 V of overdrive
 XMGOFF NGM PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds NGM low in power-down
 
 * NRX line: IBRX straight into three equal unit diodes

@@ -3,9 +3,9 @@
 .subckt zn_ota VDD VSS INP INN Z ZC NGM PD PDB
 
 * tail bias from NGM
-XMref   ptail NGM   VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the bias diode, takes I_BGM
-XMptd   ptail ptail VDD VDD sg13_hv_pmos w=10u l=1u $ tail reference, one tail finger
-XMtail  tail  ptail VDD VDD sg13_hv_pmos w=80u l=1u ng=8 $ eight fingers give the 1:8 tail
+XMref   ptail NGM   VSS VSS sg13_hv_nmos w=4.5u l=18u $ copy of the 4.5/18 um bias diode, takes I_BGM; 0.78 mV sigma VT, 0.5 % of current with XMGD near 0.35 V of overdrive
+XMptd   ptail ptail VDD VDD sg13_hv_pmos w=4u l=4u $ tail reference, one tail finger; 1.1 mV sigma VT
+XMtail  tail  ptail VDD VDD sg13_hv_pmos w=32u l=4u ng=8 $ eight fingers give the 1:8 tail, 0.6 % sigma of tail current with XMptd, small enough to charge within 0.3 us at wake-up
 
 * input pair
 * Bulk is tied to the common source, which removes body effect from the slow_cold headroom.
@@ -13,11 +13,11 @@ XMinp   na INP tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ gm/Id near 20 at the l
 XMinn   nb INN tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ matches XMinp
 
 * cascode bias
-XMbn    vbn ptail VDD VDD sg13_hv_pmos w=20u l=1u ng=2 $ two tail fingers, 2 I_BGM
-XMbnt   vnt vbn   VSS VSS sg13_hv_nmos w=0.5u l=2.8u $ runs in triode; its Vds, a little over the mirror's Vdsat, tracks it with current
-XMbnd   vbn vbn   vnt VSS sg13_hv_nmos w=1u l=0.45u $ cascode replica at the current density of XMcna
-XMbp    vbp NGM   VSS VSS sg13_hv_nmos w=8u l=2u ng=2 $ two bias-diode copies, 2 I_BGM
-XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=1u l=2u $ W/L of 1/2 keeps 50 mV on the mirrors and their cascodes from 0.35 to 3 uA of IBGM
+XMbn    vbn ptail VDD VDD sg13_hv_pmos w=2u l=4u $ half a tail finger, I_BGM/2
+XMbnt   vnt vbn   VSS VSS sg13_hv_nmos w=0.5u l=11.2u $ runs in triode; its Vds, a little over the mirror's Vdsat, tracks it with current
+XMbnd   vbn vbn   vnt VSS sg13_hv_nmos w=0.5u l=0.9u $ cascode replica at the current density of XMcna
+XMbp    vbp NGM   VSS VSS sg13_hv_nmos w=2.25u l=18u $ half a bias-diode copy, I_BGM/2
+XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=0.5u l=4u $ W/L of 1/8 at I_BGM/2, the density that W/L of 1/2 had at 2 I_BGM
 
 * NMOS diodes, wide-swing
 XMcna   na  vbn sna VSS sg13_hv_nmos w=2u l=0.45u $ twice the mirror width for a small overdrive

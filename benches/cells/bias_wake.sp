@@ -6,7 +6,7 @@ igm vdd ibgm 1.25u
 irx vdd ibrx 3u
 * loads on the lines: one unit mirror each, measured through 0 V sources
 * i(vdd) also carries the two pin sources and the three loads
-xlg dg ngm 0 0 sg13_hv_nmos w=4u l=2u
+xlg dg ngm 0 0 sg13_hv_nmos w=4.5u l=18u
 vlg vdd dg 2
 xlr dr nrx 0 0 sg13_hv_nmos w=16u l=8u
 vlr vdd dr 2

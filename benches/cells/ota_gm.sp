@@ -10,7 +10,7 @@ vpdb pdb 0 {vdd}
 
 * bias diode as in the bias block
 ibgm aux ngm dc 1u
-xbias ngm ngm 0 0 sg13_hv_nmos w=4u l=2u
+xbias ngm ngm 0 0 sg13_hv_nmos w=4.5u l=18u
 
 * inputs, INN offset from INP by vdiff
 vinp inp 0 1.5

@@ -11,7 +11,7 @@ vpdb pdb 0 {vdd}
 
 * bias for 251 uS at typical
 ibgm aux ngm dc 1.246u
-xbias ngm ngm 0 0 sg13_hv_nmos w=4u l=2u
+xbias ngm ngm 0 0 sg13_hv_nmos w=4.5u l=18u
 
 * 40 mVpk at 1 MHz on INN
 vinp inp 0 1.5

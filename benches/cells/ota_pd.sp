@@ -14,7 +14,7 @@ vpdb pdb 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 * bias diode, released and pulled low in power-down as the bias block does
 ibgm aux ngmsrc dc 1.246u
 spd ngmsrc ngm pd 0 swbias
-xbias ngm ngm 0 0 sg13_hv_nmos w=4u l=2u
+xbias ngm ngm 0 0 sg13_hv_nmos w=4.5u l=18u
 xpull ngm pd 0 0 sg13_hv_nmos w=1u l=0.5u
 .model swbias sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
 

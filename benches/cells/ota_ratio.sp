@@ -10,7 +10,7 @@ vpdb pdb 0 {vdd}
 
 * bias for 251 uS at typical
 ibgm aux ngm dc 1.246u
-xbias ngm ngm 0 0 sg13_hv_nmos w=4u l=2u
+xbias ngm ngm 0 0 sg13_hv_nmos w=4.5u l=18u
 
 * inputs at VREF, the AC drive on INN
 vinp inp 0 {vdd/2}
