@@ -18,6 +18,15 @@ c1 xc 0 20p
 xc vdd 0 y x nrx out pd pdb on on3 on on on onb onb3 onb onb onb gp gn a b kp zn_core
 vout out 0 1.0
 
+* loads of the top cell on the core's nets, those on X beyond the sense source
+* The followers charge every load on X, so the sense source must carry their current too.
+cwx xc 0 30f
+cjai a vdd 7.6f
+cjxi xc vdd 11.9f
+cjxw xc 0 10.4f
+cjbw b 0 8.1f
+cjkw kp 0 9.1f
+
 .option reltol=1e-4
 .control
 ac lin 1 1k 1k
