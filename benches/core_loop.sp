@@ -9,7 +9,7 @@ zn_core gate-line loops: step of the follower current at codes 8, 16 and 31
 vdd vdd 0 {vdd}
 vpd pd 0 0
 igm vdd ibgm 1.3u
-ibrx pbrx 0 1u
+ibrx pbrx 0 3u
 xdbrx pbrx pbrx vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xobrx ibrx pbrx vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xbias vdd 0 ibgm ibrx pd ngm nrx nfix vref pdi pdb y x sh zn_bias

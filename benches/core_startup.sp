@@ -9,9 +9,9 @@ zn_core start-up on a slow supply ramp with PD low
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vcore vdd vddc 0
 
-* bias pins fed from the ramping supply through 2.5 MOhm, about 1 uA at full supply
+* bias pins fed from the ramping supply, about 1 uA into IBGM and 3 uA into IBRX at full supply
 rgm vdd ibgm 2.5meg
-rrx vdd ibrx 2.5meg
+rrx vdd ibrx 830k
 
 * PD low through a kit inverter, then one power-down pulse at 140 us as the reference wake-up
 vpdn pdn 0 pwl(0 0 {ramp} {vdd} 140u {vdd} 140.005u 0 150u 0 150.005u {vdd})

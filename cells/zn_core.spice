@@ -4,19 +4,19 @@
 * input followers
 * MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost
 * several percent of follower gain. Every other NMOS keeps its bulk on VSS.
-XMN1 KN Y A A sg13_hv_nmos w=0.5u l=1.4u $ long and narrow so Vgs matches MP2 Vsg and X sits on Y
+XMN1 KN Y A A sg13_hv_nmos w=1u l=1.4u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 5.9 mV sigma VT
 XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
 XAC A VCN AS VSS sg13_hv_nmos w=2u l=2u $ sink cascode, source near 0.2 V leaves room at Y = 1.4 V
-XMA1 AS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 2
-XMA2 AS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 2
-XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u $ MN1 current reused as the PMOS bias line, wide for headroom
-XMS B PVC VDD VDD sg13_hv_pmos w=8u l=2u $ twice XVC2 feeds MP1; from PIN, B and XKN would hold each other off at wake-up
+XMA1 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 1 of 2; 0.6 mV sigma VT, 0.4 % of Rx with XMA2
+XMA2 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 2 of 2
+XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ MN1 current reused as the PMOS bias line, wide for headroom
+XMS B PVC VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ twice XVC2 feeds MP1; from PIN, B and XKN would hold each other off at wake-up
 XMP1 KP Y B B sg13_hv_pmos w=2.5u l=1u $ wide so Vsg matches MN2 Vgs at half current
 XKP VSS A KP KP sg13_hv_pmos w=2.5u l=1u $ gate on A holds MP1 Vsd constant
 
 * output followers
 XMN2 FP B X X sg13_hv_nmos w=1.8u l=1.5u $ equal gm with MP2 keeps the pair linear, long for low gds
-XMP2 FN A X X sg13_hv_pmos w=4u l=1u $ equal gm with MN2 keeps the square-law pair linear
+XMP2 FN A X X sg13_hv_pmos w=8u l=1u ng=2 $ wide, so that A stays above the sink's headroom at 3.0 V; 1.6 mV sigma VT
 
 * PMOS reference, eight units
 * Units of the array and reference run at about 0.32 V of Vdsat for AC matching, and are small
@@ -34,7 +34,7 @@ XRP8 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
 * Each loop sets half of the array path delay, which must equal the output mirror path delay at
 * f_p so that the notch zero sits on the poles. The array gates hang behind the bit resistors,
 * so the code changes little of the load that the follower sees in the loop.
-XCP HP VCP FP VDD sg13_hv_pmos w=21u l=0.5u $ density of the array cascodes at four NRX copies
+XCP HP VCP FP VDD sg13_hv_pmos w=48u l=1u ng=6 $ long, so that HP's swing moves FP less than the output moves the array's drains
 XHP1 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 4
 XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
 XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
@@ -58,11 +58,12 @@ XRN7 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
 XRN8 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCA FN VSS sg13_hv_nmos w=11u l=0.5u $ density of the array cascodes at four half-MD copies
-XHN1 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
-XHN2 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
-XHN3 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
-XHN4 HN PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
+XCN HN VCA FN VSS sg13_hv_nmos w=16u l=1u ng=2 $ long, so that HN's swing moves FN less than the output moves the array's drains
+XHN1 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
+XHN2 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
+XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
+XHN4 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
+XHNC HN VCP HNS VDD sg13_hv_pmos w=8u l=0.5u $ cascode keeps the loop's DC gain, as XHPC does for the PMOS loop
 XFN VDD HN GN VSS sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA
 XCHN HN VSS cap_cmim w=6.5u l=6.5u $ 63 fF; with the gate of XFN it sets the crossover, 45 fF rang 17 % with the drawn gate line
 XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
@@ -79,13 +80,14 @@ XFK11 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX dio
 XFK12 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 12 of 12
 
 * cascode bias
-XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=5u $ long diode leaves the PMOS units about 0.11 V above Vdsat
+XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=9u $ long diode leaves the PMOS units about 0.27 V above Vdsat
 XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
-XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=4u $ long diode for the sink cascode and XHPC
-XBNS VCN PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
-XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=5.5u $ puts FN near 0.39 V, so the NMOS units have headroom and OUT can go to 0.5 V
+XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=6u $ long diode for the sink cascodes and XHPC, AS near 0.22 V over the 16/8 um sinks
+XBNS VCN VCP VDD VDD sg13_hv_pmos w=1u l=9u $ copy of XBP, so that VCN starts from NRX before the cascoded XVC1 conducts
+XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=8u $ puts FN near 0.5 V, so that the NMOS units keep about 0.2 V above Vdsat
 XBAS VCA PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
-XVC1 PVC NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one bench-diode copy; VCN taken from PIN would hold the sink cascode off at wake-up
+XVK PVC VCN VK VSS sg13_hv_nmos w=1u l=2u $ half of XAC, so that XVC1's drain sits with XMA's
+XVC1 VK NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, 0.6 mV sigma VT; it sets MP1's current, so it must copy as XMA does
 XVC2 PVC PVC VDD VDD sg13_hv_pmos w=4u l=2u $ PMOS diode for the cascode bias
 
 * power-down clamps

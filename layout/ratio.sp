@@ -8,8 +8,10 @@ von3 on3 0 {vdd}
 vonb3 onb3 0 0
 von on 0 0
 vonb onb 0 {vdd}
-ibrx vdd nrx 1.2u
-xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+ibrx vdd nrx 3.6u
+xbd1 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd2 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd3 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
 
 * conveyor drives C1 through the sense source, OUT held at 1 V
 vy y 0 1.5 ac 1

@@ -9,13 +9,13 @@ import klayout.db as db
 # Copies that share every terminal are drawn as the fingers of one device (XHP for XHP1 to XHP4, XFS, XHN,
 # XFK), and no finger is wider than 8 um; LVS merges parallel devices.
 SIZE = {
-    "XMN1": (0.5, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (4, 2, 1), "XMA2": (4, 2, 1),
+    "XMN1": (1, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (16, 8, 2), "XMA2": (16, 8, 2),
     "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
-    "XMN2": (1.8, 1.5, 1), "XMP2": (4, 1, 1),
-    "XCP": (21, 0.5, 3), "XHP": (16, 2, 2), "XHPC": (4, 1, 1), "XFP": (32, 0.5, 4), "XFS": (32, 2, 4),
-    "XCN": (11, 0.5, 2), "XHN": (16, 2, 2), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
-    "XBP": (1, 5, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 4, 1), "XBNS": (4, 2, 1),
-    "XBA": (0.5, 5.5, 1), "XBAS": (4, 2, 1), "XVC1": (4, 2, 1), "XVC2": (4, 2, 1),
+    "XMN2": (1.8, 1.5, 1), "XMP2": (8, 1, 2),
+    "XCP": (48, 1, 6), "XHP": (16, 2, 2), "XHPC": (4, 1, 1), "XFP": (32, 0.5, 4), "XFS": (32, 2, 4),
+    "XCN": (16, 1, 2), "XHN": (16, 2, 2), "XHNC": (8, 0.5, 1), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
+    "XBP": (1, 9, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 6, 1), "XBNS": (1, 9, 1),
+    "XBA": (0.5, 8, 1), "XBAS": (4, 2, 1), "XVK": (1, 2, 1), "XVC1": (16, 8, 2), "XVC2": (4, 2, 1),
     "unit_p": (0.8, 3.2, 1), "unit_n": (0.9, 5.4, 1),
     "XSP0": (0.5, 0.5, 1), "XSP1": (0.5, 0.5, 1), "XSP2": (1, 0.5, 1), "XSP3": (2, 0.5, 1), "XSP4": (4, 0.5, 1),
     "XSN0": (0.5, 0.5, 1), "XSN1": (0.5, 0.5, 1), "XSN2": (1, 0.5, 1), "XSN3": (2, 0.5, 1), "XSN4": (4, 0.5, 1),
@@ -45,9 +45,9 @@ NETS = {
     "XMN2": "FP B X X", "XMP2": "FN A X X",
     "XCP": "HP VCP FP VDD", "XHP": "HPS NRX VSS VSS", "XHPC": "HP VCN HPS VSS", "XFP": "VSS HP GP VDD",
     "XFS": "GP PIN VDD VDD",
-    "XCN": "HN VCA FN VSS", "XHN": "HN PIN VDD VDD", "XFN": "VDD HN GN VSS", "XFK": "GN NRX VSS VSS",
-    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN PVC VDD VDD",
-    "XBA": "VCA VCA VSS VSS", "XBAS": "VCA PVC VDD VDD", "XVC1": "PVC NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
+    "XCN": "HN VCA FN VSS", "XHN": "HNS PIN VDD VDD", "XHNC": "HN VCP HNS VDD", "XFN": "VDD HN GN VSS", "XFK": "GN NRX VSS VSS",
+    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN VCP VDD VDD",
+    "XBA": "VCA VCA VSS VSS", "XBAS": "VCA PVC VDD VDD", "XVK": "PVC VCN VK VSS", "XVC1": "VK NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
     "XZ1": "PIN PDB VDD VDD", "XZ10": "PVC PDB VDD VDD", "XZ2": "A PDB VDD VDD", "XZ3": "HP PDB VDD VDD",
     "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
     "XZ6": "B PD VSS VSS", "XZ7": "HN PD VSS VSS", "XZ8": "GN PD VSS VSS", "XZ9": "VCN PD VSS VSS",
@@ -67,7 +67,7 @@ for bit in range(5):
 
 BIT_LINES = {f"{line}{bit}" for line in ("GP", "GN") for bit in range(5)}
 
-PMOS = {"XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XBP", "XBNS", "XBAS", "XVC2",
+PMOS = {"XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XHNC", "XBP", "XBNS", "XBAS", "XVC2",
         "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
 
 PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2", "ON1", "ON0",
@@ -108,6 +108,7 @@ RING = 1640          # n-well ring of an isolated p-well, its tie enclosed by 0.
 RING_CLEAR = 650     # ring to the island's NMOS (NW.d1)
 TAP_CLEAR = 650      # ring to the island's P+ tap (NW.f1)
 ISLAND_GAP = 400     # the island's tap to its NMOS, pSD kept 0.4 um from the gate (pSD.j1)
+ISLAND_TAP = 500     # an island's tap, no taller than its smallest device
 
 
 def um(value):
@@ -293,16 +294,16 @@ class Row:
         self.order, self.gate_order = order or [], gate_order or []
         self.wells = []
 
-    def item_height(self, item):
+    def item_height(self, item, well=None):
         if item == "tap":
-            return 800
+            return ISLAND_TAP if well == "iso" else 800
         if item in RESISTOR:
             return um(segments(item)[1]) + 1020
         width, length, fingers = size_of(item)
         return um(length) + 680 if self.upright else um(width / fingers)
 
     def height(self):
-        return max(self.item_height(item) for _, items in self.segments for item in items)
+        return max(self.item_height(item, well) for (well, _), items in self.segments for item in items)
 
     def reach(self):
         """Wells below the row base and above it, then channels below and above."""
@@ -328,14 +329,15 @@ class Row:
                 x += SEGMENT_GAP[tuple(sorted((previous, well)))]
             previous = well
             start = x
-            segment_height = max(self.item_height(item) for item in items)
+            segment_height = max(self.item_height(item, well) for item in items)
             if well == "iso":
                 x += RING + TAP_CLEAR
             for position, item in enumerate(items):
                 if position:
                     x += ISLAND_GAP if well == "iso" else GAP
                 if item == "tap":
-                    x, pins = chip.tap(well in ("sub", "iso"), x, y, min(segment_height, 2000), net)
+                    height = ISLAND_TAP if well == "iso" else min(segment_height, 2000)
+                    x, pins = chip.tap(well in ("sub", "iso"), x, y, height, net)
                 elif item in RESISTOR:
                     x, pins = chip.resistor(item, x, y)
                 elif self.upright:
@@ -427,8 +429,9 @@ class Row:
 
 
 def array_rows(kind):
-    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns; the NMOS
-    rows are flipped, so that both arrays turn their gate channels towards their bit rows."""
+    """Dummy row, three unit rows and a dummy row, with well or substrate ties between columns, each tie with a
+    dummy on both sides; the NMOS rows are flipped, so that both arrays turn their gate channels towards their
+    bit rows. The unit rows share one name, so that the stacking gives them one pitch."""
     reference, unit, dummy = ("XRP", "XP", "dummy_p") if kind == "p" else ("XRN", "XN", "dummy_n")
     well = ("nwell", "VDD") if kind == "p" else ("sub", "VSS")
     plan = [CENTROID[0], CENTROID[1], CENTROID[0][::-1]]
@@ -443,7 +446,7 @@ def array_rows(kind):
         items = ["tap", dummy]
         for column in range(13):
             if column in TAPS_BEFORE:
-                items.append("tap")
+                items += [dummy, "tap", dummy]
             if line is None:
                 items.append(dummy)
                 continue
@@ -461,7 +464,7 @@ def array_rows(kind):
             rows.append(Row([(well, items)], upright=True, flip=kind == "n"))
         else:
             rows.append(Row([(well, items)], order=drain[:1], gate_order=quiet + drain[1:], upright=True,
-                            flip=kind == "n"))
+                            flip=kind == "n", name=f"units_{kind}"))
     return rows
 
 
@@ -493,11 +496,12 @@ def floorplan():
     return (
         [cascode_row("n"), bit_row("n")]
         + array_rows("n")
-        + [Row([(("sub", "VSS"), ["tap", "XBA", "XBN", "XBPS", "XVC1", "XZ9", "XZ11", "XZ8", "XFK", "XFN", "XZ7",
+        + [Row([(("sub", "VSS"), ["tap", "XBA", "XBN", "XBPS", "XVK", "XZ9", "XZ11", "XZ8", "XFK", "XFN", "XZ7",
                                   "XCN", "tap"]),
-                (("nwell", "VDD"), ["tap", "XHN"])],
+                (("nwell", "VDD"), ["tap", "XHN", "XHNC"])],
                order=["GN", "FN"], name="loop_n"),
-           Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "XAC", "tap"]),
+           Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "XVC1", "tap"])], order=["AS", "VK"]),
+           Row([(("sub", "VSS"), ["tap", "XKN", "XAC", "tap"]),
                 (("iso", "A"), ["tap", "XMN1"]),
                 (("nwell", "VDD"), ["tap", "XZ2"]),
                 (("nwell", "KP"), ["tap", "XKP"]),
@@ -505,7 +509,7 @@ def floorplan():
                 (("iso", "X"), ["tap", "XMN2"]),
                 (("nwell", "B"), ["tap", "XMP1"]),
                 (("nwell", "VDD"), ["tap", "XMS"]),
-                (("sub", "VSS"), ["tap", "XKN", "XZ6", "tap"])],
+                (("sub", "VSS"), ["tap", "XZ6", "tap"])],
                order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
                gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
            Row([(("nwell", "VDD"), ["tap", "XZ10", "XVC2", "XBAS", "XBNS", "XBP", "XZ5", "XMD", "XZ1", "tap", "XFS",
@@ -574,15 +578,25 @@ def build(path):
     chip = Chip()
     rows = floorplan()
 
-    # stack the rows with their channels
+    # stack the rows with their channels, the unit rows of each array at one pitch
+    # Bits 0 to 2 sit in the middle unit row only, so they share the reference centroid only when the
+    # rows above and below it are equally far from it.
+    steps = []
+    for previous, row in zip(rows, rows[1:]):
+        _, previous_wells, _, previous_channels = previous.reach()
+        well_below, _, channel_below, _ = row.reach()
+        steps.append(max(previous_wells + ROW_CLEAR + well_below, previous_channels + 400 + channel_below))
+    pitch = {}
+    for previous, row, step in zip(rows, rows[1:], steps):
+        if row.name.startswith("units") and previous.name == row.name:
+            pitch[row.name] = max(pitch.get(row.name, 0), step)
     y = 0
-    wells_top = channels_top = None
-    for row in rows:
-        well_below, well_above, channel_below, channel_above = row.reach()
-        if wells_top is not None:
-            y = max(wells_top + ROW_CLEAR + well_below, channels_top + 400 + channel_below)
+    rows[0].build(chip, 0, y)
+    for previous, row, step in zip(rows, rows[1:], steps):
+        if row.name.startswith("units") and previous.name == row.name:
+            step = pitch[row.name]
+        y += step
         row.build(chip, 0, y)
-        wells_top, channels_top = y + well_above, y + channel_above
 
     # route each row's channels
     tracks = []

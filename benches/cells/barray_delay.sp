@@ -14,8 +14,10 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-ibrx vdd nrx 1.2u
-xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+ibrx vdd nrx 3.6u
+xbd1 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd2 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd3 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
 
 * conveyor drives C1 through the sense source, OUT held at 1 V
 vy y 0 1.65 ac 1

@@ -9,8 +9,10 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 vb4 b4 0 0
 vb3 b3 0 {vdd}
-ibrx vdd nrx 1.2u
-xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+ibrx vdd nrx 3.6u
+xbd1 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd2 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd3 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
 
 * conveyor drives 20 pF, OUT on a source
 vy y 0 1.5 ac 1

@@ -12,8 +12,10 @@ vb4 b4 0 0
 vb3 b3 0 {vdd}
 
 * copy A takes the AC input at Y
-ibrxa vddr nrxa 1.25u
-xbda nrxa nrxa 0 0 sg13_hv_nmos w=4u l=2u
+ibrxa vddr nrxa 3.75u
+xbda1 nrxa nrxa 0 0 sg13_hv_nmos w=16u l=8u
+xbda2 nrxa nrxa 0 0 sg13_hv_nmos w=16u l=8u
+xbda3 nrxa nrxa 0 0 sg13_hv_nmos w=16u l=8u
 vy y 0 1.5 ac 1
 c1a xa 0 20p
 cwa xa 0 0.2p
@@ -22,8 +24,10 @@ xda vddr 0 b4 b3 0 0 0 pdb on4a on3a on2a on1a on0a onb4a onb3a onb2a onb1a onb0
 vouta outa 0 1.0
 
 * copy B takes a test current at X
-ibrxb vddr nrxb 1.25u
-xbdb nrxb nrxb 0 0 sg13_hv_nmos w=4u l=2u
+ibrxb vddr nrxb 3.75u
+xbdb1 nrxb nrxb 0 0 sg13_hv_nmos w=16u l=8u
+xbdb2 nrxb nrxb 0 0 sg13_hv_nmos w=16u l=8u
+xbdb3 nrxb nrxb 0 0 sg13_hv_nmos w=16u l=8u
 vyb yb 0 1.5
 c1b xb 0 20p
 cwb xb 0 0.2p
@@ -41,7 +45,7 @@ let target[0] = 15.9k
 let target[1] = 9.7k
 let target[2] = 40.8k
 let names = vector(3)
-let ibias = 1.25u
+let ibias = 3.75u
 let index = 0
 
 * search the bias for each Rx target

@@ -14,7 +14,9 @@ vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
 
 * bias line pulled low as the bias block does in power-down
-xbd nrx nrx 0 0 sg13_hv_nmos w=4u l=2u
+xbd1 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd2 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
+xbd3 nrx nrx 0 0 sg13_hv_nmos w=16u l=8u
 xbsw nrx vbias 0 0 sg13_hv_nmos w=1u l=0.5u
 
 * signal nodes held by the other blocks
