@@ -23,11 +23,11 @@ vout out 0 1.0
 * loads of the top cell on the core's nets, those on X beyond the sense source
 * The followers charge every load on X, so the sense source must carry their current too.
 cwx xc 0 30f
-cjai a vdd 7.6f
+cjai a vdd 8.1f
 cjxi xc vdd 11.9f
-cjxw xc 0 10.4f
-cjbw b 0 8.1f
-cjkw kp 0 9.1f
+cjxw xc 0 11.2f
+cjbw b 0 8.0f
+cjkw kp 0 8.9f
 
 .option reltol=1e-4
 .control
