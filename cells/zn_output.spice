@@ -2,8 +2,9 @@
 .subckt zn_output VDD VSS S OUT NFIX PD PDB VREF
 
 * PMOS bias line from the fixed reference
-XMN1 PB NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy of NFIX, 1.25 uA
-XMPB PB PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit diode; its offset moves both PMOS sources alike and leaves OUT's standing current
+XMN1A PB NFIX N1 VSS sg13_hv_nmos w=4u l=2u ng=1 $ two NFIX units in series, a half copy at 2.5 uA, so that PB settles within 0.4 us of wake-up
+XMN1B N1 NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ second of the two
+XMPB PB PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit diode; its offset moves both PMOS sources alike and leaves OUT's standing current
 XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
 
 * PMOS cascode gate
@@ -58,9 +59,9 @@ XMCI S VBC DI VSS sg13_hv_nmos w=32u l=1u ng=8 $ input cascode, same drain volta
 XMOUT DO G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ copy of XMIN
 XMCO OUT VBC DO VSS sg13_hv_nmos w=32u l=1u ng=8 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
-* standing source at OUT, 45 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=72u l=2u ng=18 $ nine units of the fixed reference, 45 uA nominal; OUT keeps what the mirror's 20 uA leaves
-XMO2 OUT PC DP VDD sg13_hv_pmos w=36u l=1u ng=9 $ cascode for output resistance
+* standing source at OUT, 35 uA less the mirror's 20 uA standing current
+XMO1 DP PB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 $ seven units of the fixed reference, 35 uA nominal; OUT keeps 15 uA, 3 uA at 12 uA of input at slow_hot
+XMO2 OUT PC DP VDD sg13_hv_pmos w=28u l=1u ng=7 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 
 * TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
