@@ -24,8 +24,8 @@ XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ puts the replica's drain near 
 
 * servo that sets VBF so that the replica source, and with it S, sits at VREF
 XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA; a smaller tail raises Z_S at 1 MHz
-XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
-XMA2 DB VREF TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
+XMA1 VBF SR TA TA sg13_hv_pmos w=2u l=2u ng=1 $ input pair, small so that its gate charge at wake-up moves VREF little; 3 mV sigma of offset at S
+XMA2 DB VREF TA TA sg13_hv_pmos w=2u l=2u ng=1 $ other half of the input pair, equal to XMA1
 XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
 XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copy of XMA3
 XCBF VBF VSS cap_cmim w=12u l=12u $ 0.2 pF, dominant pole of the servo and an AC ground for XMF
