@@ -51,7 +51,7 @@ XMST PS SU D VSS sg13_hv_nmos w=0.5u l=2u $ follower from SU that lifts D and tu
 XMSS SU G VSS VSS sg13_hv_nmos w=4u l=1u $ clears SU once G is up
 XMSU SU PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ sets SU in power-down
 XCSU SU VDD cap_cmim w=10u l=10u $ 0.15 pF ties SU to VDD on a supply ramp
-XMSW SU W8 VDD VDD sg13_hv_pmos w=4u l=1u $ copy of XMW1, the weak divider's few nA, so the loop cannot rest in its zero state
+XMSW SU W8 VDD VDD sg13_hv_pmos w=32u l=1u ng=4 $ copy of XMW1, the weak divider's few nA, so the loop cannot rest in its zero state
 
 * PMOS line for the wake timer, cut once BOOST has fallen
 XMTN PT NFIX TG VSS sg13_hv_nmos w=4u l=2u ng=1 $ one NFIX unit
@@ -82,15 +82,15 @@ XRV8 VR2 VR1 VSS rhigh w=0.5u l=124u $ strong divider
 XRV9 VR1 VR0 VSS rhigh w=0.5u l=124u $ strong divider
 XMRSN VR0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch, so the weak divider alone holds VREF in power-down
 XCVR VREF VSS cap_cmim w=37u l=37u $ 2 pF against the OTA's input kick and the divider's noise
-XMW1 W8 W8 VDD VDD sg13_hv_pmos w=4u l=1u $ nine equal diodes below threshold, also 5/9 of VDD
-XMW2 W7 W7 W8 W8 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW3 W6 W6 W7 W7 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW4 VREF VREF W6 W6 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW5 W4 W4 VREF VREF sg13_hv_pmos w=4u l=1u $ weak divider
-XMW6 W3 W3 W4 W4 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW7 W2 W2 W3 W3 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW8 W1 W1 W2 W2 sg13_hv_pmos w=4u l=1u $ weak divider
-XMW9 VSS VSS W1 W1 sg13_hv_pmos w=4u l=1u $ weak divider
+XMW1 W8 W8 VDD VDD sg13_hv_pmos w=32u l=1u ng=4 $ nine equal diodes below threshold, also 5/9 of VDD; wide enough to outrun the hot leakage of the held nodes
+XMW2 W7 W7 W8 W8 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW3 W6 W6 W7 W7 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW4 VREF VREF W6 W6 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW5 W4 W4 VREF VREF sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW6 W3 W3 W4 W4 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW7 W2 W2 W3 W3 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW8 W1 W1 W2 W2 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
+XMW9 VSS VSS W1 W1 sg13_hv_pmos w=32u l=1u ng=4 $ weak divider
 
 * hold switches on the capacitor nodes, open as soon as PD falls
 XMHZ Z PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum size, little charge and capacitance

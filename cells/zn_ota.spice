@@ -9,8 +9,8 @@ XMtail  tail  ptail VDD VDD sg13_hv_pmos w=32u l=4u ng=8 $ eight fingers give th
 
 * input pair
 * Bulk is tied to the common source, which removes body effect from the slow_cold headroom.
-XMinp   na INP tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ gm/Id near 20 at the low end, so 2 uA DC costs under 5 % gm
-XMinn   nb INN tail tail sg13_hv_pmos w=20u l=0.5u ng=4 $ matches XMinp
+XMinp   na INP tail tail sg13_hv_pmos w=25u l=0.5u ng=5 $ gm/Id near 20 at the low end, so 2 uA DC costs under 6 % gm; wider saves tail current but adds delay at na
+XMinn   nb INN tail tail sg13_hv_pmos w=25u l=0.5u ng=5 $ matches XMinp
 
 * cascode bias
 XMbn    vbn ptail VDD VDD sg13_hv_pmos w=2u l=4u $ half a tail finger, I_BGM/2
