@@ -1,38 +1,31 @@
 * zn_output inverting output mirror with a held input
-.subckt zn_output VDD VSS S OUT NFIX PD PDB
+.subckt zn_output VDD VSS S OUT NFIX PD PDB VREF
 
 * PMOS bias line from the fixed reference
-XMN1 PB NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ unit copy of NFIX, 5 uA
-XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
+XMN1A PB NFIX N1 VSS sg13_hv_nmos w=4u l=2u ng=1 $ two NFIX units in series, a half copy at 2.5 uA, so that PB settles within 0.4 us of wake-up
+XMN1B N1 NFIX VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ second of the two
+XMPB PB PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit diode; its offset moves both PMOS sources alike and leaves OUT's standing current
 XMPBOFF PB PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PB to VDD in power-down
 
 * PMOS cascode gate
-XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ half unit, 2.5 uA into the cascode bias diode
-XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ a sixteenth of the unit's W/L at half its current, leaves the sources about 0.4 V
+XMN2 PC NFIX VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ quarter copy, 1.25 uA into the cascode bias diode
+XMPC PC PC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ a thirty-second of the unit's W/L at a quarter of its current, leaves the sources about 0.4 V
 XMPCOFF PC PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PC to VDD in power-down
 
 * NMOS cascode gate
-XMPR1 VBC PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
-XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=8u ng=1 $ keeps the mirror drains 70 mV above saturation with 14 uA into S at slow_cold
+XMPR1 VBC PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
+XMBC VBC VBC VSS VSS sg13_hv_nmos w=0.8u l=18u ng=1 $ keeps the mirror drains about 70 mV above saturation with 14 uA into S at every corner
 XMBCOFF VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls VBC down in power-down
 
-* mid-supply reference, a copy of the strong VREF divider of zn_bias
-XMHT H3 PD VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch
-XMH1 H2 H2 H3 H3 sg13_hv_pmos w=6u l=2u $ four equal diodes put VH at VDD/2
-XMH2 VH VH H2 H2 sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMH3 H1 H1 VH VH sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMH4 H0 H0 H1 H1 sg13_hv_pmos w=6u l=2u $ equal to XMH1
-XMHB H0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch
+* follower replica: half a finger of XMF at a twenty-fourth of its current
+XMRS SR PB VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ quarter unit, 1.25 uA
+XMFR GR VBF SR SR sg13_hv_pmos w=2u l=0.5u ng=1 $ half of one of the twelve fingers of XMF
+XMGR GR GR VSS VSS sg13_hv_nmos w=1u l=10u ng=1 $ puts the replica's drain near G
 
-* follower replica: one finger of XMF at a twelfth of its current
-XMRS SR PB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ half unit, 2.5 uA
-XMFR GR VBF SR SR sg13_hv_pmos w=4u l=0.5u ng=1 $ one of the twelve fingers of XMF
-XMGR GR GR VSS VSS sg13_hv_nmos w=2u l=8u ng=1 $ puts the replica's drain near G
-
-* servo that sets VBF so that the replica source, and with it S, sits at VH
-XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA
-XMA1 VBF SR TA TA sg13_hv_pmos w=8u l=2u ng=2 $ input pair, 16 um2 each for a small offset
-XMA2 DB VH TA TA sg13_hv_pmos w=8u l=2u ng=2 $ other half of the input pair, equal to XMA1
+* servo that sets VBF so that the replica source, and with it S, sits at VREF
+XMAT TA PB VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ unit, 5 uA; a smaller tail raises Z_S at 1 MHz
+XMA1 VBF SR TA TA sg13_hv_pmos w=2u l=2u ng=1 $ input pair, small so that its gate charge at wake-up moves VREF little; 3 mV sigma of offset at S
+XMA2 DB VREF TA TA sg13_hv_pmos w=2u l=2u ng=1 $ other half of the input pair, equal to XMA1
 XMA3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long load, adds little offset
 XMA4 VBF DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copy of XMA3
 XCBF VBF VSS cap_cmim w=12u l=12u $ 0.2 pF, dominant pole of the servo and an AC ground for XMF
@@ -61,14 +54,14 @@ XMFD DF EN VDD VDD sg13_hv_pmos w=2u l=0.45u $ feeds the sink from VDD until EN
 XMGOFF G ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the mirror off until EN
 
 * input and output of the 1:1 mirror, each with its cascode
-XMIN DI G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ 20 uA standing plus signal; 144 um2 at gm/Id near 6 for matching
-XMCI S VBC DI VSS sg13_hv_nmos w=16u l=1u ng=4 $ input cascode, same drain voltage as the output side
-XMOUT DO G VSS VSS sg13_hv_nmos w=24u l=6u ng=2 $ copy of XMIN
-XMCO OUT VBC DO VSS sg13_hv_nmos w=16u l=1u ng=4 $ output cascode, copy of XMCI
+XMIN DI G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ 20 uA standing plus signal; 98 um2 at gm/Id near 4 for 0.28 % of gain sigma with the delay of a 24 by 6 um pair
+XMCI S VBC DI VSS sg13_hv_nmos w=32u l=1u ng=8 $ input cascode, same drain voltage as the output side
+XMOUT DO G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ copy of XMIN
+XMCO OUT VBC DO VSS sg13_hv_nmos w=32u l=1u ng=8 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
-* standing source at OUT, 50 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=80u l=2u ng=20 $ ten units of the fixed reference, 50 uA nominal; OUT keeps what the mirror's 20 uA leaves (27.4 uA, output_ac cell bench, typical)
-XMO2 OUT PC DP VDD sg13_hv_pmos w=40u l=1u ng=10 $ cascode for output resistance
+* standing source at OUT, 35 uA less the mirror's 20 uA standing current
+XMO1 DP PB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 $ seven units of the fixed reference, 35 uA nominal; OUT keeps 15 uA, 3 uA at 12 uA of input at slow_hot
+XMO2 OUT PC DP VDD sg13_hv_pmos w=28u l=1u ng=7 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 
 * TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
