@@ -4,13 +4,13 @@
 * input followers
 * MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost
 * several percent of follower gain. Every other NMOS keeps its bulk on VSS.
-XMN1 KN Y A A sg13_hv_nmos w=1u l=1.4u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 5.9 mV sigma VT
+XMN1 KN Y A A sg13_hv_nmos w=2.4u l=2.8u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 2.7 mV sigma VT, 0.6 % of Rx
 XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
 XAC A VCN AS VSS sg13_hv_nmos w=2u l=2u $ sink cascode, source near 0.2 V leaves room at Y = 1.4 V
 XMA1 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 1 of 2; 0.6 mV sigma VT, 0.4 % of Rx with XMA2
 XMA2 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 2 of 2
 XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ MN1 current reused as the PMOS bias line, wide for headroom
-XMS B PVC VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ twice XVC2 feeds MP1; from PIN, B and XKN would hold each other off at wake-up
+XMS B PVC VDD VDD sg13_hv_pmos w=16u l=4u ng=2 $ twice XVC2 feeds MP1, 0.56 mV sigma VT; from PIN, B and XKN would hold each other off at wake-up
 XMP1 KP Y B B sg13_hv_pmos w=2.5u l=1u $ wide so Vsg matches MN2 Vgs at half current
 XKP VSS A KP KP sg13_hv_pmos w=2.5u l=1u $ gate on A holds MP1 Vsd constant
 
@@ -34,14 +34,14 @@ XRP8 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
 * Each loop sets half of the array path delay, which must equal the output mirror path delay at
 * f_p so that the notch zero sits on the poles. The array gates hang behind the bit resistors,
 * so the code changes little of the load that the follower sees in the loop.
-XCP HP VCP FP VDD sg13_hv_pmos w=48u l=1u ng=6 $ long, so that HP's swing moves FP less than the output moves the array's drains
+XCP HP VCP FP VDD sg13_hv_pmos w=21u l=0.5u ng=3 $ density of the array cascodes at four NRX copies
 XHP1 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 4
 XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
 XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
 XHPC HP VCN HPS VSS sg13_hv_nmos w=4u l=1u $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low
 XFP VSS HP GP VDD sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on VDD, so no well of its own sits on GP
-XCHP HP VDD cap_cmim w=6.5u l=6.5u $ 63 fF; with the gate of XFP it sets the crossover, 45 fF rang 16 % with the drawn gate line
+XCHP HP VDD cap_cmim w=8u l=8u $ 96 fF; with the gate of XFP it sets the crossover, 63 fF rang 19 % on the three-unit NRX line
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
 XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
 XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4
@@ -58,14 +58,14 @@ XRN7 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
 XRN8 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCA FN VSS sg13_hv_nmos w=16u l=1u ng=2 $ long, so that HN's swing moves FN less than the output moves the array's drains
+XCN HN VCA FN VSS sg13_hv_nmos w=10u l=1u ng=2 $ long, so that HN's swing moves FN no more than the output moves the array's drains
 XHN1 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
 XHN2 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
 XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
 XHN4 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
 XHNC HN VCP HNS VDD sg13_hv_pmos w=8u l=0.5u $ cascode keeps the loop's DC gain, as XHPC does for the PMOS loop
 XFN VDD HN GN VSS sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA
-XCHN HN VSS cap_cmim w=6.5u l=6.5u $ 63 fF; with the gate of XFN it sets the crossover, 45 fF rang 17 % with the drawn gate line
+XCHN HN VSS cap_cmim w=8u l=8u $ 96 fF; with the gate of XFN it sets the crossover, 63 fF rang 18 % on the three-unit NRX line
 XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
 XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 2 of 12
 XFK3 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 3 of 12
@@ -88,7 +88,7 @@ XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=8u $ puts FN near 0.5 V, so that the N
 XBAS VCA PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
 XVK PVC VCN VK VSS sg13_hv_nmos w=1u l=2u $ half of XAC, so that XVC1's drain sits with XMA's
 XVC1 VK NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, 0.6 mV sigma VT; it sets MP1's current, so it must copy as XMA does
-XVC2 PVC PVC VDD VDD sg13_hv_pmos w=4u l=2u $ PMOS diode for the cascode bias
+XVC2 PVC PVC VDD VDD sg13_hv_pmos w=8u l=4u $ PMOS diode for MP1's current and the cascode bias, 0.8 mV sigma VT
 
 * power-down clamps
 XZ1 PIN PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current

@@ -9,19 +9,19 @@ import klayout.db as db
 # Copies that share every terminal are drawn as the fingers of one device (XHP for XHP1 to XHP4, XFS, XHN,
 # XFK), and no finger is wider than 8 um; LVS merges parallel devices.
 SIZE = {
-    "XMN1": (1, 1.4, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (16, 8, 2), "XMA2": (16, 8, 2),
-    "XMD": (8, 2, 2), "XMS": (8, 2, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
+    "XMN1": (2.4, 2.8, 1), "XKN": (1, 1, 1), "XAC": (2, 2, 1), "XMA1": (16, 8, 2), "XMA2": (16, 8, 2),
+    "XMD": (8, 2, 2), "XMS": (16, 4, 2), "XMP1": (2.5, 1, 1), "XKP": (2.5, 1, 1),
     "XMN2": (1.8, 1.5, 1), "XMP2": (8, 1, 2),
-    "XCP": (48, 1, 6), "XHP": (16, 2, 2), "XHPC": (4, 1, 1), "XFP": (32, 0.5, 4), "XFS": (32, 2, 4),
-    "XCN": (16, 1, 2), "XHN": (16, 2, 2), "XHNC": (8, 0.5, 1), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
+    "XCP": (21, 0.5, 3), "XHP": (16, 2, 2), "XHPC": (4, 1, 1), "XFP": (32, 0.5, 4), "XFS": (32, 2, 4),
+    "XCN": (10, 1, 2), "XHN": (16, 2, 2), "XHNC": (8, 0.5, 1), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
     "XBP": (1, 9, 1), "XBPS": (4, 2, 1), "XBN": (0.5, 6, 1), "XBNS": (1, 9, 1),
-    "XBA": (0.5, 8, 1), "XBAS": (4, 2, 1), "XVK": (1, 2, 1), "XVC1": (16, 8, 2), "XVC2": (4, 2, 1),
+    "XBA": (0.5, 8, 1), "XBAS": (4, 2, 1), "XVK": (1, 2, 1), "XVC1": (16, 8, 2), "XVC2": (8, 4, 1),
     "unit_p": (0.8, 3.2, 1), "unit_n": (0.9, 5.4, 1),
     "XSP0": (0.5, 0.5, 1), "XSP1": (0.5, 0.5, 1), "XSP2": (1, 0.5, 1), "XSP3": (2, 0.5, 1), "XSP4": (4, 0.5, 1),
     "XSN0": (0.5, 0.5, 1), "XSN1": (0.5, 0.5, 1), "XSN2": (1, 0.5, 1), "XSN3": (2, 0.5, 1), "XSN4": (4, 0.5, 1),
     "XCP0": (5, 0.5, 1), "XCP1": (10, 0.5, 2), "XCP2": (20, 0.5, 4), "XCP3": (40, 0.5, 8), "XCP4": (80, 0.5, 16),
     "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
-    "XCHP": (6.5, 6.5), "XCHN": (6.5, 6.5),
+    "XCHP": (8, 8), "XCHN": (8, 8),
 }
 for bit in range(5):
     SIZE[f"XTP{bit}"] = SIZE[f"XTN{bit}"] = (0.5, 0.5, 1)
@@ -512,7 +512,7 @@ def floorplan():
                 (("sub", "VSS"), ["tap", "XZ6", "tap"])],
                order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
                gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
-           Row([(("nwell", "VDD"), ["tap", "XZ10", "XVC2", "XBAS", "XBNS", "XBP", "XZ5", "XMD", "XZ1", "tap", "XFS",
+           Row([(("nwell", "VDD"), ["tap", "XZ10", "XVC2", "XBAS", "tap", "XBNS", "XBP", "XZ5", "XMD", "XZ1", "tap", "XFS",
                                     "XZ4", "XFP", "XZ3", "XCP", "tap"]),
                 (("sub", "VSS"), ["tap", "XHP", "XHPC"])],
                order=["GP", "FP"], flip=True, name="loop_p")]
