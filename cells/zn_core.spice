@@ -6,7 +6,7 @@
 * several percent of follower gain. Every other NMOS keeps its bulk on VSS.
 XMN1 KN Y A A sg13_hv_nmos w=2.4u l=2.8u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 2.7 mV sigma VT, 0.6 % of Rx
 XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
-XAC A VCN AS VSS sg13_hv_nmos w=2u l=2u $ sink cascode, source near 0.2 V leaves room at Y = 1.4 V
+XAC A VCN AS VSS sg13_hv_nmos w=16u l=2u ng=2 $ sink cascode at a quarter of the sinks' density, so that XBN sets AS over the tuning range
 XMA1 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 1 of 2; 0.6 mV sigma VT, 0.4 % of Rx with XMA2
 XMA2 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 2 of 2
 XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ MN1 current reused as the PMOS bias line, wide for headroom
@@ -39,7 +39,7 @@ XHP1 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 4
 XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
 XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
-XHPC HP VCN HPS VSS sg13_hv_nmos w=4u l=1u $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low
+XHPC HP VCN HPS VSS sg13_hv_nmos w=14u l=1u ng=2 $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low; XAC's density
 XFP VSS HP GP VDD sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on VDD, so no well of its own sits on GP
 XCHP HP VDD cap_cmim w=8u l=8u $ 96 fF; with the gate of XFP it sets the crossover, 63 fF rang 19 % on the three-unit NRX line
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
@@ -82,11 +82,11 @@ XFK12 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX dio
 * cascode bias
 XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=9u $ long diode leaves the PMOS units about 0.27 V above Vdsat
 XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
-XBN VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=6u $ long diode for the sink cascodes and XHPC, AS near 0.22 V over the 16/8 um sinks
+XBN VCN VCN VSS VSS sg13_hv_nmos w=1u l=5u $ sixteen times XAC's density: AS sits about 0.1 V above the sinks' Vdsat from weak to strong inversion
 XBNS VCN VCP VDD VDD sg13_hv_pmos w=1u l=9u $ copy of XBP, so that VCN starts from NRX before the cascoded XVC1 conducts
 XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=8u $ puts FN near 0.5 V, so that the NMOS units keep about 0.2 V above Vdsat
 XBAS VCA PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
-XVK PVC VCN VK VSS sg13_hv_nmos w=1u l=2u $ half of XAC, so that XVC1's drain sits with XMA's
+XVK PVC VCN VK VSS sg13_hv_nmos w=8u l=2u $ half of XAC, so that XVC1's drain sits with XMA's
 XVC1 VK NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, 0.6 mV sigma VT; it sets MP1's current, so it must copy as XMA does
 XVC2 PVC PVC VDD VDD sg13_hv_pmos w=8u l=4u $ PMOS diode for MP1's current and the cascode bias, 0.8 mV sigma VT
 
