@@ -29,15 +29,16 @@ CWOUT OUT VSS 100f
 * perimeter less 3 um), and the n-well to the substrate (cj 0.070 fF/um2, cjsw 0.471 fF/um, corner
 * term 5.6 fF); both fall as (1 + V/0.7 V)^-0.35 with reverse bias. Working voltages are those of the
 * typical operating point with Y at VREF, 1.83 V.
-* A island (XMN1): 9.52 um2, 12.9 um, 13.5 fF at 0 V, 8.1 fF at 2.3 V below VDD
+* A island (XMN1): 20.50 um2, 18.5 um, 26.6 fF at 0 V, 16.0 fF at 2.3 V below VDD
 * X island (XMN2): 13.14 um2, 14.7 um, 17.8 fF at 0 V, 11.9 fF at 1.5 V below VDD
 * X n-well (XMP2): 28.09 um2, 21.2 um, 17.6 fF at 0 V, 11.2 fF at 1.83 V
 * B n-well (XMP1): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 8.0 fF at 2.7 V
 * KP n-well (XKP): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 8.9 fF at 1.83 V
-* XFP's bulk is on VDD, so GP has no well of its own.
-CJAI A VDD 8.1f
+* GP n-well (XFP): 56.55 um2, 30.7 um, 24.0 fF at 0 V, 14.6 fF at 2.2 V
+CJAI A VDD 16.0f
 CJXI X VDD 11.9f
 CJXW X VSS 11.2f
 CJBW B VSS 8.0f
 CJKW KP VSS 8.9f
+CJGW GP VSS 14.6f
 .ends zapnotch

@@ -40,8 +40,8 @@ XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
 XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
 XHPC HP VCN HPS VSS sg13_hv_nmos w=14u l=1u ng=2 $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low; XAC's density
-XFP VSS HP GP VDD sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on VDD, so no well of its own sits on GP
-XCHP HP VDD cap_cmim w=8u l=8u $ 96 fF; with the gate of XFP it sets the crossover, 63 fF rang 19 % on the three-unit NRX line
+XFP VSS HP GP GP sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on GP, since body effect left HP no room at 3.0 V and 85 C
+XCHP HP VDD cap_cmim w=12u l=12u $ 216 fF; with the gate of XFP it sets the crossover, 96 fF rang 20 % with XFP's well on GP
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
 XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
 XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4

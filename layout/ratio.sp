@@ -23,11 +23,12 @@ vout out 0 1.0
 * loads of the top cell on the core's nets, those on X beyond the sense source
 * The followers charge every load on X, so the sense source must carry their current too.
 cwx xc 0 30f
-cjai a vdd 8.1f
+cjai a vdd 16.0f
 cjxi xc vdd 11.9f
 cjxw xc 0 11.2f
 cjbw b 0 8.0f
 cjkw kp 0 8.9f
+cjgw gp 0 14.6f
 
 .option reltol=1e-4
 .control

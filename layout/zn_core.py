@@ -21,7 +21,7 @@ SIZE = {
     "XSN0": (0.5, 0.5, 1), "XSN1": (0.5, 0.5, 1), "XSN2": (1, 0.5, 1), "XSN3": (2, 0.5, 1), "XSN4": (4, 0.5, 1),
     "XCP0": (5, 0.5, 1), "XCP1": (10, 0.5, 2), "XCP2": (20, 0.5, 4), "XCP3": (40, 0.5, 8), "XCP4": (80, 0.5, 16),
     "XCN0": (2.5, 0.5, 1), "XCN1": (5, 0.5, 2), "XCN2": (10, 0.5, 4), "XCN3": (20, 0.5, 8), "XCN4": (40, 0.5, 16),
-    "XCHP": (8, 8), "XCHN": (8, 8),
+    "XCHP": (12, 12), "XCHN": (8, 8),
 }
 for bit in range(5):
     SIZE[f"XTP{bit}"] = SIZE[f"XTN{bit}"] = (0.5, 0.5, 1)
@@ -43,7 +43,7 @@ NETS = {
     "XMA1": "AS NRX VSS VSS", "XMA2": "AS NRX VSS VSS",
     "XMD": "PIN PIN VDD VDD", "XMS": "B PVC VDD VDD", "XMP1": "KP Y B B", "XKP": "VSS A KP KP",
     "XMN2": "FP B X X", "XMP2": "FN A X X",
-    "XCP": "HP VCP FP VDD", "XHP": "HPS NRX VSS VSS", "XHPC": "HP VCN HPS VSS", "XFP": "VSS HP GP VDD",
+    "XCP": "HP VCP FP VDD", "XHP": "HPS NRX VSS VSS", "XHPC": "HP VCN HPS VSS", "XFP": "VSS HP GP GP",
     "XFS": "GP PIN VDD VDD",
     "XCN": "HN VCA FN VSS", "XHN": "HNS PIN VDD VDD", "XHNC": "HN VCP HNS VDD", "XFN": "VDD HN GN VSS", "XFK": "GN NRX VSS VSS",
     "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN VCP VDD VDD",
@@ -513,7 +513,9 @@ def floorplan():
                order=["A", "B", "KN", "KP", "AS", "X", "FN", "FP", "PIN"],
                gate_order=["A", "B", "NRX", "VCN", "PVC", "PD", "PDB", "Y"]),
            Row([(("nwell", "VDD"), ["tap", "XZ10", "XVC2", "XBAS", "tap", "XBNS", "XBP", "XZ5", "XMD", "XZ1", "tap", "XFS",
-                                    "XZ4", "XFP", "XZ3", "XCP", "tap"]),
+                                    "XZ4"]),
+                (("nwell", "GP"), ["tap", "XFP"]),
+                (("nwell", "VDD"), ["tap", "XZ3", "XCP", "tap"]),
                 (("sub", "VSS"), ["tap", "XHP", "XHPC"])],
                order=["GP", "FP"], flip=True, name="loop_p")]
         + array_rows("p")
