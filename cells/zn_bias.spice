@@ -69,17 +69,17 @@ XMB1N BOOST T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ threshold inverter
 * Latch T2 high, since the cut line no longer charges it and leakage would restart the boost.
 XMT2K T2 BOOST VDD VDD sg13_hv_pmos w=0.5u l=4u $ weak, so that XMT2R resets it
 
-* VREF: a resistor divider at 5/9 of VDD when awake, 0.8 MOhm seen from VREF, a weak diode divider always
+* VREF: a resistor divider at 5/9 of VDD when awake, 0.4 MOhm seen from VREF, a weak diode divider always
 XMRS VR9 PDI VDD VDD sg13_hv_pmos w=8u l=0.45u $ supply switch of the strong divider
-XRV1 VR9 VR8 VSS rhigh w=0.5u l=124u $ nine equal 360 kOhm segments, 1 uA
-XRV2 VR8 VR7 VSS rhigh w=0.5u l=124u $ strong divider
-XRV3 VR7 VR6 VSS rhigh w=0.5u l=124u $ strong divider
-XRV4 VR6 VREF VSS rhigh w=0.5u l=124u $ strong divider
-XRV5 VREF VR4 VSS rhigh w=0.5u l=124u $ strong divider
-XRV6 VR4 VR3 VSS rhigh w=0.5u l=124u $ strong divider
-XRV7 VR3 VR2 VSS rhigh w=0.5u l=124u $ strong divider
-XRV8 VR2 VR1 VSS rhigh w=0.5u l=124u $ strong divider
-XRV9 VR1 VR0 VSS rhigh w=0.5u l=124u $ strong divider
+XRV1 VR9 VR8 VSS rhigh w=0.5u l=62u $ nine equal 180 kOhm segments, 2 uA
+XRV2 VR8 VR7 VSS rhigh w=0.5u l=62u $ strong divider
+XRV3 VR7 VR6 VSS rhigh w=0.5u l=62u $ strong divider
+XRV4 VR6 VREF VSS rhigh w=0.5u l=62u $ strong divider
+XRV5 VREF VR4 VSS rhigh w=0.5u l=62u $ strong divider
+XRV6 VR4 VR3 VSS rhigh w=0.5u l=62u $ strong divider
+XRV7 VR3 VR2 VSS rhigh w=0.5u l=62u $ strong divider
+XRV8 VR2 VR1 VSS rhigh w=0.5u l=62u $ strong divider
+XRV9 VR1 VR0 VSS rhigh w=0.5u l=62u $ strong divider
 XMRSN VR0 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u $ ground switch, so the weak divider alone holds VREF in power-down
 XCVR VREF VSS cap_cmim w=37u l=37u $ 2 pF against the OTA's input kick and the divider's noise
 XMW1 W8 W8 VDD VDD sg13_hv_pmos w=32u l=1u ng=4 $ nine equal diodes below threshold, also 5/9 of VDD; wide enough to outrun the hot leakage of the held nodes

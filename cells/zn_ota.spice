@@ -14,10 +14,10 @@ XMinn   nb INN tail tail sg13_hv_pmos w=25u l=0.5u ng=5 $ matches XMinp
 
 * cascode bias
 XMbn    vbn ptail VDD VDD sg13_hv_pmos w=2u l=4u $ half a tail finger, I_BGM/2
-XMbnt   vnt vbn   VSS VSS sg13_hv_nmos w=0.5u l=11.2u $ runs in triode; its Vds, a little over the mirror's Vdsat, tracks it with current
+XMbnt   vnt vbn   VSS VSS sg13_hv_nmos w=0.5u l=10.5u $ runs in triode; its Vds, a little over the mirror's Vdsat, tracks it with current
 XMbnd   vbn vbn   vnt VSS sg13_hv_nmos w=0.5u l=0.9u $ cascode replica at the current density of XMcna
 XMbp    vbp NGM   VSS VSS sg13_hv_nmos w=2.25u l=18u $ half a bias-diode copy, I_BGM/2
-XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=0.5u l=4u $ W/L of 1/8 at I_BGM/2, the density that W/L of 1/2 had at 2 I_BGM
+XMbpd   vbp vbp   VDD VDD sg13_hv_pmos w=0.5u l=4.5u $ W/L of 1/9 at I_BGM/2 keeps 50 mV on the PMOS mirrors and their cascodes from 0.4 to 2.2 uA of IBGM
 
 * NMOS diodes, wide-swing
 XMcna   na  vbn sna VSS sg13_hv_nmos w=2u l=0.45u $ twice the mirror width for a small overdrive
