@@ -15,8 +15,15 @@ LEAST_CURRENT = 50e-9
 SETTINGS = [("low", 0.39e6), ("mid", 1e6), ("high", 1.64e6)]
 QUANTITIES = ("vds", "vdss", "vsat", "vgt", "ids")
 
-# Devices that run in triode by design
-TRIODE = ("n.xdut.xota.xmbnt.",)
+# Devices that run in triode by design: the OTA's cascode-bias resistor, the lower devices of the stacked
+# quarter and half copies of zn_input and zn_output (the top device of each stack carries the margin),
+# and zn_output's follower switch, whose overdrive falls just under SWITCH_OVERDRIVE at 3.0 V
+TRIODE = (
+    "n.xdut.xota.xmbnt.",
+    "n.xdut.xin.xmn1b.", "n.xdut.xin.xmn1c.", "n.xdut.xin.xmn1d.", "n.xdut.xin.xmpbb.",
+    "n.xdut.xout.xmn1b.",
+    "n.xdut.xout.xmfsw.",
+)
 
 
 def read_show(text):
