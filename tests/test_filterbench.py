@@ -125,3 +125,18 @@ def test_aim_stops_at_the_first_rise_of_rx():
     target = blocks.aim(1e6, 2.0)
     assert target.ibrx < blocks.rx_currents[100]
     assert folded.aim(1e6, 2.0).ibrx == pytest.approx(target.ibrx, rel=1e-6)
+
+
+def test_aim_stops_at_the_first_fall_of_gm():
+    print("aiming on a gm that falls again past its peak")
+    blocks = square_law_blocks()
+    peaked = blocks.gm.copy()
+    turn = 200
+    peaked[turn:] = peaked[turn] * np.geomspace(1.0, 0.05, peaked.size - turn)
+    folded = Characterisation(blocks.capacitance, blocks.gm_currents, peaked, blocks.rx_currents, blocks.rx)
+    assert folded.rising_gm() == turn + 1
+    target = blocks.aim(1e6, 2.0)
+    assert target.ibgm < blocks.gm_currents[turn]
+    assert folded.aim(1e6, 2.0).ibgm == pytest.approx(target.ibgm, rel=1e-6)
+    with pytest.raises(BenchError):
+        folded.aim(1e6, 1.5 * peaked[turn] / (2 * math.pi * 1e6 * blocks.capacitance))

@@ -13,6 +13,7 @@ from .deck import DC_INPUT, PHOTODIODE_MOHM, PHOTODIODE_PF, TOP, BenchError, Set
 # Bias search: DC sweep of a pin current (start, stop, step)
 CHARACTERISED_CURRENTS = [0.1e-6, 40e-6, 0.1e-6]
 RX_RISE = 5e-3
+GM_FALL = 5e-3
 
 
 # DC characteristics against the pin currents
@@ -107,8 +108,19 @@ class Characterisation:
         """Pin currents for f_p and Q from f_p = sqrt(gm/(C^2 Rx))/(2 pi) and Q = sqrt(gm Rx)."""
         omega = 2 * math.pi * fp
         falling = self.falling_rx()
-        return Setting(_interpolate(omega * self.capacitance * q, self.gm_currents, self.gm),
+        rising = self.rising_gm()
+        return Setting(_interpolate(omega * self.capacitance * q, self.gm_currents[:rising], self.gm[:rising]),
                        _interpolate(q / (omega * self.capacitance), self.rx_currents[:falling], self.rx[:falling]))
+
+    def rising_gm(self):
+        """Number of points of the gm characteristic up to its first fall.
+
+        gm falls again where the OTA's degenerated mirrors run out of headroom, well above the tuning
+        range, so only the branch below that is aimed on. A step down of less than GM_FALL is taken as
+        noise of the numerical slope.
+        """
+        falls = np.flatnonzero(np.diff(self.gm) < -GM_FALL * self.gm[:-1])
+        return int(falls[0]) + 1 if falls.size else len(self.gm)
 
     def falling_rx(self):
         """Number of points of the Rx characteristic up to its first rise.
