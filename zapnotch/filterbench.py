@@ -1,14 +1,23 @@
 """Whole-filter testbench decks and the bias setting that every filter bench starts with."""
 
+import fcntl
+import hashlib
+import json
+import os
+from pathlib import Path
+
 from . import measure, spice
 from .blocks import Characterisation
-from .deck import DC_INPUT, SETTLED, WAKE, WAKE_STEPS, BenchError, Setting, filter_circuit, preamble
+from .deck import DC_INPUT, ROOT, SETTLED, TOP, WAKE, WAKE_STEPS, BenchError, Setting, filter_circuit, preamble
 
 # Bias correction passes
 CORRECTION_PASSES = 2
 SWEEP_POINTS_PER_DECADE = 200
 FP_TOLERANCE = 1e-3
 FP_REACHED = 1e-2
+
+# Bias settings shared by the benches of one corner
+BIAS_STORE = ROOT / "build" / "bias"
 
 
 # Whole-filter AC
@@ -55,7 +64,68 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
     return data["scale"], data["vx"], data["k"]
 
 
+def bias_key(corner, fp, q, code, reach):
+    """A digest of all that a bias setting depends on: models, netlists, bench code and target.
+
+    The title lines of the header and netlist name the bench and the seed line only matters with a
+    statistical section, so they are left out; benches of one corner then share a key.
+    """
+    header = [line for line in corner.header.read_text().splitlines()[1:]
+              if not line.lower().startswith(".option seed")]
+    netlist = [line for line in corner.netlist.read_text().splitlines() if not line.startswith("*")]
+    digest = hashlib.sha256()
+    for part in ("\n".join(header), "\n".join(netlist), TOP.read_text(), repr((fp, q, code, reach))):
+        digest.update(part.encode() + b"\0")
+    for source in sorted(Path(__file__).parent.glob("*.py")):
+        digest.update(source.read_bytes() + b"\0")
+    return digest.hexdigest()[:32]
+
+
 def set_bias(corner, fp, q, code=8, name="tune", blocks=None, reach=FP_REACHED):
+    """The bias for f_p and Q, found once for a corner and netlist and then shared by its benches.
+
+    A deterministic search gives every bench of a corner the same currents, so the first bench to need
+    them runs the search under a lock and stores the result with its nodeset; the others wait and read
+    it. A mismatch-sample deck is never shared.
+    """
+    if corner.is_sample:
+        return search_bias(corner, fp, q, code, name, blocks, reach)
+    BIAS_STORE.mkdir(parents=True, exist_ok=True)
+    key = bias_key(corner, fp, q, code, reach)
+    stored = BIAS_STORE / f"{key}.json"
+    with open(BIAS_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            return read_bias(stored, corner, name)
+        setting = search_bias(corner, fp, q, code, name, blocks, reach)
+        record = {"ibgm": setting.ibgm, "ibrx": setting.ibrx, "fp": setting.fp, "q": setting.q,
+                  "history": setting.history, "nodeset": setting.nodeset.read_text(), "folder": str(corner.folder)}
+        partial = stored.with_suffix(f".{os.getpid()}.part")
+        partial.write_text(json.dumps(record))
+        partial.replace(stored)
+        return setting
+
+
+def read_bias(stored, corner, name):
+    """A stored bias setting, with its nodeset written into this bench's folder."""
+    try:
+        record = json.loads(stored.read_text())
+        setting = Setting(float(record["ibgm"]), float(record["ibrx"]), float(record["fp"]), float(record["q"]),
+                          [tuple(entry) for entry in record["history"]])
+        nodeset = str(record["nodeset"])
+        origin = str(record["folder"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{stored}: unreadable bias record ({error})") from None
+    if not nodeset.strip():
+        raise BenchError(f"{stored}: bias record without a nodeset")
+    setting.nodeset = corner.folder / f"{name}_op.nodeset"
+    setting.nodeset.write_text(nodeset)
+    print(f"{name}: bias found by the run in {origin}: IBGM {setting.ibgm * 1e6:.4g} uA, "
+          f"IBRX {setting.ibrx * 1e6:.4g} uA, f_p {setting.fp / 1e6:.5g} MHz, Q {setting.q:.4g}", flush=True)
+    return setting
+
+
+def search_bias(corner, fp, q, code=8, name="tune", blocks=None, reach=FP_REACHED):
     """Aim from block characterisation, then correct f_p by scaling both currents together.
 
     blocks is a characterisation of this run to reuse. Returns the Setting with the f_p and Q of the last pass.
