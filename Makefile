@@ -34,7 +34,7 @@ cells:
 
 # shortest bench of each block and the whole-filter notch and settle at the crossings of the ranges, once
 JOBS ?= 4
-CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v0,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
+CROSSINGS := slow_cold_3v6,fast_hot_3v0,slow_hot_3v6,fast_cold_3v0,slow_passives_bcs,fast_passives_wcs
 crossings: layout
 	signoff sim benches/crossings.toml bias_wake input_ac ota_ratio conv_rx barray_ratio output_ac margin notch settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
