@@ -30,15 +30,17 @@ CWOUT OUT VSS 100f
 * term 5.6 fF); both fall as (1 + V/0.7 V)^-0.35 with reverse bias. Working voltages are those of the
 * typical operating point with Y at VREF, 1.83 V.
 * A island (XMN1): 20.50 um2, 18.5 um, 26.6 fF at 0 V, 16.0 fF at 2.3 V below VDD
-* X island (XMN2): 13.14 um2, 14.7 um, 17.8 fF at 0 V, 11.9 fF at 1.5 V below VDD
+* X island (XMN2): 16.96 um2, 16.5 um, 22.3 fF at 0 V, 14.9 fF at 1.5 V below VDD
+* GN island (XFN): 87.42 um2, 37.4 um, 99.5 fF at 0 V, 59.5 fF at 2.35 V below VDD
 * X n-well (XMP2): 28.09 um2, 21.2 um, 17.6 fF at 0 V, 11.2 fF at 1.83 V
-* B n-well (XMP1): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 8.0 fF at 2.7 V
+* B n-well (XMP1): 19.86 um2, 17.9 um, 15.4 fF at 0 V, 8.9 fF at 2.7 V
 * KP n-well (XKP): 14.89 um2, 15.4 um, 13.9 fF at 0 V, 8.9 fF at 1.83 V
-* GP n-well (XFP): 56.55 um2, 30.7 um, 24.0 fF at 0 V, 14.6 fF at 2.2 V
+* GP n-well (XFP): 72.81 um2, 34.2 um, 26.8 fF at 0 V, 16.3 fF at 2.2 V
 CJAI A VDD 16.0f
-CJXI X VDD 11.9f
+CJXI X VDD 14.9f
 CJXW X VSS 11.2f
-CJBW B VSS 8.0f
+CJBW B VSS 8.9f
 CJKW KP VSS 8.9f
-CJGW GP VSS 14.6f
+CJGW GP VSS 16.3f
+CJGI GN VDD 59.5f
 .ends zapnotch

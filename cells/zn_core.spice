@@ -3,24 +3,25 @@
 
 * input followers
 * MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost
-* several percent of follower gain. Every other NMOS keeps its bulk on VSS.
+* several percent of follower gain. XFN has one too, for headroom. Every other NMOS keeps its bulk on VSS.
 XMN1 KN Y A A sg13_hv_nmos w=2.4u l=2.8u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 2.7 mV sigma VT, 0.6 % of Rx
 XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
-XAC A VCN AS VSS sg13_hv_nmos w=16u l=2u ng=2 $ sink cascode at a quarter of the sinks' density, so that XBN sets AS over the tuning range
+XAC A VCN AS VSS sg13_hv_nmos w=32u l=2u ng=4 $ sink cascode at an eighth of the sinks' density, so that AS clears the sinks' Vdsat at 0.39 MHz
 XMA1 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 1 of 2; 0.6 mV sigma VT, 0.4 % of Rx with XMA2
 XMA2 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 2 of 2
 XMD PIN PIN VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ MN1 current reused as the PMOS bias line, wide for headroom
-XMS B PVC VDD VDD sg13_hv_pmos w=16u l=4u ng=2 $ twice XVC2 feeds MP1, 0.56 mV sigma VT; from PIN, B and XKN would hold each other off at wake-up
-XMP1 KP Y B B sg13_hv_pmos w=2.5u l=1u $ wide so Vsg matches MN2 Vgs at half current
+XMS B PVC VDD VDD sg13_hv_pmos w=32u l=4u ng=4 $ twice XVC2 feeds MP1, 0.40 mV sigma VT; wide, so that B leaves it 50 mV at 1.64 MHz and 3.0 V; from PIN, B and XKN would hold each other off at wake-up
+XMP1 KP Y B B sg13_hv_pmos w=3.75u l=1u $ wide so Vsg matches MN2 Vgs at half current; scaled with MN2 to keep B low
 XKP VSS A KP KP sg13_hv_pmos w=2.5u l=1u $ gate on A holds MP1 Vsd constant
 
 * output followers
-XMN2 FP B X X sg13_hv_nmos w=1.8u l=1.5u $ equal gm with MP2 keeps the pair linear, long for low gds
+XMN2 FP B X X sg13_hv_nmos w=2.7u l=1.5u $ equal gm with MP2 keeps the pair linear, long for low gds; scaled with MP1
 XMP2 FN A X X sg13_hv_pmos w=8u l=1u ng=2 $ wide, so that A stays above the sink's headroom at 3.0 V; 1.6 mV sigma VT
 
 * PMOS reference, eight units
 * Units of the array and reference run at about 0.32 V of Vdsat for AC matching, and are small
-* so that the gate lines stay light.
+* so that the gate lines stay light. The NMOS units are 1.5/4.5 um (2.7 mV sigma VT), at twice the
+* W/L of before, so that unit and cascode fit under OUT at 1.64 MHz and 3.0 V.
 XRP1 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
 XRP2 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
 XRP3 FP GP VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ array unit
@@ -39,8 +40,8 @@ XHP1 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 1 of 4
 XHP2 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 2 of 4
 XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
-XHPC HP VCN HPS VSS sg13_hv_nmos w=14u l=1u ng=2 $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low; XAC's density
-XFP VSS HP GP GP sg13_hv_pmos w=32u l=0.5u ng=4 $ wide for gm at 7 uA; bulk on GP, since body effect left HP no room at 3.0 V and 85 C
+XHPC HP VCN HPS VSS sg13_hv_nmos w=28u l=1u ng=4 $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low; XAC's density
+XFP VSS HP GP GP sg13_hv_pmos w=48u l=0.5u ng=6 $ wide for gm at 7 uA and a low Vsg; bulk on GP, since body effect left HP no room at 3.0 V and 85 C
 XCHP HP VDD cap_cmim w=12u l=12u $ 216 fF; with the gate of XFP it sets the crossover, 96 fF rang 20 % with XFP's well on GP
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
 XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
@@ -48,23 +49,23 @@ XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4
 XFS4 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 4 of 4
 
 * NMOS reference, eight units
-XRN1 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN2 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN3 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN4 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN5 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN6 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN7 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
-XRN8 FN GN VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ array unit
+XRN1 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN2 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN3 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN4 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN5 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN6 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN7 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
+XRN8 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCA FN VSS sg13_hv_nmos w=10u l=1u ng=2 $ long, so that HN's swing moves FN no more than the output moves the array's drains
+XCN HN VCA FN VSS sg13_hv_nmos w=20u l=1u ng=4 $ long, so that HN's swing moves FN no more than the output moves the array's drains; near the array cascodes' density, so FN sits with UN
 XHN1 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
 XHN2 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
 XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
 XHN4 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
-XHNC HN VCP HNS VDD sg13_hv_pmos w=8u l=0.5u $ cascode keeps the loop's DC gain, as XHPC does for the PMOS loop
-XFN VDD HN GN VSS sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA
+XHNC HN VCP HNS VDD sg13_hv_pmos w=24u l=0.5u ng=3 $ cascode keeps the loop's DC gain, as XHPC does for the PMOS loop; wide for a low Vdsat
+XFN VDD HN GN GN sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA; isolated p-well with bulk on GN, since body effect left XHNC no room at 3.0 V and 85 C
 XCHN HN VSS cap_cmim w=8u l=8u $ 96 fF; with the gate of XFN it sets the crossover, 63 fF rang 18 % on the three-unit NRX line
 XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
 XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 2 of 12
@@ -80,15 +81,16 @@ XFK11 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX dio
 XFK12 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 12 of 12
 
 * cascode bias
-XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=9u $ long diode leaves the PMOS units about 0.27 V above Vdsat
+XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=7u $ long diode leaves the PMOS units about 0.1 V above Vdsat at 0.39 MHz, and FP room for MN2
 XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
 XBN VCN VCN VSS VSS sg13_hv_nmos w=1u l=5u $ sixteen times XAC's density: AS sits about 0.1 V above the sinks' Vdsat from weak to strong inversion
-XBNS VCN VCP VDD VDD sg13_hv_pmos w=1u l=9u $ copy of XBP, so that VCN starts from NRX before the cascoded XVC1 conducts
-XBA VCA VCA VSS VSS sg13_hv_nmos w=0.5u l=8u $ puts FN near 0.5 V, so that the NMOS units keep about 0.2 V above Vdsat
-XBAS VCA PVC VDD VDD sg13_hv_pmos w=4u l=2u $ copy of XVC2, one I_BRX
-XVK PVC VCN VK VSS sg13_hv_nmos w=8u l=2u $ half of XAC, so that XVC1's drain sits with XMA's
+XBNS VCN VCP VDD VDD sg13_hv_pmos w=1u l=7u $ copy of XBP, so that VCN starts from NRX before the cascoded XVC1 conducts
+XBA VCA VCA VM VSS sg13_hv_nmos w=5u l=0.5u $ replica of the array cascodes' density, so VCA tracks their Vgs
+XBB VM VM VSS VSS sg13_hv_nmos w=40u l=1u ng=4 $ weak inversion puts UN near 0.5 V over the tuning range, between the units' Vdsat and OUT
+XBAS VCA PVC VDD VDD sg13_hv_pmos w=8u l=2u $ copy of XVC2, one I_BRX
+XVK PVC VCN VK VSS sg13_hv_nmos w=16u l=2u ng=2 $ half of XAC, so that XVC1's drain sits with XMA's
 XVC1 VK NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, 0.6 mV sigma VT; it sets MP1's current, so it must copy as XMA does
-XVC2 PVC PVC VDD VDD sg13_hv_pmos w=8u l=4u $ PMOS diode for MP1's current and the cascode bias, 0.8 mV sigma VT
+XVC2 PVC PVC VDD VDD sg13_hv_pmos w=16u l=4u ng=2 $ PMOS diode for MP1's current and the cascode bias, 0.56 mV sigma VT
 
 * power-down clamps
 XZ1 PIN PDB VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
@@ -147,11 +149,11 @@ XCP1 OUT VCP UP1 VDD sg13_hv_pmos w=10u l=0.5u ng=2 $ 5 um a unit, gm well above
 XCP2 OUT VCP UP2 VDD sg13_hv_pmos w=20u l=0.5u ng=4 $ 5 um a unit, gm well above the units' gds
 XCP3 OUT VCP UP3 VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ 5 um a unit, gm well above the units' gds
 XCP4 OUT VCP UP4 VDD sg13_hv_pmos w=80u l=0.5u ng=16 $ 5 um a unit, gm well above the units' gds
-XCN0 OUT VCA UN0 VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 $ density of the reference cascode
-XCN1 OUT VCA UN1 VSS sg13_hv_nmos w=5u l=0.5u ng=2 $ density of the reference cascode
-XCN2 OUT VCA UN2 VSS sg13_hv_nmos w=10u l=0.5u ng=4 $ density of the reference cascode
-XCN3 OUT VCA UN3 VSS sg13_hv_nmos w=20u l=0.5u ng=8 $ density of the reference cascode
-XCN4 OUT VCA UN4 VSS sg13_hv_nmos w=40u l=0.5u ng=16 $ density of the reference cascode
+XCN0 OUT VCA UN0 VSS sg13_hv_nmos w=5u l=0.5u ng=1 $ density of the reference cascode
+XCN1 OUT VCA UN1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 $ density of the reference cascode
+XCN2 OUT VCA UN2 VSS sg13_hv_nmos w=20u l=0.5u ng=4 $ density of the reference cascode
+XCN3 OUT VCA UN3 VSS sg13_hv_nmos w=40u l=0.5u ng=8 $ density of the reference cascode
+XCN4 OUT VCA UN4 VSS sg13_hv_nmos w=80u l=0.5u ng=16 $ density of the reference cascode
 
 * PMOS units
 XP0A UP0 GP0 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
@@ -187,35 +189,35 @@ XP4O UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
 XP4P UP4 GP4 VDD VDD sg13_hv_pmos w=0.8u l=3.2u $ unit
 
 * NMOS units
-XN0A UN0 GN0 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN1A UN1 GN1 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN1B UN1 GN1 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN2A UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN2B UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN2C UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN2D UN2 GN2 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3A UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3B UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3C UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3D UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3E UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3F UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3G UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN3H UN3 GN3 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4A UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4B UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4C UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4D UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4E UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4F UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4G UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4H UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4I UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4J UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4K UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4L UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4M UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4N UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4O UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
-XN4P UN4 GN4 VSS VSS sg13_hv_nmos w=0.9u l=5.4u $ unit
+XN0A UN0 GN0 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN1A UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN1B UN1 GN1 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN2A UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN2B UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN2C UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN2D UN2 GN2 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3A UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3B UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3C UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3D UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3E UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3F UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3G UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN3H UN3 GN3 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4A UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4B UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4C UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4D UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4E UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4F UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4G UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4H UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4I UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4J UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4K UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4L UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4M UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4N UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4O UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
+XN4P UN4 GN4 VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ unit
 .ends zn_core

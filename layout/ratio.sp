@@ -24,11 +24,12 @@ vout out 0 1.0
 * The followers charge every load on X, so the sense source must carry their current too.
 cwx xc 0 30f
 cjai a vdd 16.0f
-cjxi xc vdd 11.9f
+cjxi xc vdd 14.9f
 cjxw xc 0 11.2f
-cjbw b 0 8.0f
+cjbw b 0 8.9f
 cjkw kp 0 8.9f
-cjgw gp 0 14.6f
+cjgw gp 0 16.3f
+cjgi gn vdd 59.5f
 
 .option reltol=1e-4
 .control
