@@ -59,7 +59,7 @@ XRN7 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
 XRN8 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCA FN VSS sg13_hv_nmos w=20u l=1u ng=4 $ long, so that HN's swing moves FN no more than the output moves the array's drains; near the array cascodes' density, so FN sits with UN
+XCN HN VCA FN VSS sg13_hv_nmos w=8u l=1u ng=2 $ long, so that HN's swing moves FN no more than the output moves the array's drains; at 8 um FN sits 60 mV under UN, which sets the array ratio near 1
 XHN1 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
 XHN2 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
 XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
