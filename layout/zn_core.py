@@ -31,8 +31,8 @@ for clamp in range(1, 12):
 
 # bit resistors, rhigh 0.5 um wide: length in um
 RESISTOR = {
-    "XRG0": 82.9, "XRG1": 58.89, "XRG2": 37.73, "XRG3": 20.94, "XRG4": 10.23,
-    "XRH0": 64.82, "XRH1": 42.18, "XRH2": 25.47, "XRH3": 13.86, "XRH4": 6.73,
+    "XRG0": 20.73, "XRG1": 14.72, "XRG2": 9.43, "XRG3": 5.24, "XRG4": 2.56,
+    "XRH0": 16.2, "XRH1": 10.54, "XRH2": 6.37, "XRH3": 3.46, "XRH4": 1.69,
 }
 SEGMENT_MAX = 19.0   # longest straight segment
 LEFT_RESISTORS = (1, 3)   # drawn mirrored, left of the clamps; the others stand right of them
