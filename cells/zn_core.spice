@@ -5,7 +5,7 @@
 * MN1 and MN2 sit in isolated p-wells with their bulk on their source, because body effect would cost
 * several percent of follower gain. XFN has one too, for headroom. Every other NMOS keeps its bulk on VSS.
 XMN1 KN Y A A sg13_hv_nmos w=2.4u l=2.8u $ Vgs matches MP2 Vsg at 8/1 um, so X sits on Y; 2.7 mV sigma VT, 0.6 % of Rx
-XKN PIN B KN VSS sg13_hv_nmos w=1u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain
+XKN PIN B KN VSS sg13_hv_nmos w=3u l=1u $ gate on B holds MN1 Vds constant, so its gds costs no gain; wide, so that MN1 keeps 50 mV at 0.39 MHz
 XAC A VCN AS VSS sg13_hv_nmos w=32u l=2u ng=4 $ sink cascode at an eighth of the sinks' density, so that AS clears the sinks' Vdsat at 0.39 MHz
 XMA1 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 1 of 2; 0.6 mV sigma VT, 0.4 % of Rx with XMA2
 XMA2 AS NRX VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ NRX unit, sink 2 of 2
@@ -59,7 +59,7 @@ XRN7 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
 XRN8 FN GN VSS VSS sg13_hv_nmos w=1.5u l=4.5u $ array unit
 
 * NMOS gate-line loop
-XCN HN VCA FN VSS sg13_hv_nmos w=8u l=1u ng=2 $ long, so that HN's swing moves FN no more than the output moves the array's drains; at 8 um FN sits 60 mV under UN, which sets the array ratio near 1
+XCN HN VCA FN VSS sg13_hv_nmos w=10u l=1u ng=2 $ long, so that HN's swing moves FN no more than the output moves the array's drains; at 10 um FN sits 80 mV under UN, which sets the array ratio near 1 and leaves the reference units 50 mV
 XHN1 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 1 of 4
 XHN2 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 2 of 4
 XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
@@ -83,7 +83,8 @@ XFK12 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX dio
 * cascode bias
 XBP VCP VCP VDD VDD sg13_hv_pmos w=1u l=7u $ long diode leaves the PMOS units about 0.1 V above Vdsat at 0.39 MHz, and FP room for MN2
 XBPS VCP NRX VSS VSS sg13_hv_nmos w=4u l=2u $ one copy of the NRX diode
-XBN VCN VCN VSS VSS sg13_hv_nmos w=1u l=5u $ sixteen times XAC's density: AS sits about 0.1 V above the sinks' Vdsat from weak to strong inversion
+XBN VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u $ with XBI's fixed current, AS clears the sinks' Vdsat by 50 mV at 0.39 MHz and XAC and XHPC keep 50 mV at 1.64 MHz
+XBI VCN PD VDD VDD sg13_hv_pmos w=0.5u l=16u $ about 1.8 uA at 3.0 V, off in power-down; it lifts VCN where the NRX copy is in weak inversion
 XBNS VCN VCP VDD VDD sg13_hv_pmos w=1u l=7u $ copy of XBP, so that VCN starts from NRX before the cascoded XVC1 conducts
 XBA VCA VCA VM VSS sg13_hv_nmos w=5u l=0.5u $ replica of the array cascodes' density, so VCA tracks their Vgs
 XBB VM VM VSS VSS sg13_hv_nmos w=40u l=1u ng=4 $ weak inversion puts UN near 0.5 V over the tuning range, between the units' Vdsat and OUT

@@ -9,12 +9,12 @@ import klayout.db as db
 # Copies that share every terminal are drawn as the fingers of one device (XHP for XHP1 to XHP4, XFS, XHN,
 # XFK), and no finger is wider than 8 um; LVS merges parallel devices.
 SIZE = {
-    "XMN1": (2.4, 2.8, 1), "XKN": (1, 1, 1), "XAC": (32, 2, 4), "XMA1": (16, 8, 2), "XMA2": (16, 8, 2),
+    "XMN1": (2.4, 2.8, 1), "XKN": (3, 1, 1), "XAC": (32, 2, 4), "XMA1": (16, 8, 2), "XMA2": (16, 8, 2),
     "XMD": (8, 2, 2), "XMS": (32, 4, 4), "XMP1": (3.75, 1, 1), "XKP": (2.5, 1, 1),
     "XMN2": (2.7, 1.5, 1), "XMP2": (8, 1, 2),
     "XCP": (21, 0.5, 3), "XHP": (16, 2, 2), "XHPC": (28, 1, 4), "XFP": (48, 0.5, 6), "XFS": (32, 2, 4),
-    "XCN": (8, 1, 2), "XHN": (16, 2, 2), "XHNC": (24, 0.5, 3), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
-    "XBP": (1, 7, 1), "XBPS": (4, 2, 1), "XBN": (1, 5, 1), "XBNS": (1, 7, 1),
+    "XCN": (10, 1, 2), "XHN": (16, 2, 2), "XHNC": (24, 0.5, 3), "XFN": (64, 0.5, 8), "XFK": (48, 2, 6),
+    "XBP": (1, 7, 1), "XBPS": (4, 2, 1), "XBN": (1, 3, 1), "XBI": (0.5, 16, 1), "XBNS": (1, 7, 1),
     "XBA": (5, 0.5, 1), "XBB": (40, 1, 4), "XBAS": (8, 2, 1), "XVK": (16, 2, 2), "XVC1": (16, 8, 2),
     "XVC2": (16, 4, 2),
     "unit_p": (0.8, 3.2, 1), "unit_n": (1.5, 4.5, 1),
@@ -47,7 +47,7 @@ NETS = {
     "XCP": "HP VCP FP VDD", "XHP": "HPS NRX VSS VSS", "XHPC": "HP VCN HPS VSS", "XFP": "VSS HP GP GP",
     "XFS": "GP PIN VDD VDD",
     "XCN": "HN VCA FN VSS", "XHN": "HNS PIN VDD VDD", "XHNC": "HN VCP HNS VDD", "XFN": "VDD HN GN GN", "XFK": "GN NRX VSS VSS",
-    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBNS": "VCN VCP VDD VDD",
+    "XBP": "VCP VCP VDD VDD", "XBPS": "VCP NRX VSS VSS", "XBN": "VCN VCN VSS VSS", "XBI": "VCN PD VDD VDD", "XBNS": "VCN VCP VDD VDD",
     "XBA": "VCA VCA VM VSS", "XBB": "VM VM VSS VSS", "XBAS": "VCA PVC VDD VDD", "XVK": "PVC VCN VK VSS", "XVC1": "VK NRX VSS VSS", "XVC2": "PVC PVC VDD VDD",
     "XZ1": "PIN PDB VDD VDD", "XZ10": "PVC PDB VDD VDD", "XZ2": "A PDB VDD VDD", "XZ3": "HP PDB VDD VDD",
     "XZ4": "GP PDB VDD VDD", "XZ5": "VCP PDB VDD VDD",
@@ -68,7 +68,7 @@ for bit in range(5):
 
 BIT_LINES = {f"{line}{bit}" for line in ("GP", "GN") for bit in range(5)}
 
-PMOS = {"XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XHNC", "XBP", "XBNS", "XBAS", "XVC2",
+PMOS = {"XBI", "XMD", "XMS", "XMP1", "XKP", "XMP2", "XFP", "XFS", "XHN", "XHNC", "XBP", "XBNS", "XBAS", "XVC2",
         "XZ1", "XZ10", "XZ2", "XZ3", "XZ4", "XZ5"}
 
 PORTS = ["VDD", "VSS", "Y", "X", "NRX", "OUT", "PD", "PDB", "ON4", "ON3", "ON2", "ON1", "ON0",
@@ -500,7 +500,7 @@ def floorplan():
         + [Row([(("sub", "VSS"), ["tap", "XBB", "XBA", "XBN", "XBPS", "tap", "XVK", "XZ9", "XZ11", "XZ8", "XFK", "tap"]),
                 (("iso", "GN"), ["tap", "XFN"]),
                 (("sub", "VSS"), ["tap", "XZ7", "XCN", "tap"]),
-                (("nwell", "VDD"), ["tap", "XHN", "XHNC"])],
+                (("nwell", "VDD"), ["tap", "XHN", "XHNC", "XBI"])],
                order=["GN", "FN"], name="loop_n"),
            Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "tap", "XVC1", "tap"])], order=["AS", "VK"]),
            Row([(("sub", "VSS"), ["tap", "XKN", "XAC", "tap"]),

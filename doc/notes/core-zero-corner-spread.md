@@ -1,0 +1,34 @@
+# Notch zero spread over the corners
+
+## Symptom
+
+With the present top cell, the notch zero sat well under f_p at every corner. The notch bench (`signoff sim signoff/zapnotch.toml notch --corner C --samples 0`, zn_core extracted) gave a worst zero offset of -0.977 % at typical on the core of commit abb3a3e, and -1.215 % at typical and -0.745 % at slow_hot on the core with the headroom changes (commit 1bbc225). The row notch_zero_offset allows 0.3 %.
+
+## Cause
+
+The array path is slower than the output mirror path that it must match. barray_delay on the extraction reads 13.95 to 14.16 ns at typical on commit abb3a3e and 14.09 to 14.69 ns on commit 1bbc225, where the larger NMOS units add about 0.5 ns. The zero moves about 0.15 % per ns of array delay at typical and at slow_hot.
+
+The zero also differs between the corners by more than the window. At the same bit resistors the zero at code 8 is 0.6 to 0.7 % higher at slow_hot than at slow_cold. The array itself is slower at slow_hot (11.0 ns against 9.8 ns at slow_cold, barray_delay at a fixed 3.6 uA of IBRX), so the spread comes from the rest of the path and the bias that each corner aims for. The rhigh share of the delay cannot take it up, since rhigh is slower at cold (-2300 ppm/K), which works the wrong way.
+
+## Runs
+
+Zero offset at codes 7, 8 and 9 in percent, zn_core extracted, resistors scaled from the lengths of commit abb3a3e:
+
+| Resistors | Commit | Corner | Zero at 7, 8, 9 | Depth |
+|---|---|---|---|---|
+| full | 1bbc225 | typical | -0.82, -1.05, -1.22 | 29.3 dB |
+| full | 1bbc225 | slow_hot | -0.46, -0.64, -0.75 | 36.7 dB |
+| half | (scratch) | typical | -0.37, -0.50, -0.61 | 28.7 dB |
+| half | (scratch) | slow_hot | +0.03, -0.05, -0.09 | 35.6 dB |
+| half | (scratch) | slow_cold | -0.56, -0.73, -0.86 | 30.7 dB |
+| half | (scratch) | fast_hot | -0.12, -0.20, -0.29 | 26.3 dB |
+| quarter | 5e2daed | typical | -0.11, -0.20, -0.27 | 29.1 dB |
+| quarter | 5e2daed | slow_hot | +0.27, +0.24, +0.24 | 35.3 dB |
+| quarter | 5e2daed | slow_cold | -0.25, -0.36, -0.45 | 30.4 dB |
+| quarter | 5e2daed | fast_hot | +0.04, -0.02, -0.08 | 26.2 dB |
+
+With the resistors at a quarter the bits stay within 0.2 ns of each other at every corner (barray_delay, 9.0 to 9.2 ns at typical, 9.6 to 9.9 ns at slow_cold, 11.0 to 11.2 ns at slow_hot, 8.6 to 8.9 ns at fast_hot).
+
+## Status
+
+Three corners meet the row. slow_cold misses it at -0.45 % (code 9). Shorter resistors would raise slow_cold by about 0.17 % per tenth of the original length, but slow_hot by about 0.1 %, which leaves slow_hot over +0.3 % before slow_cold comes in; the best balance is about 0.34 % at both. A fix needs the output mirror path and the core's loops to vary alike with temperature at the bias that each corner aims for.
