@@ -38,6 +38,23 @@ The GN island (87.42 um2, 37.4 um) adds 59.5 fF from GN to VDD, carried at the t
 
 The tune bench now reaches 0.390 to 1.640 MHz with Q 2.077 to 2.167 at slow_hot (commit 1bbc225, zn_core extracted). The stretch row tune_q1_fp_high is not reached there, since its Rx target (2.9 kOhm) lies below the 4.9 kOhm that 40 uA of IBRX gives.
 
-## Status
+## Sinks at 0.39 MHz
 
-Saturation margin at the sinks under the VCN cascodes (XMA1, XMA2, XVC1, XHP1 to XHP4) stays short at 0.39 MHz, about 20 mV at slow_hot. In weak inversion their Vdsat is about 0.14 V whatever their size, and the XBN diode that sets VCN rises by 0.25 V more than the sinks need from 0.39 to 1.64 MHz. Widening XAC, XVK and XHPC by two raised AS by 24 mV; a further factor would leave XHPC under 50 mV at 1.64 MHz. A bias for VCN that holds AS near 0.3 V over the whole range (a replica stack, as for VCA) is the next step.
+The sinks under the VCN cascodes (XMA1, XMA2, XVC1, XHP1 to XHP4) then still had only 10 to 20 mV at 0.39 MHz. In weak inversion their Vdsat is about 0.14 V whatever their size, and the XBN diode alone moved VCN by 0.25 V more than the sinks need from 0.39 to 1.64 MHz. Widening XAC, XVK and XHPC by two raised AS by 24 mV; a further factor would have left XHPC under 50 mV at 1.64 MHz, and a longer XBN lifted AS by 43 mV at 0.39 MHz but by 136 mV at 1.64 MHz.
+
+VCN now takes a fixed current of about 1.8 uA from XBI (0.5/16 um PMOS, gate on PD) beside the NRX copy, and XBN is 1/3 um. The fixed current lifts VCN by about 70 mV where the copy is in weak inversion and little at 1.64 MHz, where the shorter XBN takes back what it adds. XBI adds 1.8 uA at 3.0 V.
+
+## Saturation margin
+
+Least margin in zn_core from the margin cell bench (`signoff sim benches/cells/cells.toml margin --corner C --samples 0`, commit b201542, schematic):
+
+| Corner | 0.39 MHz | 1 MHz | 1.64 MHz |
+|---|---|---|---|
+| typical | 68 mV (XP3H) | 118 mV | 106 mV (XCN3) |
+| slow_cold | 61 mV (XP3H) | 111 mV | 106 mV (XCN3) |
+| slow_hot | 68 mV (XP3H) | 134 mV | 73 mV (XCN3) |
+| fast_hot | 66 mV (XMN1) | 120 mV | 62 mV (XRN8) |
+
+Before these changes (commit abb3a3e) the same bench gave -8, 1, -3 and -16 mV at 0.39 MHz and -4 mV (typical) and -137 mV (fast_hot) at 1.64 MHz, and failed at slow_hot.
+
+The array ratio on the extraction reads 0.99600 (typical), 0.99553 (slow_cold), 0.99557 (slow_hot) and 0.99862 (fast_hot) (`signoff sim signoff/zn_core.toml ratio`, commit b201542).
