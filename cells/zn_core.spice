@@ -119,11 +119,11 @@ XSP1 SP1 ONB1 GP VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size
 XSP2 SP2 ONB2 GP VDD sg13_hv_pmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSP3 SP3 ONB3 GP VDD sg13_hv_pmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSP4 SP4 ONB4 GP VDD sg13_hv_pmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRG0 SP0 GP0 VSS rhigh w=0.5u l=20.73u $ bit 0 delay
-XRG1 SP1 GP1 VSS rhigh w=0.5u l=14.72u $ bit 1 delay
-XRG2 SP2 GP2 VSS rhigh w=0.5u l=9.43u $ bit 2 delay
-XRG3 SP3 GP3 VSS rhigh w=0.5u l=5.24u $ bit 3 delay
-XRG4 SP4 GP4 VSS rhigh w=0.5u l=2.56u $ bit 4 delay
+XRG0 SP0 GP0 VSS rhigh w=0.5u l=18.66u $ bit 0 delay
+XRG1 SP1 GP1 VSS rhigh w=0.5u l=13.25u $ bit 1 delay
+XRG2 SP2 GP2 VSS rhigh w=0.5u l=8.49u $ bit 2 delay
+XRG3 SP3 GP3 VSS rhigh w=0.5u l=4.72u $ bit 3 delay
+XRG4 SP4 GP4 VSS rhigh w=0.5u l=2.3u $ bit 4 delay
 XTP0 GP0 ON0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP1 GP1 ON1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTP2 GP2 ON2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ minimum size, carries no DC current
@@ -134,11 +134,11 @@ XSN1 SN1 ON1 GN VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size
 XSN2 SN2 ON2 GN VSS sg13_hv_nmos w=1u l=0.5u $ 4 times the bit-0 unit width, so its resistance scales with the weight
 XSN3 SN3 ON3 GN VSS sg13_hv_nmos w=2u l=0.5u $ 8 times the bit-0 unit width, so its resistance scales with the weight
 XSN4 SN4 ON4 GN VSS sg13_hv_nmos w=4u l=0.5u $ 16 times the bit-0 unit width, so its resistance scales with the weight
-XRH0 SN0 GN0 VSS rhigh w=0.5u l=16.2u $ bit 0 delay
-XRH1 SN1 GN1 VSS rhigh w=0.5u l=10.54u $ bit 1 delay
-XRH2 SN2 GN2 VSS rhigh w=0.5u l=6.37u $ bit 2 delay
-XRH3 SN3 GN3 VSS rhigh w=0.5u l=3.46u $ bit 3 delay
-XRH4 SN4 GN4 VSS rhigh w=0.5u l=1.69u $ bit 4 delay
+XRH0 SN0 GN0 VSS rhigh w=0.5u l=14.58u $ bit 0 delay
+XRH1 SN1 GN1 VSS rhigh w=0.5u l=9.49u $ bit 1 delay
+XRH2 SN2 GN2 VSS rhigh w=0.5u l=5.73u $ bit 2 delay
+XRH3 SN3 GN3 VSS rhigh w=0.5u l=3.11u $ bit 3 delay
+XRH4 SN4 GN4 VSS rhigh w=0.5u l=1.52u $ bit 4 delay
 XTN0 GN0 ONB0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN1 GN1 ONB1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current
 XTN2 GN2 ONB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC current

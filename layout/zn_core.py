@@ -31,8 +31,8 @@ for clamp in range(1, 12):
 
 # bit resistors, rhigh 0.5 um wide: length in um
 RESISTOR = {
-    "XRG0": 20.73, "XRG1": 14.72, "XRG2": 9.43, "XRG3": 5.24, "XRG4": 2.56,
-    "XRH0": 16.2, "XRH1": 10.54, "XRH2": 6.37, "XRH3": 3.46, "XRH4": 1.69,
+    "XRG0": 18.66, "XRG1": 13.25, "XRG2": 8.49, "XRG3": 4.72, "XRG4": 2.3,
+    "XRH0": 14.58, "XRH1": 9.49, "XRH2": 5.73, "XRH3": 3.11, "XRH4": 1.52,
 }
 SEGMENT_MAX = 19.0   # longest straight segment
 LEFT_RESISTORS = (1, 3)   # drawn mirrored, left of the clamps; the others stand right of them
