@@ -3,7 +3,10 @@
 .subckt zn_ota VDD VSS INP INN Z ZC NGM PD PDB
 
 * tail bias from NGM
-XMref   ptail NGM   VSS VSS sg13_hv_nmos w=4.5u l=18u $ copy of the 4.5/18 um bias diode, takes I_BGM; 0.78 mV sigma VT, 0.5 % of current with XMGD near 0.35 V of overdrive
+* The cascode takes its gate from INP, which sits on VREF in the filter. Without it, XMptd carried about 0.1 %
+* more than XMref's channel current at 3.6 V, the leakage of a drain 1.7 V above its gate.
+XMref   cref  NGM   VSS VSS sg13_hv_nmos w=4.5u l=18u $ copy of the 4.5/18 um bias diode, takes I_BGM; 0.78 mV sigma VT, 0.5 % of current with XMGD near 0.35 V of overdrive
+XMrefc  ptail INP   cref  VSS sg13_hv_nmos w=8u l=0.5u $ cascode from VREF holds XMref's drain near 1 V, as XMGD's, instead of 1 V below VDD
 XMptd   ptail ptail VDD VDD sg13_hv_pmos w=4u l=4u $ tail reference, one tail finger; 1.1 mV sigma VT
 XMtail  tail  ptail VDD VDD sg13_hv_pmos w=32u l=4u ng=8 $ eight fingers give the 1:8 tail, 0.6 % sigma of tail current with XMptd, small enough to charge within 0.3 us at wake-up
 
