@@ -54,9 +54,9 @@ XMTP PT PT VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ PMOS unit diode
 XMTOFF PT PDB VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PT up in power-down
 XMTQ PT WAKE VDD VDD sg13_hv_pmos w=1u l=0.45u $ pulls PT up once the line is cut
 
-* wake timer: WAKE high in power-down and for 0.9 to 1.4 us after PD falls
+* wake timer: WAKE high in power-down and for about 0.9 us after PD falls
 XMT2 T2 PT VDD VDD sg13_hv_pmos w=3u l=2u ng=1 $ three eighths of a unit
-XCT2 T2 VSS cap_cmim w=26u l=26u $ 1 pF
+XCT2 T2 VSS cap_cmim w=21u l=21u $ 0.66 pF, ends the window about when zn_core comes up
 XMT2R T2 PDI VSS VSS sg13_hv_nmos w=1u l=0.45u $ resets the timer in power-down, overrides XMT2K
 XMB1P WAKE T2 VDD VDD sg13_hv_pmos w=1u l=0.45u $ threshold inverter, WAKE high until T2 crosses
 XMB1N WAKE T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ threshold inverter
@@ -67,8 +67,8 @@ XMW0N WAKEB WAKE VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ inverter
 
 * ramp that ends the wake window slowly: low while WAKE is high, then let up
 XMRD RAMP WAKE VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls RAMP low at once
-XMRU RAMP WAKE VDD VDD sg13_hv_pmos w=0.5u l=8u $ weak pull-up, about 0.3 us to turn XMZS off
-XCR RAMP VSS cap_cmim w=28u l=28u $ 1.2 pF sets the ramp with XMRU
+XMRU RAMP WAKE VDD VDD sg13_hv_pmos w=0.5u l=8u $ weak pull-up
+XCR RAMP VSS cap_cmim w=40u l=40u $ 2.4 pF, so that C2 is let go over about 0.5 us
 
 * VREF: a resistor divider at 5/9 of VDD, 0.4 MOhm seen from VREF when awake
 * In power-down the two switches open and put nine 1 MOhm segments in series with the divider, four above
