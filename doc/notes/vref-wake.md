@@ -11,3 +11,7 @@ In power-down a nine-diode divider holds VREF. At slow_hot it carried about 1 nA
 ## Fix
 
 The weak divider's diodes are eight times wider, about 7 nA at slow_hot and 0.22 uA at fast_hot, so VREF sits within a millivolt of its working level in power-down. The power-down current stays well inside its row.
+
+## Later
+
+At slow_cold the diodes carry about 10 pA at VREF, less than the held nodes' leakage, and VREF sat 0.33 V low in power-down. The strong divider now holds VREF in power-down through nine 1 MOhm segments in series (see the note on the wake window), and the diodes stay for the start-up of the fixed reference.

@@ -19,3 +19,5 @@ All runs are `signoff sim signoff/zapnotch.toml settle --samples 0` with zn_core
 ## Status
 
 Not fixed. Probes of the settle deck at slow_hot show that Z and S still fall to about 0.4 V 0.3 us after PD falls, as they do in the cell before the changes, and that S is held at VREF (5/9 of VDD) in power-down while zn_output still servos it to its own VDD/2, which takes 0.17 V of step onto C2 at wake-up until zn_output takes VREF.
+
+The boost has since been removed and its timer sets a wake window instead (see the note on the wake window). At slow_hot the boost moved the conveyor's offset by about 0.2 V, which was the larger part of the slow settling.
