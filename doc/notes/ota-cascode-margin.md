@@ -30,3 +30,5 @@ The margins of a diode-side cascode and of its mirror unit share one sum, the mi
 A replica of XMcpa's density on a PMOS in triode, as on the NMOS side, tracked in the wrong direction (at 6 um XMpa keeps 81 mV at slow_cold, but XMcpb falls to -79 mV at fast_hot at the top), and the margin bench would count its triode device.
 
 Commit e98bd6a takes the last row. The margin bench on commit e522ac0 gives zn_ota 73, 58 and 52 mV at typical, slow_cold and fast_hot (least of the three settings), and zn_ota alone at slow_hot keeps 62 mV (XMna at the 0.39 MHz setting). The least device is XMpa at the low end at typical and slow_cold and XMcnb at the top at fast_hot. The excess delay of z at fast_hot rose from 0.874 to 0.977 ns (ota_ratio deck, commit e522ac0).
+
+With the mirror units lengthened to 0.65 um (NMOS) and 0.6 um (PMOS) for the gm spread (design note on the OTA's gm spread), the PMOS cascodes went to four times the mirror width and XMbnt to 12 um. The margin bench on commit 4839cda gives zn_ota 75, 61 and 64 mV at typical, slow_cold and fast_hot, and zn_ota alone at slow_hot keeps 75 mV (XMna at the 0.39 MHz setting). The excess delay of z at fast_hot is 1.27 ns (ota_ratio deck).

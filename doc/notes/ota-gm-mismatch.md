@@ -17,3 +17,24 @@ Not fixed. A gm sigma of 1.5 % needs the copies at three to four times their pre
 The mirror units of commit e98bd6a are 0.5 um (NMOS) and 0.45 um (PMOS) long for the saturation margin, which also helps the match, since a copy's gain error falls with its length at a given current. Over 30 samples at typical on the ota_ratio bench (schematic), gm_z has a sigma of 5.47 % on commit e98bd6a and 4.80 % on commit e522ac0, and the copy ratio 4.59 % and 3.60 %.
 
 Units twice as long at half the width (NMOS 0.5 by 0.9 um, PMOS 1 by 0.8 um, at the same current) were tried on a scratch copy of commit e522ac0. The excess delay of z at fast_hot rises from 0.977 to 1.72 ns, and at the 0.39 MHz setting the mirror units fall out of saturation at every corner (XMpa -9 mV at slow_cold, XMna -34 mV at slow_hot, operating points of zn_ota alone), because their Vdsat grows while the cascode bias stays. Such a change needs the cascode bias designed again, and was not taken.
+
+A step between the two was taken on commit 4839cda, mirror units 1 by 0.65 um (NMOS) and 2 by 0.6 um (PMOS), each at the same current as before, with the cascode bias moved so that every device keeps 50 mV at the tuning ends (design note on the OTA's cascode margin).
+
+| Commit | gm_z sigma | Copy ratio sigma | Excess delay of z, fast_hot | notch depth, typical |
+|---|---|---|---|---|
+| e98bd6a | 5.47 % | 4.59 % | 0.974 ns | 30.6 dB |
+| e522ac0 | 4.80 % | 3.60 % | 0.977 ns | 30.7 dB |
+| 4839cda | 3.52 % | 2.65 % | 1.27 ns | 29.6 dB |
+
+The sigmas are over 30 samples of the ota_ratio bench at typical (schematic), the delay from the same deck at fast_hot without mismatch, and the depth from the notch bench at typical (zn_core extracted).
+
+## f_p under mismatch
+
+The notch bench with 30 samples at typical (`signoff sim signoff/zapnotch.toml notch --corner typical --samples 30 -j 2`, zn_core extracted) keeps every sample at the nominal run's bias and prints each sample's f_p.
+
+| Commit | f_p mean | sigma | range | depth, mean less three sigma |
+|---|---|---|---|---|
+| e522ac0 | 0.9973 MHz | 2.21 % | 0.962 to 1.046 MHz | 26.5 dB |
+| 4839cda | 0.9978 MHz | 1.73 % | 0.970 to 1.035 MHz | 26.0 dB |
+
+The row asks for 1.5 %. gm enters f_p as its square root, so the gm sigma of 4.80 % on commit e522ac0 alone gives about 2.4 %, as much as the bench measured. The bias chain adds little by Pelgrom (XMGD and XMref 4.5 by 18 um at 0.78 mV sigma VT, XMptd 4 by 4 um at 1.1 mV with XMtail eight of it, 0.6 % of tail current). On commit 4839cda the notch offset from each sample's own f_p has a sigma of 1.29 % (2.10 % on commit dec31de). The row is still missed by 0.23 %. A further halving of the copies' gain error at the same current needs units near 0.5 by 0.9 um and 1 by 0.8 um, with the delay and cascode bias of the attempt above.
