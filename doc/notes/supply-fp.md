@@ -59,12 +59,14 @@ gm at a fixed IBGM of 1.281 uA, with INP, Z and ZC at VREF and 2 uA sunk at Z, r
 
 XMref is now cascoded by XMrefc with its gate on INP, which is VREF in the filter. XMref's drain sits near 1 V like XMGD's, the leakage goes away, and gm rises 0.664 % over the supply (the same deck with the sizes of commit e98bd6a gives 0.739 %). The supply bench on commit e522ac0 gives the following (zn_core extracted).
 
-| Corner | commit daee164 | commit e522ac0 |
-|---|---|---|
-| typical | 0.897 % | 0.852 % |
-| slow_cold | 0.897 % | 0.865 % |
-| slow_hot | 0.902 % | 0.889 % |
-| fast_hot | 0.960 % | 0.900 % |
+| Corner | commit daee164 | commit e522ac0 | commit 4839cda |
+|---|---|---|---|
+| typical | 0.897 % | 0.852 % | 0.831 % |
+| slow_cold | 0.897 % | 0.865 % | 0.841 % |
+| slow_hot | 0.902 % | 0.889 % | 0.879 % |
+| fast_hot | 0.960 % | 0.900 % | 0.884 % |
+
+The longer mirror units of commit 4839cda (design note on the OTA's gm spread) also lower the OTA's own term, to a gm rise of 0.620 % over the supply.
 
 ## Attempts in zn_ota
 
@@ -86,4 +88,4 @@ Note that the OTA's excess delay moved the notch zero very little. Commit e98bd6
 
 ## Status
 
-Not met. The row needs 0.5 % at every corner. zn_ota keeps about 0.33 % of f_p, and zn_core with VREF about 0.54 %. Even a supply-proof zn_ota leaves zn_core above the row, so the row needs a cascode on XMN2's drain first and then either XMP2 held as well or a further 0.1 % from zn_ota.
+Not met. The row needs 0.5 % at every corner. zn_ota keeps about 0.3 % of f_p, and zn_core with VREF about 0.54 %. Even a supply-proof zn_ota leaves zn_core above the row, so the row needs a cascode on XMN2's drain first and then either XMP2 held as well or a further 0.1 % from zn_ota.
