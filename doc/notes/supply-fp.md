@@ -49,7 +49,7 @@ In zn_core the quiescent current of the output followers rises by 2.5 % with the
 | XMS | +0.511 % |
 | XMN2, XMP2 and XMS | +0.117 % |
 
-A cascode built of kit devices also works in a scratch zn_core. XMN2's drain goes to a new node FN2, a cascode `XKN2 FP BB FN2 X sg13_hv_nmos w=20u l=0.5u` shares XMN2's p-well, its gate BB sits 0.2 V above B on a resistor of 0.9 MOhm fed by `XMSB BB PVC VDD VDD sg13_hv_pmos w=2u l=4u`, and XMS drops to w=14u so that MP1 keeps its current. XMN2 then keeps 0.349 to 0.354 V of Vds (Vdsat 0.22 V) from 3.0 to 3.6 V, and the zn_core and VREF term falls to +0.300 %. With the present zn_ota the whole filter gives +0.557 % (scratch decks, typical, zn_core schematic and not retuned). The cascode with its gate on B directly, `XKN2 FP B FN2 X` at 20/0.5 um, leaves XMN2 in triode at 19 mV under Vdsat and gives +0.306 %.
+A cascode built of kit devices also works in a scratch zn_core. XMN2's drain goes to a new node FN2, a cascode `XKN2 FP BB FN2 X sg13_hv_nmos w=20u l=0.5u` shares XMN2's p-well, its gate BB sits 0.2 V above B on a resistor of 0.9 MOhm fed by `XMSB BB PVC VDD VDD sg13_hv_pmos w=2u l=4u`, and XMS drops to w=14u so that MP1 keeps its current. XMN2 then keeps 0.349 to 0.354 V of Vds (Vdsat 0.22 V) from 3.0 to 3.6 V, and the zn_core and VREF term falls to +0.300 %. With the zn_ota of commit e522ac0 the whole filter gives +0.557 % (scratch decks, typical, zn_core schematic and not retuned). The cascode with its gate on B directly, `XKN2 FP B FN2 X` at 20/0.5 um, leaves XMN2 in triode at 19 mV under Vdsat and gives +0.306 %.
 
 ### zn_ota
 
