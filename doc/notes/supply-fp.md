@@ -49,7 +49,7 @@ In zn_core the quiescent current of the output followers rises by 2.5 % with the
 | XMS | +0.511 % |
 | XMN2, XMP2 and XMS | +0.117 % |
 
-A cascode built of kit devices also works in a scratch zn_core. XMN2's drain goes to a new node FN2, a cascode `XKN2 FP BB FN2 X sg13_hv_nmos w=20u l=0.5u` shares XMN2's p-well, its gate BB sits 0.2 V above B on a resistor of 0.9 MOhm fed by `XMSB BB PVC VDD VDD sg13_hv_pmos w=2u l=4u`, and XMS drops to w=14u so that MP1 keeps its current. XMN2 then keeps 0.349 to 0.354 V of Vds (Vdsat 0.22 V) from 3.0 to 3.6 V, and the zn_core and VREF term falls to +0.300 %. With the present zn_ota the whole filter gives +0.557 % (scratch decks, typical, zn_core schematic and not retuned). The cascode with its gate on B directly, `XKN2 FP B FN2 X` at 20/0.5 um, leaves XMN2 in triode at 19 mV under Vdsat and gives +0.306 %.
+A cascode built of kit devices also works in a scratch zn_core. XMN2's drain goes to a new node FN2, a cascode `XKN2 FP BB FN2 X sg13_hv_nmos w=20u l=0.5u` shares XMN2's p-well, its gate BB sits 0.2 V above B on a resistor of 0.9 MOhm fed by `XMSB BB PVC VDD VDD sg13_hv_pmos w=2u l=4u`, and XMS drops to w=14u so that MP1 keeps its current. XMN2 then keeps 0.349 to 0.354 V of Vds (Vdsat 0.22 V) from 3.0 to 3.6 V, and the zn_core and VREF term falls to +0.300 %. With the zn_ota of commit e522ac0 the whole filter gives +0.557 % (scratch decks, typical, zn_core schematic and not retuned). The cascode with its gate on B directly, `XKN2 FP B FN2 X` at 20/0.5 um, leaves XMN2 in triode at 19 mV under Vdsat and gives +0.306 %.
 
 ### zn_ota
 
@@ -59,12 +59,14 @@ gm at a fixed IBGM of 1.281 uA, with INP, Z and ZC at VREF and 2 uA sunk at Z, r
 
 XMref is now cascoded by XMrefc with its gate on INP, which is VREF in the filter. XMref's drain sits near 1 V like XMGD's, the leakage goes away, and gm rises 0.664 % over the supply (the same deck with the sizes of commit e98bd6a gives 0.739 %). The supply bench on commit e522ac0 gives the following (zn_core extracted).
 
-| Corner | commit daee164 | commit e522ac0 |
-|---|---|---|
-| typical | 0.897 % | 0.852 % |
-| slow_cold | 0.897 % | 0.865 % |
-| slow_hot | 0.902 % | 0.889 % |
-| fast_hot | 0.960 % | 0.900 % |
+| Corner | commit daee164 | commit e522ac0 | commit 4839cda |
+|---|---|---|---|
+| typical | 0.897 % | 0.852 % | 0.831 % |
+| slow_cold | 0.897 % | 0.865 % | 0.841 % |
+| slow_hot | 0.902 % | 0.889 % | 0.879 % |
+| fast_hot | 0.960 % | 0.900 % | 0.884 % |
+
+The longer mirror units of commit 4839cda (design note on the OTA's gm spread) also lower the OTA's own term, to a gm rise of 0.620 % over the supply.
 
 ## Attempts in zn_ota
 
@@ -86,4 +88,4 @@ Note that the OTA's excess delay moved the notch zero very little. Commit e98bd6
 
 ## Status
 
-Not met. The row needs 0.5 % at every corner. zn_ota keeps about 0.33 % of f_p, and zn_core with VREF about 0.54 %. Even a supply-proof zn_ota leaves zn_core above the row, so the row needs a cascode on XMN2's drain first and then either XMP2 held as well or a further 0.1 % from zn_ota.
+Not met. The row needs 0.5 % at every corner. zn_ota keeps about 0.3 % of f_p, and zn_core with VREF about 0.54 %. Even a supply-proof zn_ota leaves zn_core above the row, so the row needs a cascode on XMN2's drain first and then either XMP2 held as well or a further 0.1 % from zn_ota.
