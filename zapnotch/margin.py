@@ -17,9 +17,11 @@ QUANTITIES = ("vds", "vdss", "vsat", "vgt", "ids")
 
 # Devices that run in triode by design: the OTA's cascode-bias resistor, the lower devices of the stacked
 # quarter and half copies of zn_input and zn_output (the top device of each stack carries the margin),
-# and zn_output's follower switch, whose overdrive falls just under SWITCH_OVERDRIVE at 3.0 V
+# and switches whose overdrive falls just under SWITCH_OVERDRIVE at 3.0 V or at a large pin current
+# (zn_output's follower switch, zn_bias's pin switches and its start-up pull-down)
 TRIODE = (
     "n.xdut.xota.xmbnt.",
+    "n.xdut.xbias.xmgsw.", "n.xdut.xbias.xmrsw.", "n.xdut.xbias.xmss.",
     "n.xdut.xin.xmn1b.", "n.xdut.xin.xmn1c.", "n.xdut.xin.xmn1d.", "n.xdut.xin.xmpbb.",
     "n.xdut.xout.xmn1b.",
     "n.xdut.xout.xmfsw.",
