@@ -72,7 +72,7 @@ XCR RAMP VSS cap_cmim w=40u l=40u $ 2.4 pF, so that C2 is let go over about 0.5 
 
 * VREF: a resistor divider at 5/9 of VDD, 0.4 MOhm seen from VREF when awake
 * In power-down the two switches open and put nine 1 MOhm segments in series with the divider, four above
-* and five below, so that VREF keeps its ratio on 0.3 uA. Subthreshold diodes alone carry too little at
+* and five below, so that VREF keeps its ratio on about 0.3 uA at typical. Subthreshold diodes alone carry too little at
 * -20 C to hold VREF against the leakage of the held nodes.
 XRE1 VDD VE3 VSS rhigh w=0.5u l=344u $ power-down extension, 1 MOhm segments
 XRE2 VE3 VE2 VSS rhigh w=0.5u l=344u $ power-down extension
@@ -122,5 +122,5 @@ XMHS S PDI VREF VSS sg13_hv_nmos w=0.5u l=0.45u $ S works at VREF too, set by th
 * C2 shorted through the wake window
 * Z and S then move together while the input stage, the OTA and zn_output come up, and C2 keeps its charge
 * until zn_core is up. The short opens on RAMP, so the loop takes up the last few tens of mV of C2 slowly.
-XMZS Z RAMP S VDD sg13_hv_pmos w=10u l=0.45u $ about 3 kOhm, 20 uA of wake-up imbalance leaves C2 within 60 mV
+XMZS Z RAMP S VDD sg13_hv_pmos w=10u l=0.45u $ wide, so that the wake-up currents through it leave tens of mV at most on C2
 .ends zn_bias
