@@ -30,3 +30,7 @@ The row needs 20 dB and is missed with the delay-matched core. The shallowest sa
 With the output mirror at 24 um by 6 um and 20 uA (see the note on the output mirror's matching), the drawn zn_core extracted and its bit resistors balanced for equal delay, the same run (`signoff sim signoff/zapnotch.toml notch --corner typical -j 4`, commit bf38f7e, zn_core extracted, the other blocks schematic) gives 34.7 to 63.7 dB over the 30 samples, sigma 7.4 dB and a mean less three sigma of 22.0 dB, which meets the 20 dB of the row. f_p spreads from 0.899 to 1.088 MHz (sigma 3.9 %) and Q from 1.87 to 2.23, since each sample keeps the nominal bias; the notch offset from each sample's own f_p has a sigma of 2.1 %. The output mirror's gain sigma is now 0.32 % (output_sigma, 30 samples, typical), against 0.53 % for the old devices.
 
 After the gate-line loop capacitors were enlarged for the drawn core and the bit resistors shortened to match (see the note on the gate-line loops), the same run on the commit that made that change gives 35.1 to 69.0 dB, sigma 7.4 dB and a mean less three sigma of 21.3 dB; f_p spreads from 0.916 to 1.082 MHz. The row holds with 1.3 dB to spare, short of the 24 dB aimed at on the schematic; the output mirror (0.32 %) and the array halves (0.29 %) remain the largest terms.
+
+## With the merged cells and the wake window
+
+The 30-sample run at typical (`signoff sim signoff/zapnotch.toml notch --corner typical -j 2`, commit f81070b, zn_core extracted, the other blocks schematic) gives depths from 27.5 to 34.6 dB, sigma 1.72 dB and a mean less three sigma of 25.8 dB. The nominal depth at typical is 30.9 dB (31.0 dB on commit daee164, before the wake window), so the systematic in-phase error now sets the mean and the spread in dB is small. The output mirror's gain sigma is 0.263 % at typical and 0.288 % at slow_cold (output_sigma, 30 samples, same cells).
