@@ -33,4 +33,4 @@ After the gate-line loop capacitors were enlarged for the drawn core and the bit
 
 ## With the merged cells and the wake window
 
-The 30-sample run at typical (`signoff sim signoff/zapnotch.toml notch --corner typical -j 2`, commit f81070b, zn_core extracted, the other blocks schematic) gives depths from 27.5 to 34.6 dB, sigma 1.72 dB and a mean less three sigma of 25.8 dB. The nominal depth at typical is 30.9 dB (31.0 dB on commit daee164, before the wake window), so the systematic in-phase error now sets the mean and the spread in dB is small. The output mirror's gain sigma is 0.263 % at typical and 0.288 % at slow_cold (output_sigma, 30 samples, same cells).
+The 30-sample run at typical (`signoff sim signoff/zapnotch.toml notch --corner typical -j 2`, commit 7eaa1fe, zn_core extracted, the other blocks schematic) gives depths from 27.5 to 34.6 dB, sigma 1.72 dB and a mean less three sigma of 25.8 dB. The nominal depth at typical is 30.9 dB (31.0 dB on commit daee164, before the wake window), so the systematic in-phase error now sets the mean and the spread in dB is small. The output mirror's gain sigma is 0.263 % at typical and 0.288 % at slow_cold (output_sigma, 30 samples, same cells).
