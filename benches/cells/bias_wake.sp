@@ -18,11 +18,11 @@ cs s 0 1p
 xdut vdd 0 ibgm ibrx pd ngm nrx nfix vref pdi pdb z x s zn_bias
 .options method=gear reltol=1e-4
 .control
-save v(vdd) v(vref) v(xdut.t2) v(xdut.boost) v(xdut.bsw) v(xdut.pt) i(vlg) i(vlr) i(vlf) i(vdd) v(z) v(s)
+save v(vdd) v(vref) v(xdut.t2) v(xdut.wake) v(xdut.ramp) v(xdut.pt) i(vlg) i(vlr) i(vlf) i(vdd) v(z) v(s)
 tran 5n 8u
 meas tran pd_i avg i(vdd) from=1u to=1.9u
-meas tran boost_end when v(xdut.boost)=1.65 fall=1
-meas tran irx_boost find i(vlr) at=2.5u
+meas tran wake_end when v(xdut.wake)=1.65 fall=1
+meas tran irx_wake find i(vlr) at=2.5u
 meas tran irx_final find i(vlr) at=7.9u
 meas tran igm_final find i(vlg) at=7.9u
 meas tran ifix_final find i(vlf) at=7.9u
@@ -30,10 +30,10 @@ meas tran vref_final find v(vref) at=7.9u
 meas tran vref_pd find v(vref) at=1.9u
 meas tran vs_pd find v(s) at=1.9u
 meas tran i_active avg i(vdd) from=7u to=7.9u
-let boost_ratio = irx_boost / irx_final
+let rx_ratio = irx_wake / irx_final
 meas tran vdd_final find v(vdd) at=7.9u
 let vref_ratio = vref_final / vdd_final
-echo "boost_ratio = $&boost_ratio"
+echo "rx_ratio = $&rx_ratio"
 echo "vref_ratio = $&vref_ratio"
 .endc
 .end
