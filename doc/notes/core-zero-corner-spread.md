@@ -26,9 +26,15 @@ Zero offset at codes 7, 8 and 9 in percent, zn_core extracted, resistors scaled 
 | quarter | 5e2daed | slow_hot | +0.27, +0.24, +0.24 | 35.3 dB |
 | quarter | 5e2daed | slow_cold | -0.25, -0.36, -0.45 | 30.4 dB |
 | quarter | 5e2daed | fast_hot | +0.04, -0.02, -0.08 | 26.2 dB |
+| 0.225 | ec4d48e | typical | -0.13, -0.21, -0.29 | 28.4 dB |
+| 0.225 | ec4d48e | slow_hot | +0.29, +0.26, +0.26 | 35.2 dB |
+| 0.225 | ec4d48e | slow_cold | -0.23, -0.34, -0.42 | 30.2 dB |
+| 0.225 | ec4d48e | fast_hot | +0.04, -0.01, -0.07 | 26.1 dB |
 
-With the resistors at a quarter the bits stay within 0.2 ns of each other at every corner (barray_delay, 9.0 to 9.2 ns at typical, 9.6 to 9.9 ns at slow_cold, 11.0 to 11.2 ns at slow_hot, 8.6 to 8.9 ns at fast_hot).
+The runs of commit b201542 (quarter lengths, with the VCN and XCN changes) gave -0.32 % at typical and +0.26 % at slow_hot, so the resistors went 10 % shorter, to 0.225 of their old lengths, which centres typical and slow_hot.
+
+With the resistors at 0.225 the bits stay within 0.3 ns of each other at every corner (barray_delay on the extraction, commit ec4d48e, codes 1 to 16: 8.85 to 9.00 ns at typical, 9.38 to 9.61 ns at slow_cold, 10.79 to 11.07 ns at slow_hot, 8.49 to 8.80 ns at fast_hot).
 
 ## Status
 
-Three corners meet the row. slow_cold misses it at -0.45 % (code 9). Shorter resistors would raise slow_cold by about 0.17 % per tenth of the original length, but slow_hot by about 0.1 %, which leaves slow_hot over +0.3 % before slow_cold comes in; the best balance is about 0.34 % at both. A fix needs the output mirror path and the core's loops to vary alike with temperature at the bias that each corner aims for.
+Three corners meet the row, typical and slow_hot with about 0.01 % to spare. slow_cold misses it at -0.42 % (code 9, commit ec4d48e). Shorter resistors would raise slow_cold by about 0.17 % per tenth of the original length, but slow_hot by about 0.1 %, which leaves slow_hot over +0.3 % before slow_cold comes in; the best balance is about 0.34 % at both. A fix needs the output mirror path and the core's loops to vary alike with temperature at the bias that each corner aims for.
