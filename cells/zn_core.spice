@@ -42,7 +42,7 @@ XHP3 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 3 of 4
 XHP4 HPS NRX VSS VSS sg13_hv_nmos w=4u l=2u $ copy of the NRX diode, sink 4 of 4; the current moves the FP pole up
 XHPC HP VCN HPS VSS sg13_hv_nmos w=28u l=1u ng=4 $ cascode keeps the loop's DC gain, else the array ratio reads 0.5 % low; XAC's density
 XFP VSS HP GP GP sg13_hv_pmos w=48u l=0.5u ng=6 $ wide for gm at 7 uA and a low Vsg; bulk on GP, since body effect left HP no room at 3.0 V and 85 C
-XCHP HP VDD cap_cmim w=12u l=12u $ 216 fF; with the gate of XFP it sets the crossover, 96 fF rang 20 % with XFP's well on GP
+XCHP HP VDD cap_cmim w=14u l=14u $ 294 fF; with the gate of XFP it sets the crossover; 96 fF rang 20 % with XFP's well on GP, 216 fF 14 % at fast_hot with the bit resistors cut
 XFS1 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 1 of 4
 XFS2 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 2 of 4
 XFS3 GP PIN VDD VDD sg13_hv_pmos w=8u l=2u $ follower bias, copy of MD, 3 of 4
@@ -66,7 +66,7 @@ XHN3 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 3 of 4
 XHN4 HNS PIN VDD VDD sg13_hv_pmos w=4u l=2u $ half of MD, 4 of 4, about the PMOS loop's cascode current
 XHNC HN VCP HNS VDD sg13_hv_pmos w=24u l=0.5u ng=3 $ cascode keeps the loop's DC gain, as XHPC does for the PMOS loop; wide for a low Vdsat
 XFN VDD HN GN GN sg13_hv_nmos w=64u l=0.5u ng=8 $ wide for gm at 12 uA; isolated p-well with bulk on GN, since body effect left XHNC no room at 3.0 V and 85 C
-XCHN HN VSS cap_cmim w=8u l=8u $ 96 fF; with the gate of XFN it sets the crossover, 63 fF rang 18 % on the three-unit NRX line
+XCHN HN VSS cap_cmim w=18u l=18u $ 486 fF; with the gate of XFN it sets the crossover; 96 fF rang 48 % and 384 fF 16 % at fast_hot once XFN lost its body effect and the bit resistors were cut
 XFK1 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 1 of 12
 XFK2 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 2 of 12
 XFK3 GN NRX VSS VSS sg13_hv_nmos w=4u l=2u $ follower bias, copy of the NRX diode, 3 of 12
