@@ -35,6 +35,18 @@ The runs of commit b201542 (quarter lengths, with the VCN and XCN changes) gave 
 
 With the resistors at 0.225 the bits stay within 0.3 ns of each other at every corner (barray_delay on the extraction, commit ec4d48e, codes 1 to 16: 8.85 to 9.00 ns at typical, 9.38 to 9.61 ns at slow_cold, 10.79 to 11.07 ns at slow_hot, 8.49 to 8.80 ns at fast_hot).
 
+## Loop capacitors
+
+The gate-line loops then needed larger capacitors to stay under 15 % of overshoot at fast_hot (see the note on the NMOS gate line ringing), which added 4.7 ns of array delay at typical and 5.9 ns at slow_hot. With the resistors unchanged at 0.225, the notch bench (commit d41b098, zn_core extracted) gives:
+
+| Corner | Zero at 7, 8, 9 | Depth |
+|---|---|---|
+| typical | -0.91, -1.10, -1.28 | 29.1 dB |
+| slow_hot | -0.49, -0.62, -0.74 | 36.2 dB |
+
 ## Status
 
-Three corners meet the row, typical and slow_hot with about 0.01 % to spare. slow_cold misses it at -0.42 % (code 9, commit ec4d48e). Shorter resistors would raise slow_cold by about 0.17 % per tenth of the original length, but slow_hot by about 0.1 %, which leaves slow_hot over +0.3 % before slow_cold comes in; the best balance is about 0.34 % at both. A fix needs the output mirror path and the core's loops to vary alike with temperature at the bias that each corner aims for.
+notch_zero_offset is missed at typical (-1.28 %) and slow_hot (-0.74 %), about as on the core of commit abb3a3e (-0.98 % at typical). Only about 2 ns of delay remains in the bit resistors, so they cannot take the zero back. Two parts are open:
+
+- The array path must be about 4.5 ns faster at typical with the loops still under 15 % of overshoot, which needs a higher GN pole (less gate and wire capacitance on GN, or more XFN current) rather than shorter resistors.
+- Over the corners the zero spreads by about 0.6 % between slow_cold and slow_hot at equal resistors, which the core's delay cannot take up. The output mirror path and the core's loops must vary alike with temperature at the bias that each corner aims for.
