@@ -108,7 +108,7 @@ XZ11 VCA PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum size, carries no DC cur
 
 * connect each bit's gates to the line, through its delay resistor, or to the rail
 * Each bit's switch and rhigh resistor delay its gates so that every bit has the same array path
-* delay at 1 MHz on the drawn core: 8.85 to 9.0 ns at typical for codes 1 to 16 (barray_delay on
+* delay at 1 MHz on the drawn core: 13.5 to 13.7 ns at typical for codes 1 to 16 (barray_delay on
 * the extraction, signoff/zn_core.toml). The resistors were cut to 0.225 of their lengths (XRG0
 * from 82.9 um), because the notch zero sat 0.8 % under f_p at typical with the present output
 * stage; the zero moves about 0.15 % per ns of array delay. The drawn gate lines add wire capacitance
