@@ -36,7 +36,7 @@ Four stacks had no room at 3.0 V.
 
 The GN island (87.42 um2, 37.4 um) adds 59.5 fF from GN to VDD, carried at the top cell and in the array ratio deck with the other well junctions.
 
-The tune bench now reaches 0.390 to 1.640 MHz with Q 2.077 to 2.167 at slow_hot (commit 1bbc225, zn_core extracted). The stretch row tune_q1_fp_high is not reached there, since its Rx target (2.9 kOhm) lies below the 4.9 kOhm that 40 uA of IBRX gives.
+The tune bench now reaches 0.390 to 1.640 MHz with Q 2.077 to 2.167 at slow_hot (commit 1bbc225, zn_core extracted), and 0.390 to 1.640 MHz with Q 2.079 to 2.169 with the larger loop capacitors (commit d41b098). The stretch row tune_q1_fp_high is not reached there, since its Rx target (2.9 kOhm) lies below the 4.9 kOhm that 40 uA of IBRX gives.
 
 ## Sinks at 0.39 MHz
 

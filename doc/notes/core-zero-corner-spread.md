@@ -43,10 +43,12 @@ The gate-line loops then needed larger capacitors to stay under 15 % of overshoo
 |---|---|---|
 | typical | -0.91, -1.10, -1.28 | 29.1 dB |
 | slow_hot | -0.49, -0.62, -0.74 | 36.2 dB |
+| slow_cold | -1.02, -1.23, -1.42 | 31.1 dB |
+| fast_hot | -0.74, -0.90, -1.06 | 26.6 dB |
 
 ## Status
 
-notch_zero_offset is missed at typical (-1.28 %) and slow_hot (-0.74 %), about as on the core of commit abb3a3e (-0.98 % at typical). Only about 2 ns of delay remains in the bit resistors, so they cannot take the zero back. Two parts are open:
+notch_zero_offset is missed at every corner (-1.42 % at slow_cold, -1.28 % at typical, -1.06 % at fast_hot, -0.74 % at slow_hot), about as on the core of commit abb3a3e (-0.98 % at typical). Only about 2 ns of delay remains in the bit resistors, so they cannot take the zero back. Two parts are open:
 
 - The array path must be about 4.5 ns faster at typical with the loops still under 15 % of overshoot, which needs a higher GN pole (less gate and wire capacitance on GN, or more XFN current) rather than shorter resistors.
 - Over the corners the zero spreads by about 0.6 % between slow_cold and slow_hot at equal resistors, which the core's delay cannot take up. The output mirror path and the core's loops must vary alike with temperature at the bias that each corner aims for.
