@@ -26,9 +26,29 @@ Zero offset at codes 7, 8 and 9 in percent, zn_core extracted, resistors scaled 
 | quarter | 5e2daed | slow_hot | +0.27, +0.24, +0.24 | 35.3 dB |
 | quarter | 5e2daed | slow_cold | -0.25, -0.36, -0.45 | 30.4 dB |
 | quarter | 5e2daed | fast_hot | +0.04, -0.02, -0.08 | 26.2 dB |
+| 0.225 | ec4d48e | typical | -0.13, -0.21, -0.29 | 28.4 dB |
+| 0.225 | ec4d48e | slow_hot | +0.29, +0.26, +0.26 | 35.2 dB |
+| 0.225 | ec4d48e | slow_cold | -0.23, -0.34, -0.42 | 30.2 dB |
+| 0.225 | ec4d48e | fast_hot | +0.04, -0.01, -0.07 | 26.1 dB |
 
-With the resistors at a quarter the bits stay within 0.2 ns of each other at every corner (barray_delay, 9.0 to 9.2 ns at typical, 9.6 to 9.9 ns at slow_cold, 11.0 to 11.2 ns at slow_hot, 8.6 to 8.9 ns at fast_hot).
+The runs of commit b201542 (quarter lengths, with the VCN and XCN changes) gave -0.32 % at typical and +0.26 % at slow_hot, so the resistors went 10 % shorter, to 0.225 of their old lengths, which centres typical and slow_hot.
+
+With the resistors at 0.225 the bits stay within 0.3 ns of each other at every corner (barray_delay on the extraction, commit ec4d48e, codes 1 to 16: 8.85 to 9.00 ns at typical, 9.38 to 9.61 ns at slow_cold, 10.79 to 11.07 ns at slow_hot, 8.49 to 8.80 ns at fast_hot).
+
+## Loop capacitors
+
+The gate-line loops then needed larger capacitors to stay under 15 % of overshoot at fast_hot (see the note on the NMOS gate line ringing), which added 4.7 ns of array delay at typical and 5.9 ns at slow_hot. With the resistors unchanged at 0.225, the notch bench (commit d41b098, zn_core extracted) gives:
+
+| Corner | Zero at 7, 8, 9 | Depth |
+|---|---|---|
+| typical | -0.91, -1.10, -1.28 | 29.1 dB |
+| slow_hot | -0.49, -0.62, -0.74 | 36.2 dB |
+| slow_cold | -1.02, -1.23, -1.42 | 31.1 dB |
+| fast_hot | -0.74, -0.90, -1.06 | 26.6 dB |
 
 ## Status
 
-Three corners meet the row. slow_cold misses it at -0.45 % (code 9). Shorter resistors would raise slow_cold by about 0.17 % per tenth of the original length, but slow_hot by about 0.1 %, which leaves slow_hot over +0.3 % before slow_cold comes in; the best balance is about 0.34 % at both. A fix needs the output mirror path and the core's loops to vary alike with temperature at the bias that each corner aims for.
+notch_zero_offset is missed at every corner (-1.42 % at slow_cold, -1.28 % at typical, -1.06 % at fast_hot, -0.74 % at slow_hot), about as on the core of commit abb3a3e (-0.98 % at typical). Only about 2 ns of delay remains in the bit resistors, so they cannot take the zero back. Two parts are open:
+
+- The array path must be about 4.5 ns faster at typical with the loops still under 15 % of overshoot, which needs a higher GN pole (less gate and wire capacitance on GN, or more XFN current) rather than shorter resistors.
+- Over the corners the zero spreads by about 0.6 % between slow_cold and slow_hot at equal resistors, which the core's delay cannot take up. The output mirror path and the core's loops must vary alike with temperature at the bias that each corner aims for.
