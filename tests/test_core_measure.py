@@ -282,3 +282,38 @@ def test_supply_shift_known_values_sign_and_order():
 def test_supply_shift_garbled_input_raises(low, high, reference):
     with pytest.raises(MeasureError):
         measure.supply_shift_pct(low, high, reference)
+
+
+def test_ac_deck_wakes_again_at_its_own_code_only_on_timestep_errors(tmp_path, monkeypatch):
+    print("an AC deck whose DC solution fails from the nodeset of another code")
+    corner = corner_with(tmp_path, [".lib {library} mos_tt"])
+    corner.folder.mkdir()
+    setting = deck.Setting(1e-6, 1e-6)
+    setting.nodeset = corner.folder / "bias_op.nodeset"
+    setting.nodeset.write_text(".nodeset v(x) = 1.0\n")
+    runs = []
+
+    def fake_run(text, name, folder):
+        runs.append((name, next((line for line in text.splitlines() if line.startswith(".include") and "nodeset" in line), ""),
+                     text.splitlines()[0]))
+        if name == "sweep" and len(runs) == 1:
+            raise filterbench.spice.SimulationError("doAnalyses: AC:  Timestep too small; frequency = 0")
+        if name.endswith("_op"):
+            (folder / f"{name}.ic").write_text("".join(f".ic v(n{index}) = 1.0\n" for index in range(25)))
+            return
+        (folder / f"{name}.txt").write_text("frequency vx k\n1e5 1.0 1.0\n1e6 1.0 0.5\n")
+
+    monkeypatch.setattr(filterbench.spice, "run", fake_run)
+    monkeypatch.setattr(filterbench.measure, "read_wrdata", lambda path, names: {
+        "scale": [1e5, 1e6], "vx": [1.0, 1.0], "k": [1.0, 0.5]})
+    filterbench.ac_response(corner, setting, 16, 1e5, 1e6, "sweep")
+    assert [name for name, _, _ in runs] == ["sweep", "sweep_op", "sweep"]
+    assert runs[0][1].endswith("bias_op.nodeset") and runs[2][1].endswith("sweep_op.nodeset")
+    assert runs[1][2].endswith("code 16")
+
+    def broken_run(text, name, folder):
+        raise filterbench.spice.SimulationError("Unable to open cells.spice")
+
+    monkeypatch.setattr(filterbench.spice, "run", broken_run)
+    with pytest.raises(filterbench.spice.SimulationError, match="Unable"):
+        filterbench.ac_response(corner, setting, 16, 1e5, 1e6, "sweep")

@@ -55,11 +55,22 @@ def ac_response(corner, setting, code, start, stop, name, points=SWEEP_POINTS_PE
     if setting.nodeset is None:
         raise BenchError("an AC deck needs the nodeset of a wake-up transient")
     sweep = f"ac lin {linear} {start:.9g} {stop:.9g}" if linear else f"ac dec {points} {start:.9g} {stop:.9g}"
-    deck = preamble(corner, f"zapnotch AC, code {code}", nodeset=setting.nodeset) + filter_circuit(
-        corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g} ac 1") + (
-        ".control\nset wr_singlescale\nset wr_vecnames\n"
-        f"{sweep}\nlet vx = v(xdut.x)\nlet k = i(vout)\nwrdata {name}.txt vx k\n.endc\n.end\n")
-    spice.run(deck, name, corner.folder)
+
+    def deck(nodeset):
+        return preamble(corner, f"zapnotch AC, code {code}", nodeset=nodeset) + filter_circuit(
+            corner, setting, code, f"iph 0 in dc {DC_INPUT:.6g} ac 1") + (
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"{sweep}\nlet vx = v(xdut.x)\nlet k = i(vout)\nwrdata {name}.txt vx k\n.endc\n.end\n")
+
+    # The nodeset of a wake-up at another code can leave the DC solution without a start, so the
+    # filter is woken once at this deck's own code and the deck run again
+    try:
+        spice.run(deck(setting.nodeset), name, corner.folder)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: no DC solution from the nodeset, woken again at code {code}", flush=True)
+        spice.run(deck(operating_point(corner, setting, code, f"{name}_op")), name, corner.folder)
     data = measure.read_wrdata(corner.folder / f"{name}.txt", ["vx", "k"])
     return data["scale"], data["vx"], data["k"]
 
