@@ -60,9 +60,9 @@ XMOUT DO G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ copy of XMIN
 XCG G VSS cap_cmim w=20u l=20u $ 0.6 pF on the mirror gate: the path delay then matches the array path at the zero, and the inductive part of Z_S, which sets the notch depth, grows by half
 XMCO OUT VBC DO VSS sg13_hv_nmos w=32u l=1u ng=8 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
-* standing source at OUT, 35 uA less the mirror's 20 uA standing current
-XMO1 DP PB VDD VDD sg13_hv_pmos w=56u l=2u ng=14 $ seven units of the fixed reference, 35 uA nominal; OUT keeps 15 uA, 3 uA at 12 uA of input at slow_hot
-XMO2 OUT PC DP VDD sg13_hv_pmos w=28u l=1u ng=7 $ cascode for output resistance
+* standing source at OUT, 45 uA less the mirror's 20 uA standing current
+XMO1 DP PB VDD VDD sg13_hv_pmos w=72u l=2u ng=18 $ nine units of the fixed reference, 45 uA nominal; OUT keeps about 25 uA, and 8 uA at the 11 uA input peak of the thd bench at slow_hot, where seven units left it 0.02 uA
+XMO2 OUT PC DP VDD sg13_hv_pmos w=36u l=1u ng=9 $ cascode for output resistance
 XMOD DP TN VSS VSS sg13_hv_nmos w=2u l=0.45u $ takes the source current to VSS until TN has fallen
 
 * TN: held at VDD until EN, then a ramp down that hands the standing current to OUT about 1 us later
