@@ -57,7 +57,7 @@ XMGOFF G ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds the mirror off until EN
 XMIN DI G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ 20 uA standing plus signal; 98 um2 at gm/Id near 4 for 0.28 % of gain sigma with the delay of a 24 by 6 um pair
 XMCI S VBC DI VSS sg13_hv_nmos w=32u l=1u ng=8 $ input cascode, same drain voltage as the output side
 XMOUT DO G VSS VSS sg13_hv_nmos w=14u l=7u ng=2 $ copy of XMIN
-XCG G VSS cap_cmim w=20u l=20u $ 0.6 pF on the mirror gate: the path delay then matches the array path at the zero, and the inductive part of Z_S, which sets the notch depth, grows by half
+XCG G VSS cap_cmim w=18.6u l=18.6u $ 0.52 pF on the mirror gate: the path delay then matches the array path at the zero, and the inductive part of Z_S, which sets the notch depth, grows by half
 XMCO OUT VBC DO VSS sg13_hv_nmos w=32u l=1u ng=8 $ output cascode, wide for a small saturation voltage at the lowest OUT
 
 * standing source at OUT, 45 uA less the mirror's 20 uA standing current
