@@ -500,7 +500,7 @@ def floorplan():
         + [Row([(("sub", "VSS"), ["tap", "XBB", "XBA", "XBN", "XBPS", "tap", "XVK", "XZ9", "XZ11", "XZ8", "XFK", "tap"]),
                 (("iso", "GN"), ["tap", "XFN"]),
                 (("sub", "VSS"), ["tap", "XZ7", "XCN", "tap"]),
-                (("nwell", "VDD"), ["tap", "XHN", "XHNC", "XBI"])],
+                (("nwell", "VDD"), ["tap", "XHN", "XHNC", "XBI", "tap"])],
                order=["GN", "FN"], name="loop_n"),
            Row([(("sub", "VSS"), ["tap", "XMA1", "XMA2", "tap", "XVC1", "tap"])], order=["AS", "VK"]),
            Row([(("sub", "VSS"), ["tap", "XKN", "XAC", "tap"]),
