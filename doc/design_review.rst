@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. The figures in the fixes of RV-2, RV-5 and RV-7 come from signoff sim runs of the named benches with the drawn zn_core extracted: settle, output_step and output_sigma on commit bf38f7e, the mismatch run and core_loop on the commit after it, which enlarged the gate-line loop capacitors and shortened the bit resistors. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. The figures in the fixes of RV-2, RV-5 and RV-7 come from signoff sim runs of the named benches with the drawn zn_core extracted: settle, output_step and output_sigma on commit bf38f7e, the mismatch run and core_loop on the commit after it, which enlarged the gate-line loop capacitors and shortened the bit resistors. A second review of the landed design, by reading the netlists, the layout script, the benches and the kit's mismatch cards with the margin bench and scratch extractions at one corner, added RV-10 to RV-19, and made slow_hot (ss, 3.0 V, 85 C) a sign-off corner. Their figures come from the sign-off run of signoff/zapnotch.toml on commit b48795b unless another run is named. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,53 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Each block's shortest bench, the margin bench and the whole-filter notch and settle benches were run once at six crossings (make crossings).
      - the crossings record of the project (Crossings of the ranges)
+   * - RV-10
+     - f_p spread with a sigma of about 4.5 % under mismatch. The review put it in the IBGM and IBRX chains and the translinear loop; the block benches then showed the OTA's gm at a fixed IBGM spreading 6.5 % through its output copies, which alone gives about 3.3 % of f_p.
+     - high
+     - IBGM chain by Pelgrom (XMGD and XMref 4.5 by 18 um, XMptd 4 by 4 um with XMtail eight of it), IBRX straight into a three-unit NRX diode of 16 by 8 um units with the copies at the same unit, XMN1 2.4 by 2.8 um. The OTA's mirror units carry source resistors of rppd, so the copies match by the resistors (gm sigma 1.21 %, copy-ratio sigma 1.08 % over 30 samples of the cell benches). Over 30 samples at typical f_p now has a sigma of 1.34 % of its mean (0.966 to 1.029 MHz).
+     - project row fp_sigma (notch bench, 30 samples at typical, sigma over mean); cell benches ota_gm and ota_ratio
+   * - RV-11
+     - At ss, 3.0 V, 85 C the 1.64 MHz setting ended at 0.797 MHz and settling took 5.28 us.
+     - high
+     - slow_hot is a sign-off corner. VREF sits at 5/9 of VDD; zn_core's NMOS units are 1.5 by 4.5 um with wider cascodes, XFN sits in an isolated p-well on GN, XHNC is 24 by 0.5 um and VCP moved up, with the other changes of the design note on the core's headroom. The margin bench gives zn_core 61 mV or more (commit b201542) and zn_ota 52 mV or more (commit 4efb4ab) at both tuning ends at the four corners. The wake-up now shorts C2 through a window that ends on a ramp in place of the Rx boost (design note on the wake window). At slow_hot the tuning reaches 0.390 to 1.639 MHz with Q 2.095 to 2.234, settle takes 4.24 us and every locked row holds; the notch zero sits +0.92 % from f_p there, outside the project's 0.3 % window (pending list).
+     - every locked row at slow_hot; margin cell bench
+   * - RV-12
+     - Active power was 0.995 mW against 1.0 mW, with no room for the trim DAC.
+     - medium
+     - The fixed reference is a Vgs/R loop on rppd without the supply term, the wake timer line is cut after wake-up, zn_input and zn_output take their bias from quarter and half copies and share VREF, and the OTA's cascode bias runs at half of IBGM. Active power is 0.795 mW at typical at the 1 MHz setting and 1.163 mW at the 1.6 MHz setting.
+     - project row active_power_margin (at most 0.90 mW at typical) beside active_power
+   * - RV-13
+     - f_p moved with the supply at a fixed bias, about 1 % from 3.0 to 3.6 V.
+     - medium
+     - A supply bench sets the bias at the corner's supply and reads f_p at 3.0 and 3.6 V with the pin currents held. XMref is cascoded from VREF and IBRX feeds the NRX diode with no mirror stage. Split by block, the rest comes from zn_core (XMN2's drain follows VDD, about +0.54 %) and zn_ota (about +0.3 %); a cascode on XMN2 was tried on a scratch core and left the filter at about +0.56 % (design note on f_p against the supply). f_p moves +0.75 to +0.83 % over the supply at the four corners against 0.5 %, open in the pending list.
+     - project row fp_supply
+   * - RV-14
+     - The copy-ratio row cost 78 uA to meet by current.
+     - medium
+     - Met without current by the OTA's degenerated mirrors (1.08 % on the ota_ratio cell bench, 30 samples). The trim loop of the later revision puts the zero on the tone as well. The row reads 1.08 % in the sign-off.
+     - ota_ratio_sigma; mismatch map
+   * - RV-15
+     - notch_depth_mismatch passed by 1.3 dB, less than its own sampling spread.
+     - medium
+     - A project row asks 24 dB on the same 30 samples. The OTA's copy error, which had the largest in-phase share, falls with the degenerated mirrors; the output mirror's gain sigma is 0.26 % (output_sigma cell bench). The 30 samples give 26.7 to 31.9 dB and a mean less three sigma of 25.0 dB.
+     - project row notch_depth_mismatch_margin
+   * - RV-16
+     - The array_ratio bench left the A-island junction and X's wiring outside its sense, the schematic did not carry the drawn fingers, the bits did not share the reference centroid and units sat beside ties without a dummy.
+     - high
+     - The ratio deck carries the top cell's well loads and senses X beyond them; the schematic has ng= as drawn; every unit row has one pitch, dummies sit between ties and units, the A island takes a 0.5 um tap. array_ratio reads 0.99550 to 0.99861 over the four corners on the extracted core (design note on the core's headroom).
+     - array_ratio at every corner (signoff/zn_core.toml)
+   * - RV-17
+     - The rule script counted an isolated island's tap as a substrate tie and measured wide-line runs per edge.
+     - medium
+     - Substrate ties are counted outside nBuLay only, and runs are measured along the joined close stretch of a line pair. Each has a planted case in the script's tests (a tie inside an island, a jogged line).
+     - tests of the rule script; make layout-rules
+   * - RV-18
+     - The documents gave bias currents and the power at the 1.64 MHz setting that no run had printed, and credited the f_p spread to the wrong bench.
+     - low
+     - Figures in the README and the datasheet name the run that printed them.
+     - README, datasheet
+   * - RV-19
+     - FP and FN have every device off in power-down, and their state at wake-up was not checked.
+     - low
+     - Copies of the settle deck at slow_hot started FP and FN at their working levels and left them to leakage, with the same settle time (4.26 us); started at the opposite rails, which the circuit does not reach, settling takes 7.13 us with or without two clamps, because the forced start drags X and VREF (design note on FP and FN at wake-up). No clamp was added.
+     - settle at every corner; the design note's runs

@@ -21,59 +21,63 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi), Q = sqrt(gm Rx), and the gain at f_p is 1
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the electrical characteristics with their minimum, typical and maximum, the curves, the setting of the bias currents and what was not verified. Every locked row of the specification, with the worst corner. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz, the f_p that the bias setting reached.
-
-| Row | Limit | Figure | Worst at | From |
-|---|---|---|---|---|
-| notch_depth | at least 26 dB | 35.0 dB (40.6 dB at typical, 37.9 dB at slow_cold) | fast_hot | extracted core |
-| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 21.3 dB (30 untrimmed samples at the nominal bias, 35.1 to 69.0 dB, sigma 7.4 dB) | typical | extracted core |
-| tune_fp_low | at most 0.4 MHz | 0.3904 MHz | slow_cold | extracted core |
-| tune_fp_high | at least 1.6 MHz | 1.6392 MHz | typical | extracted core |
-| tune_q_min | at least 1.7 | 2.015 | fast_hot | extracted core |
-| tune_q_max | at most 2.3 | 2.119 | typical | extracted core |
-| allpass_flatness | at most 2 dB | 0.47 dB (0.23 dB at typical and at fast_hot) | slow_cold | extracted core |
-| settle | at most 5 us | 4.26 us (4.22 us at slow_cold, 3.93 us at fast_hot) | typical | extracted core |
-| active_power | at most 1.0 mW | 0.995 mW (1.50 mW at the 1.64 MHz setting, not a row) | typical | extracted core |
-| pd_current | at most 1 uA | 0.411 uA | fast_hot | extracted core |
-| function_typical | at least 26 dB | 39.6 dB (tone on 1 MHz) | typical | extracted core |
-| function | at least 26 dB | 34.4 dB (39.6 dB at typical, 38.1 dB at slow_cold) | fast_hot | extracted core |
-| input_stability | at most 15 % | 0.003 % | fast_hot | extracted core |
-| output_stability | at most 15 % | 0.43 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
-| model_fp | at most 3 % | 0.108 % (0.03 % at typical, 0.00 % at fast_hot; model bench, signoff sim on commit dec31de, the same figures) | slow_cold | model and extracted core |
-| thd_allpass (stretch) | at most -36 dB | -30.7 dB, missed (-34.1 dB at fast_hot, -33.3 dB at typical) | slow_cold | extracted core |
-| tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.290 MHz at Q = 0.90, met (0.285 MHz at Q = 0.88 at typical, 0.278 MHz at Q = 0.87 at slow_cold); the bench takes Q within 15 % of 1, as the locked tuning rows take Q within 15 % of 2 | fast_hot | extracted core |
-| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs (2.9 to 3.5 kOhm) is below the least that the conveyor gives | every corner | extracted core |
-
-The least Rx is the circuit's, not the bench's: the tune bench finds 6.81 kOhm at 5.4 uA of IBRX (slow_cold) and 3.98 kOhm at 19.2 uA (fast_hot), past which Rx rises again. At typical it reads 4.01 kOhm at 40 uA, the top of its sweep, but a scratch deck of zn_core alone (schematic, not committed) shows the typical Rx at its least, 3.83 kOhm, near 30 uA into NRX and rising beyond (4.05 kOhm at 50 uA, 5.04 kOhm at 100 uA).
-
-Rows of the project's own, all met but ota_ratio_sigma:
+The datasheet (doc/datasheet.md) gives the electrical characteristics with their minimum, typical and maximum, the curves, the setting of the bias currents and what was not verified. The table below gives every locked row of the specification with its worst corner over typical, slow_cold, slow_hot and fast_hot. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | -0.21 % at code 9 (-0.14 % at typical, +0.17 % at slow_cold) | fast_hot |
-| wake_peak | at most 5 uA above final after PD falls | 0.88 uA (0.80 at typical, 0.12 at slow_cold) | fast_hot |
-| wake_min | at least 1 uA after first reaching half | 7.1 uA (12.2 at typical, 21.9 at fast_hot) | slow_cold |
-| gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 12.0 % (GP) and 13.8 % (GN) at code 31 (6.9 and 8.6 % at typical, 3.5 and 5.1 % at slow_cold) | fast_hot |
-| core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0000 to 1.0005 | slow_cold |
-| ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 5.09 %, unmet; three recorded attempts (doc/attempts/) show it out of reach within the active power and notch depth rows | typical |
-| out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.786 V (slow_cold) to 0.971 V (fast_hot) in the run transient | |
-| out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 5.47 uA (15.4 at typical, 34.7 at fast_hot) | slow_cold |
+| notch_depth | at least 26 dB | 26.08 dB (29.13 at typical, 30.53 at slow_cold, 42.22 at slow_hot) | fast_hot |
+| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 25.04 dB (30 untrimmed samples at the nominal bias, 25.0 to 34.4 dB) | typical |
+| tune_fp_low | at most 0.4 MHz | 0.3903 MHz | typical |
+| tune_fp_high | at least 1.6 MHz | 1.639 MHz | fast_hot |
+| tune_q_min | at least 1.7 | 2.059 | typical |
+| tune_q_max | at most 2.3 | 2.250 | fast_hot |
+| allpass_flatness | at most 2 dB | 1.41 dB (0.64 at typical, 0.59 at slow_cold, 0.73 at fast_hot) | slow_hot |
+| settle | at most 5 us | 4.55 us (3.95 at typical, 4.09 at slow_cold, 4.24 at slow_hot) | fast_hot |
+| active_power | at most 1.0 mW | 0.795 mW at the 1 MHz setting (1.163 mW at the 1.6 MHz setting that the power bench also aims at, not a row) | typical |
+| pd_current | at most 1 uA | 0.740 uA | fast_hot |
+| function_typical | at least 26 dB | 29.58 dB (tone on 1 MHz) | typical |
+| function | at least 26 dB | 26.60 dB (30.58 at slow_cold, 29.35 at slow_hot) | fast_hot |
+| input_stability | at most 15 % | 2.01 % | slow_cold |
+| output_stability | at most 15 % | 0.59 % (0.5 ns edge inside the whole filter) | fast_hot |
+| model_fp | at most 3 % | 0.055 % | slow_cold |
+| thd_allpass (stretch) | at most -36 dB | -25.0 dB, missed (-25.5 at typical, -28.0 at slow_hot) | fast_hot |
+| tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.298 MHz, met | slow_hot |
+| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs is below the least that the conveyor gives (4.9 kOhm at 40 uA of IBRX at slow_hot) | every corner |
 
-OUT's compliance, measured: the compliance bench sweeps the OUT voltage with 2 uA at IN, at code 8 and at code 16, and finds where I(OUT) stays within 1 % of its value on the next-stage diode. I(OUT) holds within 1 % from 0.384 to 2.705 V at typical, 0.344 to 2.454 V at slow_cold and 0.467 to 3.047 V at fast_hot, so 0.47 to 2.45 V over the three corners; the diode itself sits at 0.91 to 0.96 V.
+The rows of the later revision (trim_function_typical, trim_function and the logic rows) have no bench yet and stand in the pending list.
 
-Where the figures come from: every figure in the two tables above is from `.ci/run` on a clean clone of commit 30914ce, which gave the same figures as the earlier run on commit 1058bd4 (`signoff run` of signoff/zapnotch.toml and signoff/zn_core.toml, SIGNOFF OPEN for each, with only the pending rows open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The same figures came first from single-bench runs (`signoff sim signoff/zapnotch.toml BENCH --corner C --samples 0`, and the 30-sample mismatch run with `-j 4`) on the netlists of commit 674b6bf; the compliance bench is not part of the sign-off and ran alone on commit bf38f7e, whose zn_output is the same. The output of the whole-circuit transient at typical, from the run bench of that list (commit 674b6bf, zn_core extracted):
+Rows of the project's own:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | +0.92 %, unmet (+0.06 at typical, -0.21 at slow_cold, +0.16 at fast_hot) | slow_hot |
+| fp_sigma | sigma of f_p over its mean, 30 samples, at most 0.015 | 0.0134 | typical |
+| fp_supply | f_p from 3.0 to 3.6 V at a held bias within 0.5 % | +0.83 %, unmet (+0.75 to +0.83 % at every corner) | fast_hot |
+| active_power_margin | at most 0.90 mW | 0.795 mW | typical |
+| notch_depth_mismatch_margin | mean less 3 sigma at least 24 dB | 25.04 dB | typical |
+| ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 1.08 % | typical |
+| wake_peak | at most 5 uA above final after PD falls | 0.57 uA | fast_hot |
+| wake_min | at least 1 uA after first reaching half | 9.25 uA | slow_hot |
+| gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 7.7 % (GP) and 11.0 % (GN); not measured at slow_cold, where the deck's step is too small against the drift of the larger loop capacitors | fast_hot |
+| core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0001 to 1.0012 | slow_cold |
+| out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.781 V (fast_hot) to 0.966 V (slow_cold) | |
+| out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 8.11 uA | slow_hot |
+
+At the 1 MHz setting at typical the pin currents are IBGM 1.289 uA and IBRX 2.50 uA (notch bench of the sign-off run). Over the 30 mismatch samples f_p spreads from 0.97 to 1.03 MHz; the OTA's gm, which entered f_p through its output copies, now spreads 1.21 % (ota_gm cell bench, 30 samples, commit 4efb4ab) since its mirrors are degenerated, and the copy ratio 1.08 %. OUT's compliance sweep now runs with the cell benches (`make cells`) and was not run again on the present zn_output.
+
+Where the figures come from: every figure in the two tables is from `signoff run signoff/zapnotch.toml` on commit b48795b (SIGNOFF OPEN, with only the pending items open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The following commit adds one n-well tie to the core's layout for the kit's LU.a rule and changes no circuit; `.ci/run` on a clean clone then ran the whole sign-off again (see Getting started). The output of the whole-circuit transient at typical below is from an earlier commit (674b6bf) and was not drawn again:
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 
 ## Layout
 
-zn_core, the conveyor with both halves of its current array, is drawn by one klayout.db script with the kit's PCells (`make layout`, into build/layout/). The reference and array units of each half are interleaved common-centroid with dummy rows and columns; the follower devices XMN1 and XMN2 sit in isolated p-wells over nBuLay, and every other NMOS keeps its bulk on VSS. The core is 87.0 by 329.7 um. signoff/zn_core.toml runs the kit's KLayout DRC (clean), signoff's LVS (match), capacitance extraction and the block's own row array_ratio. The project's own rule script (`make layout-rules`) measures LU.b and the wide-metal spacing rules of the specification with klayout.db on the built GDS; the core has no TopMetal2, and the script says so rather than counting it as passed. The junctions of the isolated p-wells and of the n-wells on signal nets, which the extraction leaves out, are carried as estimated loads on A, B, KP and X in the top cell.
+zn_core, the conveyor with both halves of its current array, is drawn by one klayout.db script with the kit's PCells (`make layout`, into build/layout/). The reference and array units of each half are interleaved common-centroid with dummy rows and columns; the follower devices XMN1 and XMN2 and the NMOS gate-line follower XFN sit in isolated p-wells over nBuLay, and every other NMOS keeps its bulk on VSS. The core is 132.8 by 361.1 um. signoff/zn_core.toml runs the kit's KLayout DRC (clean), signoff's LVS (match), capacitance extraction and the block's own row array_ratio, which reads 0.9955 (slow_cold) to 0.9986 (fast_hot) over the four corners and ends in SIGNOFF PASS. The project's own rule script (`make layout-rules`) measures LU.b and the wide-metal spacing rules of the specification with klayout.db on the built GDS; the core has no TopMetal2, and the script says so rather than counting it as passed. The junctions of the isolated p-wells and of the n-wells on signal nets, which the extraction leaves out, are carried as estimated loads on A, B, KP, X, GP and GN in the top cell.
 
 ![zn_core layout](doc/plots/zn_core_layout.png)
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs every configuration in signoff/: signoff/zapnotch.toml runs the whole filter at the typical, slow_cold and fast_hot corners on the extracted core, the model bench, the 30-sample mismatch runs of the notch and of the OTA's copy ratio, and the two planted circuit faults (the output mirror's output device and the zc copy's PMOS output each typed at a wrong length; the second shows in the model bench's copy ratio), and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`; signoff/zn_core.toml runs DRC, LVS and extraction of the drawn core, its row array_ratio and the planted layout fault. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends in SIGNOFF OPEN.
+The project's sign-off is the `signoff` command, which the project needs installed on the machine (see `signoff help`). It runs every configuration in signoff/: signoff/zapnotch.toml runs the whole filter at the typical, slow_cold, slow_hot and fast_hot corners on the extracted core, the model bench, the supply bench, the 30-sample mismatch runs of the notch and of the OTA's copy ratio, and the two planted circuit faults (the output mirror's output device and the zc copy's PMOS output each typed at a wrong length; the second shows in the model bench's copy ratio), and holds each figure to the locked limits in `signoff/zapnotch.limits.toml`; signoff/zn_core.toml runs DRC, LVS and extraction of the drawn core, its row array_ratio and the planted layout fault. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends in SIGNOFF OPEN.
 
 ## Getting started
 
@@ -90,9 +94,9 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Py
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IN | analog in | photodiode anode, current flows in, 0 to 12 uA |
-| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output is 14.2, 24.3 and 43.7 uA at slow_cold, typical and fast_hot (settle bench), because it follows the fixed reference. I(OUT) stays within 1 % from 0.47 to 2.45 V over the three corners (compliance bench) |
-| IBGM | bias in | sinks the bias current that sets gm (1.24 uA for 251 uS at typical) |
-| IBRX | bias in | sinks the bias current that sets Rx (1.07 uA for 15.9 kOhm at typical) |
+| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output is 18.5 to 20.7 uA over the four corners (settle bench of the sign-off run) |
+| IBGM | bias in | sinks the bias current that sets gm (1.289 uA at the 1 MHz setting at typical, sign-off run) |
+| IBRX | bias in | sinks the bias current that sets Rx (2.50 uA at the 1 MHz setting at typical, sign-off run) |
 | PD | digital in | 3.3 V CMOS, high is power-down |
 | B4 to B0 | digital in | 3.3 V CMOS, B = code/8; codes above 16 peak at f_p and are not covered by the specification |
 
@@ -100,12 +104,12 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Py
 
 | Cell | Function |
 |---|---|
-| zn_bias | IBGM and IBRX input diodes with release switches, a 5 uA kit-resistor reference, VREF at VDD/2, the Rx wake-up boost, power-down buffers and the holds of Z, X and S at VDD/2 |
-| zn_input | common-gate input stage, 30 uA, that keeps the photodiode capacitance off Z |
-| zn_ota | PMOS differential pair with wide-swing cascoded mirror outputs z and zc |
+| zn_bias | IBGM into a 4.5 by 18 um diode and IBRX into a three-unit NRX diode, each with its release switch; a 5 uA reference from a Vgs/R loop on rppd, without a supply term; VREF at 5/9 of VDD; the wake window that shorts C2 and lets it go on a ramp; power-down buffers and the holds of Z, X and S at VREF |
+| zn_input | common-gate input stage, 20 uA, that keeps the photodiode capacitance off Z |
+| zn_ota | PMOS differential pair with wide-swing cascoded mirror outputs z and zc; the mirrors are degenerated by rppd resistors so that the copies match by the resistors |
 | zn_core | drawn leaf: translinear class-AB follower from Z (Y) to X with its reference units, the two gate-line loops, and the binary-weighted array (units 1 to 16 in each half, the unit one eighth of the reference), each bit behind its switch and an rhigh resistor that gives every bit the same delay |
 | zn_decode | the code decode and its power-down gating, undrawn |
-| zn_output | 1:1 inverting mirror (24 by 6 um devices at 20 uA) whose input S is held at VDD/2 by a flipped follower with a replica servo, the standing source at OUT, and the sequenced wake-up that hands OUT over after the loop has started |
+| zn_output | 1:1 inverting mirror (14 by 7 um devices at 20 uA, 0.6 pF on the mirror gate) whose input S is held at VREF by a flipped follower with a replica servo, the standing source at OUT, and the sequenced wake-up that hands OUT over after the loop has started |
 
 The top cell `zapnotch` (cells/zapnotch.spice) holds the six blocks, C1 and C2 (cap_cmim, 115.4 um square), the estimated wire loads between blocks, C2's estimated bottom-plate capacitance at S and the well junctions of the drawn core. Each block is one hand-written SPICE subcircuit in cells/.
 
@@ -113,7 +117,7 @@ Every deck that the filter benches write sets `rshunt=1e12`, `gmin=1e-11` and `a
 
 ## Benches
 
-The filter benches (notch, allpass, tune, run, settle, power, thd, model) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps, the core's start-up on a slow supply ramp and OUT's compliance. The cell benches of the blocks are in benches/cells/.
+The filter benches (notch, allpass, tune, run, settle, power, thd, supply, model) are one Python command each (`python3 -m zapnotch.benches NAME`). Each first sets the bias currents for its corner: it characterises gm against IBGM on zn_ota and Rx against IBRX on zn_core with zn_bias making their lines, reads the MIM capacitance of the corner, aims at the f_p and Q wanted on the falling branch of Rx, and then corrects f_p by up to two AC passes of the whole filter that scale both currents together. f_p and Q are read from f times |V(X)|. No bench trims B or the capacitors, and each mismatch sample takes the pin currents of the nominal run at its corner. The photodiode is a current source with 5 pF and 100 MOhm across it, the bias currents come from kit PMOS mirrors on VDD, PD and the code pass through inverters of kit devices with 5 ns edges, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um. The benches of one corner share one bias search: the first to need it runs it and stores the currents and the nodeset under build/bias/, keyed by a digest of the models, the netlists, the bench code and the target, and the others read it. The supply bench (`python3 -m zapnotch.benches supply`) sets the bias at the corner's own supply and reads f_p again at 3.0 and 3.6 V with the pin currents held. The plain decks in benches/ hold the power-down current, the step responses of the input and output stages, the gate-line loop steps and the core's start-up on a slow supply ramp. The cell benches of the blocks are in benches/cells/, with OUT's compliance sweep (`make cells`).
 
 ## Model
 
@@ -131,7 +135,7 @@ Long runs through the model are make targets whose records are in doc/: `make mi
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its reason, the failing cases at the crossings, and the block budgets of the plan that the cell benches still miss. CI prints it before the sign-off run. Not met: the block's own array_ratio row (0.9941 to 0.9950 against 0.995 on the extracted core) and the OTA's copy-ratio row ota_ratio_sigma (5.09 % against 1.5 %), which three recorded attempts show out of reach within the active power and notch depth rows. At the crossings the zero offset leaves its window at two of six, the 1.64 MHz setting fails at slow, 85 C and 3.0 V, and the settle time there is 5.28 us.
+`signoff/pending` lists every row that is not met yet, with its reason, the cases not yet run on the present circuits, the block budgets of the plan that the cell benches still miss, and the rows and parts of the specification's later revision (the pilot trim loop) that are not built yet. CI prints it before the sign-off run. Of the specification's rows of this revision all are met at the four corners. Of the project's own rows, the notch zero leaves its 0.3 % window at slow_hot (+0.92 %), f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V against 0.5 %, and the gate-line step deck cannot read the loop at slow_cold. The crossings record was not run again on the present circuits.
 
 ## Repository
 

@@ -47,40 +47,43 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi) and Q = sqrt(gm Rx), and the gain at f_p i
 
 ## Electrical characteristics
 
-Each figure is the least (min), the typical-corner (typ) and the greatest (max) value over the three sign-off corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives at their high extreme) and fast_hot (ff, 3.6 V, 85 C, passives at their low extreme). The bias is set for f_p = 1 MHz and Q = 2 on the nominal die of each corner, as the application note describes, and mismatch samples take that bias untrimmed. The input is 2 uA DC at IN through the 5 pF photodiode, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um.
+Each figure is the least (min), the typical-corner (typ) and the greatest (max) value over the four sign-off corners: typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives at their high extreme), slow_hot (ss, 3.0 V, 85 C, passives at their high extreme) and fast_hot (ff, 3.6 V, 85 C, passives at their low extreme). The bias is set for f_p = 1 MHz and Q = 2 on the nominal die of each corner, as the application note describes, and mismatch samples take that bias untrimmed. The input is 2 uA DC at IN through the 5 pF photodiode, and OUT drives a diode-connected sg13_hv_nmos of 10 um by 2 um.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| notch depth at the minimum | code 8, passband the lower of 50 kHz and 4 MHz | 35.0 | 40.6 | 40.6 | dB | extracted core, sign-off |
-| rejection of a tone on f_p | code 8 against code 0, 1 uApk at 1 MHz in one transient | 34.4 | 39.6 | 39.6 | dB | extracted core, sign-off |
-| notch zero from f_p | codes 7, 8 and 9 | -0.21 | -0.14 | +0.17 | % | extracted core, sign-off |
-| lowest f_p at Q = 2 | aimed at 0.39 MHz | | | 0.3904 | MHz | extracted core, sign-off |
-| highest f_p at Q = 2 | aimed at 1.64 MHz | 1.6392 | | | MHz | extracted core, sign-off |
-| Q over the tuning range | aimed at 2, f_p from 0.39 to 1.64 MHz | 2.015 | | 2.119 | | extracted core, sign-off |
-| all-pass flatness | code 16, 50 kHz to 4 MHz | | 0.23 | 0.47 | dB | extracted core, sign-off |
-| settle time after PD falls | code 8, to 1 % of the input | 3.93 | 4.26 | 4.26 | us | extracted core, sign-off |
-| largest OUT excursion above final after PD falls | code 8 | 0.12 | 0.80 | 0.88 | uA | extracted core, sign-off |
-| least OUT current after reaching half its final value | code 8 | 7.1 | 12.2 | 21.9 | uA | extracted core, sign-off |
-| standing OUT current | code 8, 2 uA DC at IN | 14.2 | 24.3 | 43.7 | uA | extracted core, sign-off |
-| active power, 1 MHz setting | code 16, typical only | | 0.995 | | mW | extracted core, sign-off |
-| active power, 1.6 MHz setting | code 16, typical only | | 1.50 | | mW | extracted core, sign-off |
-| power-down current | VDD pin, 2 uA at IN, bias sources on, fast_hot only | | | 0.411 | uA | extracted core, sign-off |
-| THD, all-pass | code 16, 5 uApk on 6 uA DC at 1 MHz, harmonics 2 to 5 | -34.1 | -33.3 | -30.7 | dB | extracted core, sign-off |
-| OUT compliance, I(OUT) within 1 % | code 8 and 16, OUT voltage swept | 0.47 | | 2.45 | V | extracted core, compliance bench |
-| input-referred noise, 10 kHz to 4 MHz | code 0 | 31.2 | 32.0 | 34.3 | nA rms | estimate, .noise through the model |
-| input-referred noise, 10 kHz to 4 MHz | code 16 | 48.4 | 48.6 | 53.5 | nA rms | estimate, .noise through the model |
-| input-referred noise density at 1 MHz | code 16 | 35.2 | 37.5 | 42.2 | pA/sqrt(Hz) | estimate, .noise through the model |
-| notch depth under mismatch, mean less 3 sigma | 30 samples at typical, no trim | | 21.3 | | dB | extracted core, sign-off |
-| notch depth under mismatch, range | same samples | 35.1 | | 69.0 | dB | extracted core, sign-off |
-| f_p of the model against the transistors | same bias, each corner | | 0.03 | 0.11 | % | model and extracted core |
+| notch depth at the minimum | code 8, passband the lower of 50 kHz and 4 MHz | 26.1 | 29.1 | 42.2 | dB | extracted core, sign-off |
+| rejection of a tone on 1 MHz | code 8 against code 0, 1 uApk at 1 MHz in one transient | 26.6 | 29.6 | 30.6 | dB | extracted core, sign-off |
+| notch zero from f_p | codes 7, 8 and 9 | -0.21 | +0.06 | +0.92 | % | extracted core, sign-off |
+| lowest f_p at Q = 2 | aimed at 0.39 MHz | | | 0.3903 | MHz | extracted core, sign-off |
+| highest f_p at Q = 2 | aimed at 1.64 MHz | 1.639 | | | MHz | extracted core, sign-off |
+| Q over the tuning range | aimed at 2, f_p from 0.39 to 1.64 MHz | 2.059 | | 2.250 | | extracted core, sign-off |
+| all-pass flatness | code 16, 50 kHz to 4 MHz | | 0.64 | 1.41 | dB | extracted core, sign-off |
+| settle time after PD falls | code 8, to 1 % of the input | 3.95 | 3.95 | 4.55 | us | extracted core, sign-off |
+| largest OUT excursion above final after PD falls | code 8 | 0.29 | 0.29 | 0.57 | uA | extracted core, sign-off |
+| least OUT current after reaching half its final value | code 8 | 9.2 | 10.3 | 10.4 | uA | extracted core, sign-off |
+| standing OUT current | code 8, 2 uA DC at IN | 18.5 | 20.6 | 20.7 | uA | extracted core, sign-off |
+| least OUT current at an 11 uA input peak | code 16, 5 uApk on 6 uA DC | 8.1 | 10.1 | 10.1 | uA | extracted core, sign-off |
+| active power, 1 MHz setting | code 16, typical only | | 0.795 | | mW | extracted core, sign-off |
+| active power, 1.6 MHz setting | code 16, typical only | | 1.163 | | mW | extracted core, sign-off |
+| power-down current | VDD pin, 2 uA at IN, bias sources on, fast_hot only | | | 0.740 | uA | extracted core, sign-off |
+| THD, all-pass | code 16, 5 uApk on 6 uA DC at 1 MHz, harmonics 2 to 5 | -28.0 | -25.5 | -25.0 | dB | extracted core, sign-off |
+| f_p from 3.0 to 3.6 V at a held bias | bias set at the corner's own supply | +0.75 | +0.78 | +0.83 | % | extracted core, sign-off |
+| OUT compliance, I(OUT) within 1 % | code 8 and 16, OUT voltage swept | 0.47 | | 2.45 | V | extracted core, compliance bench, earlier zn_output |
+| input-referred noise, 10 kHz to 4 MHz | code 0 | 31.2 | 32.0 | 34.3 | nA rms | estimate, .noise through the model, earlier circuits |
+| input-referred noise, 10 kHz to 4 MHz | code 16 | 48.4 | 48.6 | 53.5 | nA rms | estimate, .noise through the model, earlier circuits |
+| input-referred noise density at 1 MHz | code 16 | 35.2 | 37.5 | 42.2 | pA/sqrt(Hz) | estimate, .noise through the model, earlier circuits |
+| notch depth under mismatch, mean less 3 sigma | 30 samples at typical, no trim | | 25.0 | | dB | extracted core, sign-off |
+| notch depth under mismatch, range | same samples | 25.0 | | 34.4 | dB | extracted core, sign-off |
+| f_p under mismatch, sigma over mean | same samples | | 1.34 | | % | extracted core, sign-off |
+| f_p of the model against the transistors | same bias, each corner | 0.02 | 0.05 | 0.05 | % | model and extracted core, sign-off |
 
-Sign-off figures are from `.ci/run` on a clean clone of commit 30914ce, whose circuits are those of this release; the model_fp row there read 0.108 % at its worst corner. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e, whose zn_output is the same. The noise comes from the noise record of the project. The model's agreement comes from the model bench (signoff sim on the netlists of commit dec31de).
+Sign-off figures are from `signoff run signoff/zapnotch.toml` on commit b48795b; the next commit adds one n-well tie to the core's layout and changes no circuit. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e and the noise record on earlier circuits; neither was run again on the present blocks, whose zn_output, zn_ota and zn_core have changed since.
 
-The crossings of the ranges (slow and fast silicon at the opposite supply and temperature, and the passives at the opposite extreme, crossings record of the project) ran once outside the sign-off on commit 5c30ffc, whose circuits are the same. There the notch depth spans 30.9 to 56.5 dB, the notch zero stays within -0.34 to +0.39 % of f_p, the settle time spans 2.07 to 5.28 us, the largest excursion above final after PD falls is 1.25 uA and the least OUT current after wake-up is 9.3 uA. Three cases fail: at slow silicon, 85 C and 3.0 V the settle time is 5.28 us and the 1.64 MHz setting cannot be reached, and the zero leaves 0.3 % there (+0.39 %) and at slow silicon, -20 C and 3.6 V (-0.34 %).
+The crossings of the ranges (crossings record of the project) were last run on commit 5c30ffc and not on the present circuits. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
 
 ### Matching
 
-A die is not trimmed before these figures. Over 30 mismatch samples at typical, with each sample at the bias of the nominal run, the notch depth at its minimum spans 35.1 to 69.0 dB (mean less three sigma 21.3 dB, sign-off), while f_p spreads from 0.916 to 1.082 MHz (terms bench of the mismatch map), mostly through gm (sigma 8.2 %) and Rx (4.7 %). A tone held at 1 MHz therefore loses most of its rejection from die to die: in 1,000 draws through the model its rejection has a mean of 18 dB and a first percentile of 6 dB. With the bias trimmed to put f_p on the tone, the mean is 25 dB and the first percentile 12 dB, and what is left comes mostly from the OTA's z/zc copy ratio (sigma 5.2 %). Copies matched to 1.4 % would raise these to 34 and 23 dB (mismatch map record of the project, model). Plan to trim f_p on each die, and read the application note below.
+A die is not trimmed before these figures. Over 30 mismatch samples at typical, with each sample at the bias of the nominal run, the notch depth at its minimum spans 26.7 to 31.9 dB (mean less three sigma 25.0 dB), and f_p spreads from 0.966 to 1.029 MHz, a sigma of 1.34 % of its mean (notch bench of the sign-off run, each sample's own f_p). The notch sits within -1.13 to +1.42 % of each sample's own f_p. Most of the f_p spread now comes from Rx and the bias chains, since the OTA's mirrors are degenerated (gm sigma 1.21 %, copy-ratio sigma 1.08 %, cell benches, 30 samples). A tone held at 1 MHz still loses rejection from die to die, and the mismatch map of the project, made through the model on earlier circuits with an f_p sigma near 4 %, put that rejection at a mean of 18 dB and a first percentile of 6 dB; it was not run again on the present circuits. Plan to trim f_p on each die, and read the application note below.
 
 ## Curves
 
@@ -121,22 +124,23 @@ The currents that this gives for 1 MHz and Q = 2 are:
 
 | Corner | IBGM | IBRX | f_p reached | Q |
 |---|---|---|---|---|
-| typical | 1.26 uA | 0.964 uA | 0.9999 MHz | 2.08 |
-| slow_cold | 1.337 uA | 1.137 uA | 0.9998 MHz | 2.07 |
-| fast_hot | 1.223 uA | 0.861 uA | 1.0000 MHz | 2.07 |
+| typical | 1.289 uA | 2.50 uA | 0.9999 MHz | 2.10 |
+| slow_cold | 1.363 uA | 2.48 uA | 0.9999 MHz | 2.15 |
+| slow_hot | 1.891 uA | 3.58 uA | 0.9997 MHz | 2.17 |
+| fast_hot | 1.338 uA | 2.36 uA | 0.9998 MHz | 2.19 |
 
-These come from the model bench (signoff sim on the netlists of commit dec31de). The tuning map gives f_p and Q of the model over the whole plane of the two currents at each corner (tuning map record of the project).
+These come from the notch bench of the sign-off run on commit b48795b. The tuning map gives f_p and Q of the model over the whole plane of the two currents at each corner (tuning map record of the project, made on earlier circuits whose IBRX was about a third of today's, since IBRX now feeds the three-unit NRX diode directly).
 
-The notch is narrow, so the tone must sit close to f_p. With the typical terms the model gives 40.4 dB of rejection on f_p, 35.4 dB with f_p 0.25 % off the tone, 31.5 dB at 0.5 %, 26.6 dB at 1 % and 21.2 dB at 2 %. The two currents differ by 9 % (IBGM) and 32 % (IBRX) between the corners, so a setting fixed at the typical values will not hold f_p within 1 % over process and temperature. You must therefore correct the currents on your die, for example by adjusting both together at code 8 until the pilot tone at OUT is least. A later revision adds this trim loop on chip. Never trim B or the capacitors to do it, because the notch depth rests on B = 1 and C1 = C2.
+The notch is narrow, so the tone must sit close to f_p. With the typical terms the model gives 40.4 dB of rejection on f_p, 35.4 dB with f_p 0.25 % off the tone, 31.5 dB at 0.5 %, 26.6 dB at 1 % and 21.2 dB at 2 %. The two currents differ by up to 47 % (IBGM) and 52 % (IBRX) between the corners, so a setting fixed at the typical values will not hold f_p within 1 % over process and temperature. You must therefore correct the currents on your die, for example by adjusting both together at code 8 until the pilot tone at OUT is least. A later revision adds this trim loop on chip. Never trim B or the capacitors to do it, because the notch depth rests on B = 1 and C1 = C2.
 
 The code can change at any time, and no settling of the loop is needed because B acts outside it. After PD falls, allow 5 us before you rely on OUT.
 
 ## What was not verified
 
 - Only zn_core is drawn. The other five blocks and the top cell are schematics with estimated wire loads, C2's bottom-plate capacitance at S is an estimate, and the well junctions of zn_core, which its extraction leaves out, are estimated loads. The top level has not been laid out or extracted.
-- The sign-off runs three corners. The crossings of the ranges ran once on an earlier commit, and three cases fail there (see above and the pending list of the project).
-- Mismatch was run with 30 samples at typical only. The z/zc copy ratio of zn_ota has a sigma of 5.09 % against the project's own 1.5 %, so a fixed tone on f_p loses rejection from die to die even where the depth at the minimum holds. Three designs that meet 1.5 % were simulated and each breaks a locked figure (power or notch depth). The design note on the OTA's copy mismatch gives them.
-- The THD stretch goal of -36 dB is missed (-30.7 dB at slow_cold), and the stretch tuning to 2.5 MHz at Q = 1 is not reached, because the conveyor's least Rx is 3.8 to 6.8 kOhm.
+- The sign-off runs four corners. The crossings of the ranges ran once on an earlier commit and were not run again on the present circuits.
+- Mismatch was run with 30 samples at typical only. The notch zero leaves the project's 0.3 % window at slow_hot (+0.92 %), and f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V at a held bias against the project's 0.5 %, so a trim taken at one supply does not fully hold at another.
+- The THD stretch goal of -36 dB is missed (-25.0 dB at fast_hot), and the stretch tuning to 2.5 MHz at Q = 1 is not reached, because the conveyor's least Rx (4.9 kOhm at 40 uA of IBRX at slow_hot) is above what it needs.
 - The noise figures are estimates from .noise through the model, not transient noise. ngspice devices are silent in transient.
-- The array's own ratio at code 8 is 0.9941 to 0.9950 against the project's 0.995, and several block budgets of the design plan are not met (pending list). The specification's rows hold regardless.
+- Several block budgets of the design plan are not met (pending list). The specification's rows hold regardless. The gate-line step deck cannot read the loops at slow_cold, where the step is too small against the drift of the enlarged loop capacitors.
 - Nothing has been measured on silicon.
