@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-4
      - A tenfold Rx boost ended as a step kicks the output by 13 % through the offset change of the conveyor.
      - medium
-     - A threefold boost of the Rx bias for about 0.9 us after PD falls, ended as a ramp by a source switch whose gate rises through a weak pull-up into 1.2 pF (a 2.4 us boost kicked 2.4 uA at its end and settled at 5.1 us at typical).
+     - A threefold boost of the Rx bias for about 0.9 us after PD falls, ended as a ramp by a source switch whose gate rises through a weak pull-up into 1.2 pF (a 2.4 us boost kicked 2.4 uA at its end and settled at 5.1 us at typical). The boost was later replaced by the wake window of RV-11.
      - settle
    * - DR-5
      - A regulated common-gate input cannot give 1.6 kOhm at 20 MHz and 15 % overshoot within 15 uA with 5 pF at IN.
