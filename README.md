@@ -81,9 +81,9 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 ## Getting started
 
-On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` and `signoff`, this command makes a virtual environment under build/ with the Python packages, then runs the tests, builds the core's layout, runs the rule script and the whole sign-off of both configurations; `make main` then runs the whole-circuit transient at typical with a plot of its output in doc/plots/:
+On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` and `signoff`, this command makes a virtual environment under build/ from that Python (so that the rule script's tests find KLayout's module) with the Python packages, then runs the tests, builds the core's layout, runs the rule script and the whole sign-off of both configurations; `make main` then runs the whole-circuit transient at typical with a plot of its output in doc/plots/:
 
-    python3 -m venv build/venv && export PATH=$PWD/build/venv/bin:$PATH && python -m pip install numpy scipy control matplotlib pytest && make check
+    "$PYTHON_EXE" -m venv --system-site-packages build/venv && export PATH=$PWD/build/venv/bin:$PATH && python -m pip install numpy scipy control matplotlib pytest && make check
     make main
 
 `make test` runs the unit tests alone, `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner, and `make crossings` runs the shortest bench of each block and the whole-filter notch and settle benches once at the crossings of the ranges (see the crossings record, Crossings of the ranges). While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
