@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. The figures in the fixes of RV-2, RV-5 and RV-7 come from signoff sim runs of the named benches with the drawn zn_core extracted: settle, output_step and output_sigma on commit bf38f7e, the mismatch run and core_loop on the commit after it, which enlarged the gate-line loop capacitors and shortened the bit resistors. A second review of the landed design, by reading the netlists, the layout script, the benches and the kit's mismatch cards with the margin bench and scratch extractions at one corner, added RV-10 to RV-19, and made slow_hot (ss, 3.0 V, 85 C) a sign-off corner. Their figures come from the sign-off run of signoff/zapnotch.toml on commit b48795b unless another run is named. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the requirements and the plan alone. They worked concrete cases by hand and on numeric macromodels, and ran no circuit simulation. A second reading of the plan added the cases SR-1 and SR-2. The first cut on transistors was then reviewed by reading its netlists, benches and measurement code and by short simulations at one corner at a time, which added RV-1 to RV-9. The figures in the fixes of RV-2, RV-5 and RV-7 come from signoff sim runs of the named benches with the drawn zn_core extracted: settle, output_step and output_sigma on commit bf38f7e, the mismatch run and core_loop on the commit after it, which enlarged the gate-line loop capacitors and shortened the bit resistors. A second review of the landed design, by reading the netlists, the layout script, the benches and the kit's mismatch cards with the margin bench and scratch extractions at one corner, added RV-10 to RV-19, and made slow_hot (ss, 3.0 V, 85 C) a sign-off corner. Their figures come from `.ci/run` on a clean clone of commit 936a51b unless another run is named. Each finding below gives the failing case, how severe it was, what was changed, and the bench, row or cell bench that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-10
      - f_p spread with a sigma of about 4.5 % under mismatch. The review put it in the IBGM and IBRX chains and the translinear loop; the block benches then showed the OTA's gm at a fixed IBGM spreading 6.5 % through its output copies, which alone gives about 3.3 % of f_p.
      - high
-     - IBGM chain by Pelgrom (XMGD and XMref 4.5 by 18 um, XMptd 4 by 4 um with XMtail eight of it), IBRX straight into a three-unit NRX diode of 16 by 8 um units with the copies at the same unit, XMN1 2.4 by 2.8 um. The OTA's mirror units carry source resistors of rppd, so the copies match by the resistors (gm sigma 1.21 %, copy-ratio sigma 1.08 % over 30 samples of the cell benches). Over 30 samples at typical f_p now has a sigma of 1.34 % of its mean (0.966 to 1.029 MHz).
+     - IBGM chain by Pelgrom (XMGD and XMref 4.5 by 18 um, XMptd 4 by 4 um with XMtail eight of it), IBRX straight into a three-unit NRX diode of 16 by 8 um units with the copies at the same unit, XMN1 2.4 by 2.8 um. The OTA's mirror units carry source resistors of rppd, so the copies match by the resistors (gm sigma 1.21 %, copy-ratio sigma 1.08 % over 30 samples of the cell benches). Over 30 samples at typical f_p now has a sigma of 1.46 % of its mean (0.971 to 1.039 MHz), with little margin.
      - project row fp_sigma (notch bench, 30 samples at typical, sigma over mean); cell benches ota_gm and ota_ratio
    * - RV-11
      - At ss, 3.0 V, 85 C the 1.64 MHz setting ended at 0.797 MHz and settling took 5.28 us.
@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-15
      - notch_depth_mismatch passed by 1.3 dB, less than its own sampling spread.
      - medium
-     - A project row asks 24 dB on the same 30 samples. The OTA's copy error, which had the largest in-phase share, falls with the degenerated mirrors; the output mirror's gain sigma is 0.26 % (output_sigma cell bench). The 30 samples give 26.7 to 31.9 dB and a mean less three sigma of 25.0 dB.
+     - A project row asks 24 dB on the same 30 samples. The OTA's copy error, which had the largest in-phase share, falls with the degenerated mirrors; the output mirror's gain sigma is 0.26 % (output_sigma cell bench). The 30 samples give 26.1 to 33.4 dB and a mean less three sigma of 25.1 dB.
      - project row notch_depth_mismatch_margin
    * - RV-16
      - The array_ratio bench left the A-island junction and X's wiring outside its sense, the schematic did not carry the drawn fingers, the bits did not share the reference centroid and units sat beside ties without a dummy.

@@ -26,7 +26,7 @@ The datasheet (doc/datasheet.md) gives the electrical characteristics with their
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
 | notch_depth | at least 26 dB | 26.08 dB (29.13 at typical, 30.53 at slow_cold, 42.22 at slow_hot) | fast_hot |
-| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 25.04 dB (30 untrimmed samples at the nominal bias, 25.0 to 34.4 dB) | typical |
+| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 25.12 dB (30 untrimmed samples at the nominal bias, 26.1 to 33.4 dB) | typical |
 | tune_fp_low | at most 0.4 MHz | 0.3903 MHz | typical |
 | tune_fp_high | at least 1.6 MHz | 1.639 MHz | fast_hot |
 | tune_q_min | at least 1.7 | 2.059 | typical |
@@ -51,10 +51,10 @@ Rows of the project's own:
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
 | notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | +0.92 %, unmet (+0.06 at typical, -0.21 at slow_cold, +0.16 at fast_hot) | slow_hot |
-| fp_sigma | sigma of f_p over its mean, 30 samples, at most 0.015 | 0.0134 | typical |
+| fp_sigma | sigma of f_p over its mean, 30 samples, at most 0.015 | 0.0146, with little margin (0.0134 on the same circuits with the mismatch draws falling on other devices, commit b48795b) | typical |
 | fp_supply | f_p from 3.0 to 3.6 V at a held bias within 0.5 % | +0.83 %, unmet (+0.75 to +0.83 % at every corner) | fast_hot |
 | active_power_margin | at most 0.90 mW | 0.795 mW | typical |
-| notch_depth_mismatch_margin | mean less 3 sigma at least 24 dB | 25.04 dB | typical |
+| notch_depth_mismatch_margin | mean less 3 sigma at least 24 dB | 25.12 dB | typical |
 | ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 1.08 % | typical |
 | wake_peak | at most 5 uA above final after PD falls | 0.57 uA | fast_hot |
 | wake_min | at least 1 uA after first reaching half | 9.25 uA | slow_hot |
@@ -63,9 +63,9 @@ Rows of the project's own:
 | out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.781 V (fast_hot) to 0.966 V (slow_cold) | |
 | out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 8.11 uA | slow_hot |
 
-At the 1 MHz setting at typical the pin currents are IBGM 1.289 uA and IBRX 2.50 uA (notch bench of the sign-off run). Over the 30 mismatch samples f_p spreads from 0.97 to 1.03 MHz; the OTA's gm, which entered f_p through its output copies, now spreads 1.21 % (ota_gm cell bench, 30 samples, commit 4efb4ab) since its mirrors are degenerated, and the copy ratio 1.08 %. OUT's compliance sweep now runs with the cell benches (`make cells`) and was not run again on the present zn_output.
+At the 1 MHz setting at typical the pin currents are IBGM 1.289 uA and IBRX 2.50 uA (notch bench of the sign-off run). Over the 30 mismatch samples f_p spreads from 0.971 to 1.039 MHz; the OTA's gm, which entered f_p through its output copies, now spreads 1.21 % (ota_gm cell bench, 30 samples, commit 4efb4ab) since its mirrors are degenerated, and the copy ratio 1.08 %. OUT's compliance sweep now runs with the cell benches (`make cells`) and was not run again on the present zn_output.
 
-Where the figures come from: every figure in the two tables is from `signoff run signoff/zapnotch.toml` on commit b48795b (SIGNOFF OPEN, with only the pending items open), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. The following commit adds one n-well tie to the core's layout for the kit's LU.a rule and changes no circuit; `.ci/run` on a clean clone then ran the whole sign-off again (see Getting started). The output of the whole-circuit transient at typical below is from an earlier commit (674b6bf) and was not drawn again:
+Where the figures come from: every figure in the two tables is from `.ci/run` on a clean clone of commit 936a51b (`signoff run` of signoff/zapnotch.toml, SIGNOFF OPEN with only the pending items open, and of signoff/zn_core.toml, SIGNOFF PASS), with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics with estimated wire and junction loads; signoff's report words each row 'on the schematic' because five of the six blocks are. A run of the same sign-off on commit b48795b, before one n-well tie was added to the core's layout for the kit's LU.a rule, gave the same figures within 0.01 dB and 0.01 % except for the mismatch rows, whose draws fall on other extracted devices (f_p sigma over mean 0.0134, depth mean less three sigma 25.04 dB). The output of the whole-circuit transient at typical below is from an earlier commit (674b6bf) and was not drawn again:
 
 ![Whole-circuit transient at typical](doc/plots/run_typical.png)
 
@@ -85,6 +85,8 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Py
 
     "$PYTHON_EXE" -m venv --system-site-packages build/venv && export PATH=$PWD/build/venv/bin:$PATH && python -m pip install numpy scipy control matplotlib pytest && make check
     make main
+
+On commit 936a51b `.ci/run` took 18 minutes of wall time and 131 CPU-minutes (7,786 s user and 86 s system) on a machine with 8 cores, from a clean clone with an empty HOME.
 
 `make test` runs the unit tests alone, `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner, and `make crossings` runs the shortest bench of each block and the whole-filter notch and settle benches once at the crossings of the ranges (see the crossings record, Crossings of the ranges). While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
 

@@ -72,18 +72,18 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 | input-referred noise, 10 kHz to 4 MHz | code 0 | 31.2 | 32.0 | 34.3 | nA rms | estimate, .noise through the model, earlier circuits |
 | input-referred noise, 10 kHz to 4 MHz | code 16 | 48.4 | 48.6 | 53.5 | nA rms | estimate, .noise through the model, earlier circuits |
 | input-referred noise density at 1 MHz | code 16 | 35.2 | 37.5 | 42.2 | pA/sqrt(Hz) | estimate, .noise through the model, earlier circuits |
-| notch depth under mismatch, mean less 3 sigma | 30 samples at typical, no trim | | 25.0 | | dB | extracted core, sign-off |
-| notch depth under mismatch, range | same samples | 25.0 | | 34.4 | dB | extracted core, sign-off |
-| f_p under mismatch, sigma over mean | same samples | | 1.34 | | % | extracted core, sign-off |
+| notch depth under mismatch, mean less 3 sigma | 30 samples at typical, no trim | | 25.1 | | dB | extracted core, sign-off |
+| notch depth under mismatch, range | same samples | 26.1 | | 33.4 | dB | extracted core, sign-off |
+| f_p under mismatch, sigma over mean | same samples | | 1.46 | | % | extracted core, sign-off |
 | f_p of the model against the transistors | same bias, each corner | 0.02 | 0.05 | 0.05 | % | model and extracted core, sign-off |
 
-Sign-off figures are from `signoff run signoff/zapnotch.toml` on commit b48795b; the next commit adds one n-well tie to the core's layout and changes no circuit. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e and the noise record on earlier circuits; neither was run again on the present blocks, whose zn_output, zn_ota and zn_core have changed since.
+Sign-off figures are from `.ci/run` on a clean clone of commit 936a51b. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e and the noise record on earlier circuits; neither was run again on the present blocks, whose zn_output, zn_ota and zn_core have changed since.
 
 The crossings of the ranges (crossings record of the project) were last run on commit 5c30ffc and not on the present circuits. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
 
 ### Matching
 
-A die is not trimmed before these figures. Over 30 mismatch samples at typical, with each sample at the bias of the nominal run, the notch depth at its minimum spans 26.7 to 31.9 dB (mean less three sigma 25.0 dB), and f_p spreads from 0.966 to 1.029 MHz, a sigma of 1.34 % of its mean (notch bench of the sign-off run, each sample's own f_p). The notch sits within -1.13 to +1.42 % of each sample's own f_p. Most of the f_p spread now comes from Rx and the bias chains, since the OTA's mirrors are degenerated (gm sigma 1.21 %, copy-ratio sigma 1.08 %, cell benches, 30 samples). A tone held at 1 MHz still loses rejection from die to die, and the mismatch map of the project, made through the model on earlier circuits with an f_p sigma near 4 %, put that rejection at a mean of 18 dB and a first percentile of 6 dB; it was not run again on the present circuits. Plan to trim f_p on each die, and read the application note below.
+A die is not trimmed before these figures. Over 30 mismatch samples at typical, with each sample at the bias of the nominal run, the notch depth at its minimum spans 26.1 to 33.4 dB (mean less three sigma 25.1 dB), and f_p spreads from 0.971 to 1.039 MHz, a sigma of 1.46 % of its mean (notch bench of the sign-off, each sample's own f_p). The notch sits within -1.10 to +1.38 % of each sample's own f_p. Most of the f_p spread now comes from Rx and the bias chains, since the OTA's mirrors are degenerated (gm sigma 1.21 %, copy-ratio sigma 1.08 %, cell benches, 30 samples). A tone held at 1 MHz still loses rejection from die to die, and the mismatch map of the project, made through the model on earlier circuits with an f_p sigma near 4 %, put that rejection at a mean of 18 dB and a first percentile of 6 dB; it was not run again on the present circuits. Plan to trim f_p on each die, and read the application note below.
 
 ## Curves
 
@@ -129,7 +129,7 @@ The currents that this gives for 1 MHz and Q = 2 are:
 | slow_hot | 1.891 uA | 3.58 uA | 0.9997 MHz | 2.17 |
 | fast_hot | 1.338 uA | 2.36 uA | 0.9998 MHz | 2.19 |
 
-These come from the notch bench of the sign-off run on commit b48795b. The tuning map gives f_p and Q of the model over the whole plane of the two currents at each corner (tuning map record of the project, made on earlier circuits whose IBRX was about a third of today's, since IBRX now feeds the three-unit NRX diode directly).
+These come from the notch bench of the sign-off run on commit b48795b; the sign-off of commit 936a51b gave the same currents. The tuning map gives f_p and Q of the model over the whole plane of the two currents at each corner (tuning map record of the project, made on earlier circuits whose IBRX was about a third of today's, since IBRX now feeds the three-unit NRX diode directly).
 
 The notch is narrow, so the tone must sit close to f_p. With the typical terms the model gives 40.4 dB of rejection on f_p, 35.4 dB with f_p 0.25 % off the tone, 31.5 dB at 0.5 %, 26.6 dB at 1 % and 21.2 dB at 2 %. The two currents differ by up to 47 % (IBGM) and 52 % (IBRX) between the corners, so a setting fixed at the typical values will not hold f_p within 1 % over process and temperature. You must therefore correct the currents on your die, for example by adjusting both together at code 8 until the pilot tone at OUT is least. A later revision adds this trim loop on chip. Never trim B or the capacitors to do it, because the notch depth rests on B = 1 and C1 = C2.
 
