@@ -137,7 +137,7 @@ Long runs through the model are make targets whose records are in doc/: `make mi
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its reason, the cases not yet run on the present circuits, the block budgets of the plan that the cell benches still miss, and the rows and parts of the specification's later revision (the pilot trim loop) that are not built yet. CI prints it before the sign-off run. Of the specification's rows of this revision all are met at the four corners. Of the project's own rows, the notch zero leaves its 0.3 % window at slow_hot (+0.92 %), f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V against 0.5 %, and the gate-line step deck cannot read the loop at slow_cold. The crossings record was not run again on the present circuits.
+`signoff/pending` lists every row that is not met yet, with its reason, the cases not yet run on the present circuits, the block budgets of the plan that the cell benches still miss, and the rows and parts of the specification's later revision (the pilot trim loop) that are not built yet. CI prints it before the sign-off run. Of the specification's rows of this revision all are met at the four corners. Of the project's own rows, the notch zero leaves its 0.3 % window at slow_hot (+0.92 %), f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V against 0.5 %, and the gate-line step deck cannot read the loop at slow_cold. At the crossings of the ranges (crossings record of the project, run on commit 86ac508) the zero leaves its window at three crossings, the depth falls to 25.0 dB at fast silicon, -20 C and 3.0 V, the settle time reaches 5.71 us and the wake-up excursion 11.3 uA with low passives at slow, cold silicon, and the margins at the tuning ends fall under 50 mV with the passives crossed; each case is listed.
 
 ## Repository
 

@@ -79,7 +79,7 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 
 Sign-off figures are from `.ci/run` on a clean clone of commit 936a51b. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e and the noise record on earlier circuits; neither was run again on the present blocks, whose zn_output, zn_ota and zn_core have changed since.
 
-The crossings of the ranges (crossings record of the project) were last run on commit 5c30ffc and not on the present circuits. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
+The crossings of the ranges (crossings record of the project, commit 86ac508) miss at four of six: the zero leaves 0.3 % at three, the depth falls to 25.0 and 25.1 dB at fast silicon, -20 C and 3.0 V and at slow silicon with the passives at their low extreme, and there the settle time reaches 5.07 and 5.71 us with wake-up excursions of 5.9 and 11.3 uA. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
 
 ### Matching
 
@@ -138,7 +138,7 @@ The code can change at any time, and no settling of the loop is needed because B
 ## What was not verified
 
 - Only zn_core is drawn. The other five blocks and the top cell are schematics with estimated wire loads, C2's bottom-plate capacitance at S is an estimate, and the well junctions of zn_core, which its extraction leaves out, are estimated loads. The top level has not been laid out or extracted.
-- The sign-off runs four corners. The crossings of the ranges ran once on an earlier commit and were not run again on the present circuits.
+- The sign-off runs four corners. The crossings of the ranges ran once outside the sign-off, and four of the six cases miss a limit there (see above).
 - Mismatch was run with 30 samples at typical only. The notch zero leaves the project's 0.3 % window at slow_hot (+0.92 %), and f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V at a held bias against the project's 0.5 %, so a trim taken at one supply does not fully hold at another.
 - The THD stretch goal of -36 dB is missed (-25.0 dB at fast_hot), and the stretch tuning to 2.5 MHz at Q = 1 is not reached, because the conveyor's least Rx (4.9 kOhm at 40 uA of IBRX at slow_hot) is above what it needs.
 - The noise figures are estimates from .noise through the model, not transient noise. ngspice devices are silent in transient.
