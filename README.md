@@ -23,45 +23,45 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi), Q = sqrt(gm Rx), and the gain at f_p is 1
 
 The datasheet (doc/datasheet.md) gives the electrical characteristics with their minimum, typical and maximum, the curves, the setting of the bias currents and what was not verified. The table below gives every locked row of the specification with its worst corner over typical, slow_cold, slow_hot and fast_hot. The bias is set for 1 MHz and Q = 2 at each corner and never trimmed per sample; the run bench puts its tone on 1 MHz.
 
-| Row | Limit | Figure | Worst at |
-|---|---|---|---|
-| notch_depth | at least 26 dB | 26.08 dB (29.13 at typical, 30.53 at slow_cold, 42.22 at slow_hot) | fast_hot |
-| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 25.12 dB (30 untrimmed samples at the nominal bias, 26.1 to 33.4 dB) | typical |
-| tune_fp_low | at most 0.4 MHz | 0.3903 MHz | typical |
-| tune_fp_high | at least 1.6 MHz | 1.639 MHz | fast_hot |
-| tune_q_min | at least 1.7 | 2.059 | typical |
-| tune_q_max | at most 2.3 | 2.250 | fast_hot |
-| allpass_flatness | at most 2 dB | 1.41 dB (0.64 at typical, 0.59 at slow_cold, 0.73 at fast_hot) | slow_hot |
-| settle | at most 5 us | 4.55 us (3.95 at typical, 4.09 at slow_cold, 4.24 at slow_hot) | fast_hot |
-| active_power | at most 1.0 mW | 0.795 mW at the 1 MHz setting (1.163 mW at the 1.6 MHz setting that the power bench also aims at, not a row) | typical |
-| pd_current | at most 1 uA | 0.740 uA | fast_hot |
-| function_typical | at least 26 dB | 29.58 dB (tone on 1 MHz) | typical |
-| function | at least 26 dB | 26.60 dB (30.58 at slow_cold, 29.35 at slow_hot) | fast_hot |
-| input_stability | at most 15 % | 2.01 % | slow_cold |
-| output_stability | at most 15 % | 0.59 % (0.5 ns edge inside the whole filter) | fast_hot |
-| model_fp | at most 3 % | 0.055 % | slow_cold |
-| thd_allpass (stretch) | at most -36 dB | -25.0 dB, missed (-25.5 at typical, -28.0 at slow_hot) | fast_hot |
-| tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.298 MHz, met | slow_hot |
-| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs is below the least that the conveyor gives (4.9 kOhm at 40 uA of IBRX at slow_hot) | every corner |
+| Row | Limit | Figure | Worst at | From |
+|---|---|---|---|---|
+| notch_depth | at least 26 dB | 26.08 dB (29.13 at typical, 30.53 at slow_cold, 42.22 at slow_hot) | fast_hot | extracted core |
+| notch_depth_mismatch | mean less 3 sigma at least 20 dB | 25.12 dB (30 untrimmed samples at the nominal bias, 26.1 to 33.4 dB) | typical | extracted core |
+| tune_fp_low | at most 0.4 MHz | 0.3903 MHz | typical | extracted core |
+| tune_fp_high | at least 1.6 MHz | 1.639 MHz | fast_hot | extracted core |
+| tune_q_min | at least 1.7 | 2.059 | typical | extracted core |
+| tune_q_max | at most 2.3 | 2.250 | fast_hot | extracted core |
+| allpass_flatness | at most 2 dB | 1.41 dB (0.64 at typical, 0.59 at slow_cold, 0.73 at fast_hot) | slow_hot | extracted core |
+| settle | at most 5 us | 4.55 us (3.95 at typical, 4.09 at slow_cold, 4.24 at slow_hot) | fast_hot | extracted core |
+| active_power | at most 1.0 mW | 0.795 mW at the 1 MHz setting (1.163 mW at the 1.6 MHz setting that the power bench also aims at, not a row) | typical | extracted core |
+| pd_current | at most 1 uA | 0.740 uA | fast_hot | extracted core |
+| function_typical | at least 26 dB | 29.58 dB (tone on 1 MHz) | typical | extracted core |
+| function | at least 26 dB | 26.60 dB (30.58 at slow_cold, 29.35 at slow_hot) | fast_hot | extracted core |
+| input_stability | at most 15 % | 2.01 % | slow_cold | extracted core |
+| output_stability | at most 15 % | 0.59 % (0.5 ns edge inside the whole filter) | fast_hot | extracted core |
+| model_fp | at most 3 % | 0.055 % | slow_cold | model and extracted core |
+| thd_allpass (stretch) | at most -36 dB | -25.0 dB, missed (-25.5 at typical, -28.0 at slow_hot) | fast_hot | extracted core |
+| tune_q1_fp_low (stretch) | at most 0.3 MHz | 0.298 MHz, met | slow_hot | extracted core |
+| tune_q1_fp_high (stretch) | at least 2.5 MHz | not reached: the Rx it needs is below the least that the conveyor gives (4.9 kOhm at 40 uA of IBRX at slow_hot) | every corner | extracted core |
 
 The rows of the later revision (trim_function_typical, trim_function and the logic rows) have no bench yet and stand in the pending list.
 
 Rows of the project's own:
 
-| Row | Limit | Figure | Worst at |
-|---|---|---|---|
-| notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | +0.92 %, unmet (+0.06 at typical, -0.21 at slow_cold, +0.16 at fast_hot) | slow_hot |
-| fp_sigma | sigma of f_p over its mean, 30 samples, at most 0.015 | 0.0146, with little margin (0.0134 on the same circuits with the mismatch draws falling on other devices, commit b48795b) | typical |
-| fp_supply | f_p from 3.0 to 3.6 V at a held bias within 0.5 % | +0.83 %, unmet (+0.75 to +0.83 % at every corner) | fast_hot |
-| active_power_margin | at most 0.90 mW | 0.795 mW | typical |
-| notch_depth_mismatch_margin | mean less 3 sigma at least 24 dB | 25.12 dB | typical |
-| ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 1.08 % | typical |
-| wake_peak | at most 5 uA above final after PD falls | 0.57 uA | fast_hot |
-| wake_min | at least 1 uA after first reaching half | 9.25 uA | slow_hot |
-| gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 7.7 % (GP) and 11.0 % (GN); not measured at slow_cold, where the deck's step is too small against the drift of the larger loop capacitors | fast_hot |
-| core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0001 to 1.0012 | slow_cold |
-| out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.781 V (fast_hot) to 0.966 V (slow_cold) | |
-| out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 8.11 uA | slow_hot |
+| Row | Limit | Figure | Worst at | From |
+|---|---|---|---|---|
+| notch_zero_offset | zero within 0.3 % of f_p at codes 7, 8, 9 | +0.92 %, unmet (+0.06 at typical, -0.21 at slow_cold, +0.16 at fast_hot) | slow_hot | extracted core |
+| fp_sigma | sigma of f_p over its mean, 30 samples, at most 0.015 | 0.0146, with little margin (0.0134 on the same circuits with the mismatch draws falling on other devices, commit b48795b) | typical | extracted core |
+| fp_supply | f_p from 3.0 to 3.6 V at a held bias within 0.5 % | +0.83 %, unmet (+0.75 to +0.83 % at every corner) | fast_hot | extracted core |
+| active_power_margin | at most 0.90 mW | 0.795 mW | typical | extracted core |
+| notch_depth_mismatch_margin | mean less 3 sigma at least 24 dB | 25.12 dB | typical | extracted core |
+| ota_ratio_sigma | z/zc copy ratio of zn_ota, sigma over 30 samples at most 1.5 % | 1.08 % | typical | schematic of zn_ota |
+| wake_peak | at most 5 uA above final after PD falls | 0.57 uA | fast_hot | extracted core |
+| wake_min | at least 1 uA after first reaching half | 9.25 uA | slow_hot | extracted core |
+| gate_loop_p, gate_loop_n | step overshoot at most 15 % at codes 8, 16, 31 | 7.7 % (GP) and 11.0 % (GN); not measured at slow_cold, where the deck's step is too small against the drift of the larger loop capacitors | fast_hot | extracted core |
+| core_startup | supply current after a 100 us ramp within 1 % of its value after a wake-up | 1.0001 to 1.0012 | slow_cold | extracted core |
+| out_compliance_low, out_compliance_high | OUT between 0.5 and 1.5 V in the whole-circuit transient | 0.781 V (fast_hot) to 0.966 V (slow_cold) | | extracted core |
+| out_current_min | at least 1 uA into the next stage with 11 uA peak at IN | 8.11 uA | slow_hot | extracted core |
 
 At the 1 MHz setting at typical the pin currents are IBGM 1.289 uA and IBRX 2.50 uA (notch bench of the sign-off run). Over the 30 mismatch samples f_p spreads from 0.971 to 1.039 MHz; the OTA's gm, which entered f_p through its output copies, now spreads 1.21 % (ota_gm cell bench, 30 samples, commit 4efb4ab) since its mirrors are degenerated, and the copy ratio 1.08 %. OUT's compliance sweep now runs with the cell benches (`make cells`) and was not run again on the present zn_output.
 
