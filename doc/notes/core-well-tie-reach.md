@@ -10,4 +10,4 @@ XBI, the 0.5 by 16 um PMOS that adds the fixed current to VCN, lies lengthwise a
 
 ## Fix
 
-A second tie closes the row after XBI (layout/zn_core.py). The DRC is then clean and the core's configuration ends in SIGNOFF PASS (signoff run of signoff/zn_core.toml, commit 8ae858c).
+A second tie closes the row after XBI (layout/zn_core.py). The DRC is then clean and the core's configuration ends in SIGNOFF PASS (signoff run of signoff/zn_core.toml in `.ci/run` of commit 936a51b; the tie came in commit 8ae858c).
