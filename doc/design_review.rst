@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The crossings left out fast and hot at low supply, and the reference resistor that sets every standing current was not crossed against the transistors.
      - medium
      - Each block's shortest bench, the margin bench and the whole-filter notch and settle benches were run once at six crossings (make crossings).
-     - the crossings record of the project (Crossings of the ranges)
+     - the crossings record of the project (Corner crossings)
    * - RV-10
      - f_p spread with a sigma of about 4.5 % under mismatch. The review put it in the IBGM and IBRX chains and the translinear loop; the block benches then showed the OTA's gm at a fixed IBGM spreading 6.5 % through its output copies, which alone gives about 3.3 % of f_p.
      - high

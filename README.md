@@ -88,15 +88,15 @@ On a fresh machine with ngspice, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Py
 
 On commit 936a51b `.ci/run` took 18 minutes of wall time and 131 CPU-minutes (7,786 s user and 86 s system) on a machine with 8 cores, from a clean clone with an empty HOME.
 
-`make test` runs the unit tests alone, `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner, and `make crossings` runs the shortest bench of each block and the whole-filter notch and settle benches once at the crossings of the ranges (see the crossings record, Crossings of the ranges). While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
+`make test` runs the unit tests alone, `make cells CORNER=slow_cold` runs the cell benches of the blocks at one corner, and `make crossings` runs the shortest bench of each block and the whole-filter notch and settle benches once at six crossings of the corners (see the crossings record, Corner crossings). While designing, `signoff sim signoff/zapnotch.toml BENCH --corner typical` runs one bench at one corner.
 
 ## Ports
 
 | Port | Type | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IN | analog in | photodiode anode, current flows in, 0 to 12 uA |
-| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output is 18.5 to 20.7 uA over the four corners (settle bench of the sign-off run) |
+| IN | analog in | photodiode anode, current flows in. The rows are taken at 2 uA DC (with up to 1 uApk on it), the all-pass THD and the least OUT current at 5 uApk on 6 uA DC. With 12 uA DC the all-pass flatness fails at slow_hot. The DC input that the filter takes falls toward the low end of the tuning range, so that at the 0.4 MHz setting 12 uA stops the filter |
+| OUT | analog out | sources a standing current less the filtered input current into the next stage's NMOS mirror input (inverting transfer). With 2 uA at IN the standing output at code 8 is 18.5 to 20.7 uA over the four corners (settle bench of the sign-off run), and it falls as the code rises |
 | IBGM | bias in | sinks the bias current that sets gm (1.289 uA at the 1 MHz setting at typical, sign-off run) |
 | IBRX | bias in | sinks the bias current that sets Rx (2.50 uA at the 1 MHz setting at typical, sign-off run) |
 | PD | digital in | 3.3 V CMOS, high is power-down |
@@ -137,7 +137,7 @@ Long runs through the model are make targets whose records are in doc/: `make mi
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its reason, the cases not yet run on the present circuits, the block budgets of the plan that the cell benches still miss, and the rows and parts of the specification's later revision (the pilot trim loop) that are not built yet. CI prints it before the sign-off run. Of the specification's rows of this revision all are met at the four corners. Of the project's own rows, the notch zero leaves its 0.3 % window at slow_hot (+0.92 %), f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V against 0.5 %, and the gate-line step deck cannot read the loop at slow_cold. At the crossings of the ranges (crossings record of the project, run on commit 86ac508) the zero leaves its window at three crossings, the depth falls to 25.0 dB at fast silicon, -20 C and 3.0 V, the settle time reaches 5.71 us and the wake-up excursion 11.3 uA with low passives at slow, cold silicon, and the margins at the tuning ends fall under 50 mV with the passives crossed; each case is listed.
+`signoff/pending` lists every row that is not met yet, with its reason, the cases not yet run on the present circuits, the block budgets of the plan that the cell benches still miss, and the rows and parts of the specification's later revision (the pilot trim loop) that are not built yet. CI prints it before the sign-off run. Of the specification's rows of this revision all are met at the four corners. Of the project's own rows, the notch zero leaves its 0.3 % window at slow_hot (+0.92 %), f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V against 0.5 %, and the gate-line step deck cannot read the loop at slow_cold. At the six crossings that the crossings record ran (run on commit 86ac508) the zero leaves its window at three, the depth falls to 25.0 dB at fast silicon, -20 C and 3.0 V, the settle time reaches 5.71 us and the wake-up excursion 11.3 uA with low passives at slow, cold silicon, and the margins at the tuning ends fall under 50 mV with the passives crossed. Fast silicon at -20 C and 3.6 V, which is not among the six, fails as it does at 3.0 V, with a tone on 1 MHz rejected by less than 26 dB and the depth at the limit. Each case is listed.
 
 ## Repository
 

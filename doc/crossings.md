@@ -1,6 +1,6 @@
-# Crossings of the ranges
+# Corner crossings
 
-The sign-off runs every row at four corners (typical; slow at -20 C and at 85 C, 3.0 V, with the passives at their high extreme; fast, 85 C, 3.6 V with the passives at their low extreme). The crossings below mix the extremes the other way: slow silicon at 85 C and 3.6 V, fast silicon at 3.0 V hot and cold, and the MIM and resistors at their opposite extreme. Each block's shortest bench, the margin bench and the whole-filter notch and settle benches ran once at each crossing.
+The sign-off runs every row at four corners (typical; slow at -20 C and at 85 C, 3.0 V, with the passives at their high extreme; fast, 85 C, 3.6 V with the passives at their low extreme). The six crossings below mix the extremes the other way. Slow silicon at 3.6 V and fast silicon at 3.0 V run at both temperatures, and slow, cold silicon and fast, hot silicon run with the MIM and resistors at their opposite extreme. Each block's shortest bench, the margin bench and the whole-filter notch and settle benches ran once at each of them. They are not every combination that the ranges allow. Fast silicon at -20 C and 3.6 V with the passives at their low extreme is not among them and fails (see Failing cases).
 
 Run: `make crossings JOBS=8` on commit 86ac508, whose circuits are those of the CI run of commit 936a51b, with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics, bias set for 1 MHz and Q = 2 at each crossing as in the sign-off. Figures are printed by the benches named; nothing here gates CI.
 
@@ -58,5 +58,6 @@ Each is listed in the project's pending list under the key given.
 
 - **Zero offset with temperature and the passives** (crossing_zero_offset). The zero sits +0.81 % from f_p at slow_hot_3v6, as at the sign-off's slow_hot, and -0.74 and -0.79 % at fast_cold_3v0 and slow_passives_bcs, where the mirror delay is shortest against the array path. At fast_passives_wcs the notch bench could not fit the zero pair.
 - **Depth at fast, cold, 3.0 V and with low passives** (crossing_depth): 25.0 and 25.1 dB against 26 dB, with the zero that far off f_p.
+- **Fast silicon at -20 C and 3.6 V** (crossing_depth, crossing_zero_offset). With the passives at their low extreme and the bias set for 1 MHz and Q = 2, this case misses the notch as fast_cold_3v0 does, with the zero below f_p by more than 0.3 %. The depth at the minimum sits at the 26 dB limit, and in the whole-circuit transient a tone on 1 MHz is rejected by less than 26 dB. It is outside the six crossings above, so the tables hold no figures for it.
 - **Settle and the wake-up excursion** (crossing_settle): 5.07 to 5.71 us against 5 us at fast_cold_3v0, slow_passives_bcs and fast_passives_wcs, and wake_peak 5.87 and 11.3 uA against 5 uA at the first two, where the wake window ends before the loop has recovered.
 - **Margins at the tuning ends** (crossing_margin): zn_core keeps 23 mV and zn_ota 8 mV at fast_passives_wcs, zn_ota 46 mV at slow_passives_bcs, against 50 mV; zn_output's output cascode is out of saturation at slow_passives_bcs (-45 mV).

@@ -26,8 +26,8 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi) and Q = sqrt(gm Rx), and the gain at f_p i
 | Port | Type | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IN | analog in | photodiode anode; current flows in, 0 to 12 uA |
-| OUT | analog out | sources a standing current less the filtered input current into your NMOS mirror input |
+| IN | analog in | photodiode anode; current flows in (input range under the operating conditions) |
+| OUT | analog out | sources a standing current less the filtered input current into your NMOS mirror input. The standing current falls as the code rises |
 | IBGM | bias in | sinks the bias current that sets gm |
 | IBRX | bias in | sinks the bias current that sets Rx |
 | PD | digital in | 3.3 V CMOS, high is power-down |
@@ -39,11 +39,15 @@ so f_p = sqrt(gm / (C^2 Rx)) / (2 pi) and Q = sqrt(gm Rx), and the gain at f_p i
 |---|---|---|
 | supply VDD | | 3.0 to 3.6 V |
 | temperature | | -20 to 85 C |
-| input current at IN | DC and signal together | 0 to 12 uA |
+| input current at IN | DC, with the signal on it | 5 uApk on 6 uA DC (1 to 11 uA) for the all-pass THD and the least OUT current at an input peak, 2 uA DC with up to 1 uApk for every other characteristic |
 | photodiode at IN | capacitance, leakage resistance | 5 pF, 100 MOhm or more |
 | bias currents | from PMOS mirrors on VDD | see the application note |
-| next stage at OUT | diode-connected NMOS mirror input | 0.5 to 1.5 V at OUT |
+| next stage at OUT | diode-connected NMOS mirror input | 0.78 to 0.97 V at OUT |
 | code | B4 to B0 | 0 to 16; codes above 16 peak at f_p and are not characterised |
+
+The OUT levels are those of the whole-circuit transient of the sign-off run (commit 936a51b, extracted core) on a 10 um by 2 um diode, 0.78 V at fast_hot to 0.97 V at slow_cold. A next stage that holds OUT near 0.5 V fails the notch depth at fast_hot, where the output cascode of zn_output leaves saturation and the mirror path no longer matches the array path, and the all-pass flatness at slow_hot.
+
+With 12 uA DC at IN the all-pass flatness fails at slow_hot. The OTA sinks the DC input, and what it can sink falls with IBGM, so the DC input that the filter takes falls toward the low end of the tuning range. At the 0.4 MHz setting 12 uA DC stops the filter.
 
 ## Electrical characteristics
 
@@ -61,7 +65,7 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 | settle time after PD falls | code 8, to 1 % of the input | 3.95 | 3.95 | 4.55 | us | extracted core, sign-off |
 | largest OUT excursion above final after PD falls | code 8 | 0.29 | 0.29 | 0.57 | uA | extracted core, sign-off |
 | least OUT current after reaching half its final value | code 8 | 9.2 | 10.3 | 10.4 | uA | extracted core, sign-off |
-| standing OUT current | code 8, 2 uA DC at IN | 18.5 | 20.6 | 20.7 | uA | extracted core, sign-off |
+| standing OUT current | code 8, 2 uA DC at IN (falls as the code rises) | 18.5 | 20.6 | 20.7 | uA | extracted core, sign-off |
 | least OUT current at an 11 uA input peak | code 16, 5 uApk on 6 uA DC | 8.1 | 10.1 | 10.1 | uA | extracted core, sign-off |
 | active power, 1 MHz setting | code 16, typical only | | 0.795 | | mW | extracted core, sign-off |
 | active power, 1.6 MHz setting | code 16, typical only | | 1.163 | | mW | extracted core, sign-off |
@@ -79,7 +83,7 @@ Each figure is the least (min), the typical-corner (typ) and the greatest (max) 
 
 Sign-off figures are from `.ci/run` on a clean clone of commit 936a51b. The active power at 1.6 MHz comes from the same power bench and is not a row. The compliance bench ran alone on commit bf38f7e and the noise record on earlier circuits; neither was run again on the present blocks, whose zn_output, zn_ota and zn_core have changed since.
 
-The crossings of the ranges (crossings record of the project, commit 86ac508) miss at four of six: the zero leaves 0.3 % at three, the depth falls to 25.0 and 25.1 dB at fast silicon, -20 C and 3.0 V and at slow silicon with the passives at their low extreme, and there the settle time reaches 5.07 and 5.71 us with wake-up excursions of 5.9 and 11.3 uA. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
+Six crossings of the corners ran once outside the sign-off (crossings record of the project, commit 86ac508). Slow silicon at 3.6 V and fast silicon at 3.0 V ran at -20 C and at 85 C with the passives of their own process's sign-off corners, and slow silicon at -20 C and 3.0 V and fast silicon at 85 C and 3.6 V ran with the passives at the other extreme. Four of the six miss. The zero leaves 0.3 % at three, the depth falls to 25.0 and 25.1 dB at fast silicon, -20 C and 3.0 V and at slow silicon with the passives at their low extreme, and there the settle time reaches 5.07 and 5.71 us with wake-up excursions of 5.9 and 11.3 uA. Fast silicon at -20 C and 3.6 V, with the passives at their low extreme, is not among the six and fails as it does at 3.0 V. A tone on 1 MHz is rejected by less than 26 dB there, and the depth at the minimum sits at the limit. The notch zero sits 0.92 % above f_p at slow_hot, outside the project's 0.3 % window, because the output mirror's delay grows faster with temperature than the array path's (design note on the mirror gate capacitor).
 
 ### Matching
 
@@ -133,12 +137,12 @@ These come from the notch bench of the sign-off run on commit b48795b; the sign-
 
 The notch is narrow, so the tone must sit close to f_p. With the typical terms the model gives 40.4 dB of rejection on f_p, 35.4 dB with f_p 0.25 % off the tone, 31.5 dB at 0.5 %, 26.6 dB at 1 % and 21.2 dB at 2 %. The two currents differ by up to 47 % (IBGM) and 52 % (IBRX) between the corners, so a setting fixed at the typical values will not hold f_p within 1 % over process and temperature. You must therefore correct the currents on your die, for example by adjusting both together at code 8 until the pilot tone at OUT is least. A later revision adds this trim loop on chip. Never trim B or the capacitors to do it, because the notch depth rests on B = 1 and C1 = C2.
 
-The code can change at any time, and no settling of the loop is needed because B acts outside it. After PD falls, allow 5 us before you rely on OUT.
+The code can change at any time, and no settling of the loop is needed because B acts outside it. The standing current at OUT falls as the code rises, so each change of mode steps the DC level at OUT, and a DC-coupled loop after OUT sees that step. After PD falls, allow 5 us before you rely on OUT.
 
 ## What was not verified
 
 - Only zn_core is drawn. The other five blocks and the top cell are schematics with estimated wire loads, C2's bottom-plate capacitance at S is an estimate, and the well junctions of zn_core, which its extraction leaves out, are estimated loads. The top level has not been laid out or extracted.
-- The sign-off runs four corners. The crossings of the ranges ran once outside the sign-off, and four of the six cases miss a limit there (see above).
+- The sign-off runs four corners. The six crossings named above ran once outside the sign-off, and four of them miss a limit there. Fast silicon at -20 C and 3.6 V also fails the notch (see above). The other combinations of process, supply, temperature and passives that the ranges allow were not run.
 - Mismatch was run with 30 samples at typical only. The notch zero leaves the project's 0.3 % window at slow_hot (+0.92 %), and f_p moves 0.75 to 0.83 % from 3.0 to 3.6 V at a held bias against the project's 0.5 %, so a trim taken at one supply does not fully hold at another.
 - The THD stretch goal of -36 dB is missed (-25.0 dB at fast_hot), and the stretch tuning to 2.5 MHz at Q = 1 is not reached, because the conveyor's least Rx (4.9 kOhm at 40 uA of IBRX at slow_hot) is above what it needs.
 - The noise figures are estimates from .noise through the model, not transient noise. ngspice devices are silent in transient.
