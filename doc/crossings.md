@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off runs every row at four corners (typical; slow at -20 C and at 85 C, 3.0 V, with the passives at their high extreme; fast, 85 C, 3.6 V with the passives at their low extreme). The six crossings below mix the extremes the other way. Slow silicon at 3.6 V and fast silicon at 3.0 V run at both temperatures, and slow, cold silicon and fast, hot silicon run with the MIM and resistors at their opposite extreme. Each block's shortest bench, the margin bench and the whole-filter notch and settle benches ran once at each of them. They are not every combination that the ranges allow. Fast silicon at -20 C and 3.6 V with the passives at their low extreme is not among them and fails (see Failing cases).
+The sign-off runs every row at four corners (typical; slow at -20 C and at 85 C, 3.0 V, with the passives at their high extreme; fast, 85 C, 3.6 V with the passives at their low extreme). The six crossings below mix the extremes the other way. Slow silicon at 3.6 V and fast silicon at 3.0 V run at both temperatures, and slow, cold silicon and fast, hot silicon run with the MIM and resistors at their opposite extreme. Each block's shortest bench, the margin bench and the whole-filter notch and settle benches ran once at each of them. They are not every combination that the ranges allow, and one case outside them, fast silicon at -20 C and 3.6 V, is among the failing cases below.
 
 Run: `make crossings JOBS=8` on commit 86ac508, whose circuits are those of the CI run of commit 936a51b, with the drawn zn_core extracted (capacitance only) and the other blocks from their schematics, bias set for 1 MHz and Q = 2 at each crossing as in the sign-off. Figures are printed by the benches named; nothing here gates CI.
 
